@@ -1,0 +1,53 @@
+#include <cstdlib>
+#include <cstring>
+#include <map>
+#include <memory>
+#include <mutex>
+#include <string>
+
+#include "otadia/gds.hpp"
+#include "otadia/otadia.h"
+#include "otadia/params.hpp"
+#include "otadia/primitives.hpp"
+#include "otadia/tech.hpp"
+
+namespace {
+
+char* dup(const std::string& s) {
+  char* p = static_cast<char*>(std::malloc(s.size() + 1));
+  if (p) std::memcpy(p, s.c_str(), s.size() + 1);
+  return p;
+}
+
+// The kit's files are read once per kit folder per process (KLayout calls
+// produce_impl for every PCell variant).
+const otadia::Tech& cached_tech(const std::string& kit_dir, otadia::Logger& log) {
+  static std::mutex mutex;
+  static std::map<std::string, std::unique_ptr<otadia::Tech>> cache;
+  static otadia::Logger tech_log;  // a Tech keeps its logger for rule look-ups
+  std::lock_guard<std::mutex> lock(mutex);
+  auto it = cache.find(kit_dir);
+  if (it == cache.end()) {
+    (void)log;
+    it = cache.emplace(kit_dir, std::make_unique<otadia::Tech>(otadia::Tech::load(kit_dir, tech_log))).first;
+  }
+  return *it->second;
+}
+
+}  // namespace
+
+extern "C" int otadia_primitive(const char* kit_dir, const char* kind, const char* params, char** out) {
+  otadia::Logger log;
+  try {
+    std::string dir = kit_dir && *kit_dir ? kit_dir : otadia::Tech::default_kit_dir(log);
+    const otadia::Tech& tech = cached_tech(dir, log);
+    otadia::Cell cell = otadia::make_primitive(tech, kind ? kind : "", otadia::parse_params(params ? params : "", log), log);
+    *out = dup(otadia::to_text(cell, tech));
+    return 0;
+  } catch (const std::exception& e) {
+    *out = dup(e.what());
+    return 1;
+  }
+}
+
+extern "C" void otadia_free(char* text) { std::free(text); }

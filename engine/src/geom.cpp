@@ -1,0 +1,86 @@
+#include "otadia/geom.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <stdexcept>
+
+namespace otadia {
+
+void Cell::add(const std::string& layer, Coord x0, Coord y0, Coord x1, Coord y1) {
+  rects.push_back({layer, std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)});
+}
+
+void Cell::label(const std::string& layer, Coord x, Coord y, const std::string& text) {
+  labels.push_back({layer, x, y, text});
+}
+
+static Rect bbox_of(const std::vector<Rect>& rects, const std::string* layer) {
+  Rect b{"", std::numeric_limits<Coord>::max(), std::numeric_limits<Coord>::max(),
+         std::numeric_limits<Coord>::min(), std::numeric_limits<Coord>::min()};
+  bool any = false;
+  for (const Rect& r : rects) {
+    if (layer && r.layer != *layer) continue;
+    any = true;
+    b.x0 = std::min(b.x0, r.x0);
+    b.y0 = std::min(b.y0, r.y0);
+    b.x1 = std::max(b.x1, r.x1);
+    b.y1 = std::max(b.y1, r.y1);
+  }
+  if (!any) return Rect{"", 0, 0, 0, 0};
+  b.layer = layer ? *layer : "";
+  return b;
+}
+
+Rect Cell::bbox(const std::string& layer) const { return bbox_of(rects, &layer); }
+Rect Cell::bbox() const { return bbox_of(rects, nullptr); }
+
+Coord parse_length(const std::string& text) {
+  if (text.empty()) throw std::invalid_argument("empty length");
+  std::size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    throw std::invalid_argument("'" + text + "' is not a length");
+  }
+  std::string unit = text.substr(used);
+  double scale;  // to nm
+  if (unit.empty() || unit == "u" || unit == "um")
+    scale = 1000.0;
+  else if (unit == "n" || unit == "nm")
+    scale = 1.0;
+  else
+    throw std::invalid_argument("'" + text + "' has unknown unit '" + unit + "' (use u or n)");
+  if (!std::isfinite(value)) throw std::invalid_argument("'" + text + "' is not finite");
+  double nm = value * scale;
+  if (std::fabs(nm) > 1e9) throw std::invalid_argument("'" + text + "' is out of range");
+  Coord rounded = static_cast<Coord>(std::llround(nm));
+  if (std::fabs(nm - static_cast<double>(rounded)) > 1e-6)
+    throw std::invalid_argument("'" + text + "' is finer than 1 nm");
+  return rounded;
+}
+
+std::string format_um(Coord nm) {
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "%.3f", static_cast<double>(nm) / 1000.0);
+  std::string s(buf);
+  while (s.size() > 1 && s.back() == '0') s.pop_back();
+  if (s.back() == '.') s.pop_back();
+  return s;
+}
+
+Coord snap_up(Coord v, Coord grid) {
+  Coord r = v % grid;
+  if (r == 0) return v;
+  return v >= 0 ? v + (grid - r) : v - r;
+}
+
+Coord snap_down(Coord v, Coord grid) {
+  Coord r = v % grid;
+  if (r == 0) return v;
+  return v >= 0 ? v - r : v - (grid + r);
+}
+
+}  // namespace otadia

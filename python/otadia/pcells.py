@@ -1,0 +1,81 @@
+"""The Otadia KLayout PCell library. Every parameter is a string, as in the
+kit's SG13_dev PCells; the engine checks and draws, this file only passes
+the strings and copies the returned shapes."""
+import pya
+
+from otadia import engine
+
+LIBRARY_NAME = "Otadia"
+
+
+def draw(layout, cell, kind, params):
+    """Fills `cell` with the engine's shapes for kind/params (nm -> dbu)."""
+    _, rects, texts = engine.build(kind, params)
+    scale = 0.001 / layout.dbu  # engine nm to this layout's database units
+    for l, d, x0, y0, x1, y1 in rects:
+        li = layout.layer(l, d)
+        cell.shapes(li).insert(pya.Box(round(x0 * scale), round(y0 * scale), round(x1 * scale), round(y1 * scale)))
+    for l, d, x, y, s in texts:
+        li = layout.layer(l, d)
+        cell.shapes(li).insert(pya.Text(s, pya.Trans(round(x * scale), round(y * scale))))
+
+
+class _EnginePCell(pya.PCellDeclarationHelper):
+    KIND = ""
+    PARAMS = ()  # (name, description, default)
+
+    def __init__(self):
+        super().__init__()
+        for name, desc, default in self.PARAMS:
+            self.param(name, self.TypeString, desc, default=default)
+
+    def display_text_impl(self):
+        return f"{self.KIND}(" + ",".join(f"{n}={getattr(self, n)}" for n, _, _ in self.PARAMS) + ")"
+
+    def produce_impl(self):
+        # An engine error propagates: KLayout shows it on the instance and
+        # leaves the variant empty.
+        draw(self.layout, self.cell, self.KIND, {n: getattr(self, n) for n, _, _ in self.PARAMS})
+
+
+class MosStack(_EnginePCell):
+    KIND = "mos_stack"
+    PARAMS = (("type", "n or p", "n"), ("topology", "series or parallel", "parallel"),
+              ("devices", "number of devices", "1"), ("w", "width per finger", "0.5u"),
+              ("l", "gate length", "0.13u"), ("fingers", "fingers per device", "1"),
+              ("gate_order", "gate nets from the S end, comma separated", ""),
+              ("net_prefix", "prefix of every label", ""))
+
+
+class Diode(_EnginePCell):
+    KIND = "diode"
+    PARAMS = (("type", "n or p", "n"), ("w", "width per finger", "0.5u"), ("l", "gate length", "0.13u"),
+              ("fingers", "fingers", "1"), ("net_prefix", "prefix of every label", ""))
+
+
+class Tap(_EnginePCell):
+    KIND = "tap"
+    PARAMS = (("type", "n (ntap) or p (ptap)", "n"), ("length", "strip length", "1u"),
+              ("net", "label (VPHI for ntap, VSS for ptap when empty)", ""),
+              ("net_prefix", "prefix of the label", ""))
+
+
+class OtadiaLibrary(pya.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "Otadia 2PASCL cells and primitives (SG13G2)"
+        self.layout().register_pcell("mos_stack", MosStack())
+        self.layout().register_pcell("diode", Diode())
+        self.layout().register_pcell("tap", Tap())
+        self.register(LIBRARY_NAME)
+
+
+_registered = None
+
+
+def register():
+    """Registers the library once per KLayout process and returns it."""
+    global _registered
+    if _registered is None:
+        _registered = OtadiaLibrary()
+    return _registered
