@@ -81,7 +81,7 @@ def netlist_devices(prefix, kind, p):
     """SPICE device cards written from the parameters alone."""
     cards = []
     model = "sg13_lv_nmos" if p["type"] == "n" else "sg13_lv_pmos"
-    body = "VSS" if p["type"] == "n" else prefix + "B"
+    body = "VSS" if p["type"] == "n" else prefix + "NW"
     w, l = p["w"], p.get("l", "0.13u")
     fingers = int(p.get("fingers", "1"))
     S, D = prefix + "S", prefix + "D"
@@ -112,7 +112,7 @@ for k, (kind, params) in enumerate(SWEEP):
         p["net"] = "W"
         pins.add(prefix + "W")
     elif kind == "tap":
-        p["net"] = "VSS"
+        p.update(net="VSS", net_prefix="")  # every p-tap is the one substrate
     ox = x + 2 * um  # room on the left for the body tap
     cell = instance(kind, p, ox, row_y)
     layout.update()
@@ -131,16 +131,16 @@ for k, (kind, params) in enumerate(SWEEP):
             fail(f"instance {k} ({kind} {params}) has no Activ")
         tap_type = params["type"]
         # nMOS bodies are the substrate (VSS, through a p-tap); pMOS bodies
-        # their NWell (prefix B, through an n-tap).
+        # their NWell (prefix NW, through an n-tap).
         if tap_type == "n":
             tp = dict(type="p", length="1u", net="VSS")
         else:
-            tp = dict(type="n", length="1u", net="B", net_prefix=prefix)
+            tp = dict(type="n", length="1u", net="NW", net_prefix=prefix)
         tap = layout.create_cell("tap", pcells.LIBRARY_NAME, tp)
         tx = activ.left - 400 - tap.bbox_per_layer(layout.layer(1, 0)).right
         top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(ox + tx, row_y + activ.bottom)))
         if tap_type == "p":
-            pins.add(prefix + "B")
+            pins.add(prefix + "NW")
             nw_prim = cell.bbox_per_layer(NW).moved(ox, row_y)
             nw_tap = tap.bbox_per_layer(NW).moved(ox + tx, row_y + activ.bottom)
             if not nw_prim.overlaps(nw_tap):
@@ -163,14 +163,16 @@ if damage:
         cx = b.center().x
         victim.box = pya.Box(cx - 50, b.bottom, cx + 50, b.top)
     elif damage == "nocont":
-        # Remove the gate contact of instance 0 (the only Cont above its Activ).
+        # Remove the gate contact of instance 0: the Cont under its gate label.
+        label = next((t.text for t in top.shapes(layout.layer(8, 25)).each() if t.is_text() and t.text.string == "i0_G1"), None)
+        if label is None:
+            fail("damage nocont: label i0_G1 not found")
+        at = label.trans.disp
         cont = top.shapes(layout.layer(6, 0))
-        act = layout.layer(1, 0)
-        first_act = min((s.box for s in top.shapes(act).each()), key=lambda b: (b.left, -b.top))
-        gate_conts = [s for s in cont.each() if s.box.bottom > first_act.top and s.box.left < first_act.right]
-        if len(gate_conts) != 1:
-            fail(f"damage nocont found {len(gate_conts)} gate contacts, expected 1")
-        cont.erase(gate_conts[0])
+        hits = [c for c in cont.each() if c.box.contains(pya.Point(at.x, at.y))]
+        if len(hits) != 1:
+            fail(f"damage nocont found {len(hits)} contacts under i0_G1, expected 1")
+        cont.erase(hits[0])
     else:
         fail(f"unknown damage '{damage}'")
 

@@ -26,7 +26,9 @@ std::string Tech::default_kit_dir(Logger& log) {
 Tech Tech::load(const std::string& kit_dir, Logger& log) {
   const std::string json = kit_dir + "/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
   const std::string lyp = kit_dir + "/libs.tech/klayout/tech/sg13g2.lyp";
-  return from_text(read_file(json, log, "TEC", 2), json, read_file(lyp, log, "TEC", 3), lyp, log);
+  std::string json_text = read_file(json, log, "TEC", 2);  // rules first: their error comes first
+  std::string lyp_text = read_file(lyp, log, "TEC", 3);
+  return from_text(json_text, json, lyp_text, lyp, log);
 }
 
 Tech Tech::from_text(const std::string& json_text, const std::string& json_name,

@@ -1,0 +1,299 @@
+#include "otadia/symbolic.hpp"
+
+#include <algorithm>
+#include <set>
+#include <sstream>
+
+namespace otadia {
+
+bool SymCell::has_net(const std::string& n) const {
+  for (const SymPin& p : pins)
+    if (p.name == n) return true;
+  return std::find(nets.begin(), nets.end(), n) != nets.end();
+}
+
+namespace {
+
+bool is_identifier(const std::string& s) {
+  if (s.empty() || !(std::isalpha(static_cast<unsigned char>(s[0])) || s[0] == '_')) return false;
+  for (char c : s)
+    if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) return false;
+  return true;
+}
+
+class Parser {
+ public:
+  Parser(const std::string& file, const Tech& tech, Logger& log) : file_(file), tech_(tech), log_(log) {}
+
+  SymCell run(const std::string& text) {
+    cell_.file = file_;
+    std::istringstream in(text);
+    std::string raw;
+    while (std::getline(in, raw)) {
+      ++line_;
+      auto hash = raw.find('#');
+      if (hash != std::string::npos) raw.erase(hash);
+      std::istringstream ls(raw);
+      std::vector<std::string> f;
+      for (std::string w; ls >> w;) f.push_back(w);
+      if (f.empty()) continue;
+      statement(f);
+    }
+    if (cell_.name.empty()) fail(1, "no 'cell' statement", 0);
+    if (cell_.prow.empty() && cell_.nrow.empty()) fail(2, "cell '" + cell_.name + "' has no devices or taps", 0);
+    // Every net a device touches is declared; every declared signal pin is used.
+    std::set<std::string> used;
+    for (const auto* row : {&cell_.prow, &cell_.nrow})
+      for (const SymItem& it : *row)
+        for (const std::string* n : {&it.gate, &it.left, &it.right})
+          if (!n->empty()) used.insert(*n);
+    for (const SymPin& p : cell_.pins)
+      if (!used.count(p.name) && (p.dir == PinDir::Input || p.dir == PinDir::Output || p.dir == PinDir::Inout))
+        fail(3, "pin '" + p.name + "' is not connected to any device", p.line);
+    return cell_;
+  }
+
+ private:
+  [[noreturn]] void fail(int id, const std::string& msg, int line = -1) {
+    int l = line < 0 ? line_ : line;
+    log_.error("SYM", id, file_ + (l > 0 ? ":" + std::to_string(l) : "") + ": " + msg);
+  }
+
+  void statement(const std::vector<std::string>& f) {
+    const std::string& kw = f[0];
+    if (kw != "cell" && cell_.name.empty()) fail(4, "'" + kw + "' before the 'cell' statement");
+    if (kw == "cell") {
+      if (!cell_.name.empty()) fail(5, "a second 'cell' statement");
+      arity(f, 2, "cell NAME");
+      if (!is_identifier(f[1])) fail(6, "cell name '" + f[1] + "' is not an identifier");
+      cell_.name = f[1];
+    } else if (kw == "set") {
+      arity(f, 3, "set NAME VALUE");
+      if (!is_identifier(f[1])) fail(7, "'" + f[1] + "' is not an identifier");
+      if (vars_.count(f[1])) fail(8, "'" + f[1] + "' is set twice");
+      vars_[f[1]] = f[2];
+    } else if (kw == "pin") {
+      arity(f, 3, "pin NAME input|output|inout|power|ground");
+      declare(f[1]);
+      static const std::map<std::string, PinDir> dirs{{"input", PinDir::Input},   {"output", PinDir::Output},
+                                                      {"inout", PinDir::Inout},   {"power", PinDir::Power},
+                                                      {"ground", PinDir::Ground}};
+      auto it = dirs.find(f[2]);
+      if (it == dirs.end()) fail(9, "pin direction '" + f[2] + "' is not input, output, inout, power or ground");
+      cell_.pins.push_back({f[1], it->second, line_});
+    } else if (kw == "net") {
+      if (f.size() < 2) fail(10, "expected: net NAME [NAME ...]");
+      for (std::size_t i = 1; i < f.size(); ++i) {
+        declare(f[i]);
+        cell_.nets.push_back(f[i]);
+      }
+    } else if (kw == "nmos" || kw == "pmos") {
+      if (f.size() < 5) fail(11, "expected: " + kw + " NAME GATE LEFT RIGHT [w=..] [l=..] [nf=..]");
+      SymItem it = device(f, kw == "nmos" ? MosType::N : MosType::P, ItemKind::Mos);
+      it.gate = net(f[2]);
+      it.left = net(f[3]);
+      it.right = net(f[4]);
+      sizes(it, f, 5);
+      row(it.type).push_back(it);
+    } else if (kw == "ndiode" || kw == "pdiode") {
+      if (f.size() < 4) fail(12, "expected: " + kw + " NAME TIED OTHER [w=..] [l=..] [nf=..]");
+      SymItem it = device(f, kw == "ndiode" ? MosType::N : MosType::P, ItemKind::Diode);
+      it.gate = it.left = net(f[2]);
+      it.right = net(f[3]);
+      if (it.left == it.right) fail(13, "diode '" + it.name + "' has both ends on net '" + it.left + "'");
+      sizes(it, f, 4);
+      row(it.type).push_back(it);
+    } else if (kw == "break") {
+      arity(f, 2, "break n|p");
+      SymItem it{};
+      it.kind = ItemKind::Break;
+      it.type = row_type(f[1]);
+      it.line = line_;
+      row(it.type).push_back(it);
+    } else if (kw == "ntap" || kw == "ptap") {
+      arity(f, 2, kw + " NET");
+      SymItem it{};
+      it.kind = ItemKind::Tap;
+      // n-taps sit in the NWell (p row), p-taps in the substrate (n row).
+      it.type = kw == "ntap" ? MosType::P : MosType::N;
+      it.left = net(f[1]);
+      it.w = tap_min_length(tech_);
+      it.line = line_;
+      row(it.type).push_back(it);
+    } else {
+      fail(14, "unknown statement '" + kw + "'");
+    }
+  }
+
+  void arity(const std::vector<std::string>& f, std::size_t n, const std::string& form) {
+    if (f.size() != n) fail(15, "expected: " + form);
+  }
+
+  void declare(const std::string& n) {
+    if (!is_identifier(n)) fail(16, "net name '" + n + "' is not an identifier");
+    if (cell_.has_net(n)) fail(17, "net '" + n + "' is declared twice");
+  }
+
+  std::string net(const std::string& n) {
+    if (!cell_.has_net(n)) fail(18, "unknown net '" + n + "' (declare it with 'pin' or 'net')");
+    return n;
+  }
+
+  MosType row_type(const std::string& r) {
+    if (r == "n") return MosType::N;
+    if (r == "p") return MosType::P;
+    fail(19, "row '" + r + "' is not n or p");
+  }
+
+  std::vector<SymItem>& row(MosType t) { return t == MosType::N ? cell_.nrow : cell_.prow; }
+
+  SymItem device(const std::vector<std::string>& f, MosType type, ItemKind kind) {
+    if (!is_identifier(f[1])) fail(20, "device name '" + f[1] + "' is not an identifier");
+    if (!names_.insert(f[1]).second) fail(21, "device '" + f[1] + "' is defined twice");
+    SymItem it{};
+    it.kind = kind;
+    it.type = type;
+    it.name = f[1];
+    it.line = line_;
+    return it;
+  }
+
+  std::string value(const std::string& v) {
+    if (!v.empty() && v[0] == '$') {
+      auto it = vars_.find(v.substr(1));
+      if (it == vars_.end()) fail(22, "'" + v + "' is not set");
+      return it->second;
+    }
+    return v;
+  }
+
+  void sizes(SymItem& it, const std::vector<std::string>& f, std::size_t from) {
+    std::string w = "0.5u", l = "0.13u", nf = "1";
+    std::set<std::string> seen;
+    for (std::size_t i = from; i < f.size(); ++i) {
+      auto eq = f[i].find('=');
+      if (eq == std::string::npos) fail(23, "'" + f[i] + "' is not key=value");
+      std::string k = f[i].substr(0, eq), v = value(f[i].substr(eq + 1));
+      if (!seen.insert(k).second) fail(24, "'" + k + "' is given twice");
+      if (k == "w")
+        w = v;
+      else if (k == "l")
+        l = v;
+      else if (k == "nf")
+        nf = v;
+      else
+        fail(25, "unknown device parameter '" + k + "' (w, l, nf)");
+    }
+    try {
+      it.w = parse_length(w);
+      it.l = parse_length(l);
+    } catch (const std::invalid_argument& e) {
+      fail(26, std::string("device '") + it.name + "': " + e.what());
+    }
+    std::size_t used = 0;
+    int n = 0;
+    try {
+      n = std::stoi(nf, &used);
+    } catch (const std::exception&) {
+      used = 0;
+    }
+    if (used == 0 || used != nf.size()) fail(27, "device '" + it.name + "': nf = '" + nf + "' is not an integer");
+    it.fingers = n;
+    MosLimits lim = mos_limits(tech_);
+    auto range = [&](const char* what, Coord v, Coord lo, Coord hi) {
+      if (v < lo || v > hi)
+        fail(28, "device '" + it.name + "': " + what + " = " + format_um(v) + "u is out of range " + format_um(lo) + "u.." +
+                     format_um(hi) + "u");
+      if (v % tech_.grid()) fail(29, "device '" + it.name + "': " + what + " is off the " + format_um(tech_.grid()) + "u grid");
+    };
+    range("w", it.w, lim.w_min, lim.w_max);
+    range("l", it.l, lim.l_min, lim.l_max);
+    if (n < 1 || n > lim.fingers_max)
+      fail(30, "device '" + it.name + "': nf = " + nf + " is out of range 1.." + std::to_string(lim.fingers_max));
+  }
+
+  std::string file_;
+  const Tech& tech_;
+  Logger& log_;
+  int line_ = 0;
+  SymCell cell_;
+  std::map<std::string, std::string> vars_;
+  std::set<std::string> names_;
+};
+
+}  // namespace
+
+SymCell parse_symbolic(const std::string& text, const std::string& file, const Tech& tech, Logger& log) {
+  return Parser(file, tech, log).run(text);
+}
+
+SymCell load_symbolic(const std::string& path, const Tech& tech, Logger& log) {
+  return parse_symbolic(read_file(path, log, "SYM", 40), path, tech, log);
+}
+
+Placement place(const SymCell& cell, const RowTemplate& tpl, const Tech& tech, Logger& log) {
+  (void)log;
+  const Coord cont = tech.rule("Cnt.a"), to_gate = tech.rule("Cnt.f"), in_act = tech.rule("Cnt.c");
+  const Coord act_space = tech.rule("Act.b");
+  const Coord end_ext = std::max(tech.rule("Act.c"), to_gate + cont + in_act);
+  const Coord contacted = 2 * to_gate + cont;  // diffusion between two gates, contacted
+  // Half the Activ spacing at each cell edge, so abutted cells keep Act.b.
+  const Coord edge = snap_up((act_space + 1) / 2, tech.grid());
+  Placement pl;
+  auto place_row = [&](const std::vector<SymItem>& items, std::vector<PlacedItem>& out) {
+    Coord x = edge;
+    const PlacedItem* prev = nullptr;  // previous device, while its diffusion may be shared
+    bool after_activ = false;          // a new Activ keeps Act.b from the last one
+    for (const SymItem& it : items) {
+      PlacedItem p{&it, 0, 0, {}, false};
+      if (it.kind == ItemKind::Break) {
+        p.x0 = p.x1 = x;  // an explicit break: the next device starts a new Activ
+        prev = nullptr;
+        out.push_back(p);
+        continue;
+      }
+      if (it.kind == ItemKind::Tap) {
+        if (after_activ) x += act_space;
+        after_activ = true;
+        p.x0 = x;
+        p.x1 = x + it.w;
+        x = p.x1;
+        prev = nullptr;
+        out.push_back(p);
+        continue;
+      }
+      // Devices: share the diffusion with the previous device when the nets meet.
+      bool share = prev && prev->item->right_end() == it.left_end();
+      Coord g;  // left edge of the first gate
+      if (share) {
+        Coord prev_gate_right = prev->gate_x0.back() + prev->item->l;
+        g = prev_gate_right + contacted;
+        p.x0 = prev_gate_right + contacted / 2;  // the shared diffusion is split at its middle
+        out.back().x1 = p.x0;
+      } else {
+        if (after_activ) x += act_space;
+        p.x0 = x;
+        g = x + end_ext;
+      }
+      p.shares_left = share;
+      after_activ = true;
+      for (int f = 0; f < it.fingers; ++f) {
+        p.gate_x0.push_back(g);
+        g += it.l + (f + 1 < it.fingers ? contacted : 0);
+      }
+      p.x1 = g + end_ext;
+      x = p.x1;
+      out.push_back(p);
+      prev = &out.back();
+    }
+    return x;
+  };
+  Coord wp = place_row(cell.prow, pl.prow);
+  Coord wn = place_row(cell.nrow, pl.nrow);
+  Coord width = std::max(wp, wn) + edge;
+  pl.width_sites = static_cast<int>((width + tpl.site_width - 1) / tpl.site_width);
+  pl.width = pl.width_sites * tpl.site_width;
+  return pl;
+}
+
+}  // namespace otadia

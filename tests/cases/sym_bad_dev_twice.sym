@@ -1,0 +1,6 @@
+cell X
+pin A input
+pin Y output
+net S
+nmos M1 A Y S
+nmos M1 A S Y

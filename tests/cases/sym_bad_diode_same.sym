@@ -1,0 +1,3 @@
+cell X
+pin Y output
+ndiode D1 Y Y

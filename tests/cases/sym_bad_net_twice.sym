@@ -1,0 +1,3 @@
+cell X
+pin A input
+net A

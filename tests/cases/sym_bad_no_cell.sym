@@ -1,0 +1,1 @@
+pin A input

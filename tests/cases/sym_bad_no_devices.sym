@@ -1,0 +1,2 @@
+cell X
+pin A input

@@ -1,0 +1,2 @@
+cell X
+cell Y

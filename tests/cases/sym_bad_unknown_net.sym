@@ -1,0 +1,4 @@
+cell X
+pin A input
+pin Y output
+nmos M1 A Y Z

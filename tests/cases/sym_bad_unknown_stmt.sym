@@ -1,0 +1,3 @@
+cell X
+pin A input
+resistor R1 A A

@@ -1,0 +1,5 @@
+cell X
+pin A input
+pin Y output
+net S
+nmos M1 A Y S w=0.15u
