@@ -2,11 +2,14 @@
 // own GDSII writer.
 //   otadia primitive KIND -o OUT.gds [key=value ...]
 //   otadia limits
+#include <cstdio>
+#include <cstdlib>
 #include <iostream>
 #include <map>
 #include <string>
 #include <vector>
 
+#include "otadia/cellgen.hpp"
 #include "otadia/gds.hpp"
 #include "otadia/params.hpp"
 #include "otadia/primitives.hpp"
@@ -16,6 +19,7 @@ namespace {
 
 int usage() {
   std::cerr << "usage: otadia primitive (mos_stack|diode|tap) -o OUT.gds [key=value ...]\n"
+               "       otadia cell CELL.sym -o OUT.gds [--template ROW.tmpl] [size=value ...]\n"
                "       otadia limits\n"
                "Kit rules are read from $PDK_ROOT/ihp-sg13g2 (or --kit DIR).\n";
   return 2;
@@ -26,11 +30,11 @@ int usage() {
 int main(int argc, char** argv) {
   std::vector<std::string> args(argv + 1, argv + argc);
   otadia::Logger log(true);
-  std::string kit, out;
+  std::string kit, out, tmpl = "template/row.tmpl";
   std::vector<std::string> rest;
   for (std::size_t i = 0; i < args.size(); ++i) {
-    if ((args[i] == "-o" || args[i] == "--kit") && i + 1 < args.size()) {
-      (args[i] == "-o" ? out : kit) = args[i + 1];
+    if ((args[i] == "-o" || args[i] == "--kit" || args[i] == "--template") && i + 1 < args.size()) {
+      (args[i] == "-o" ? out : args[i] == "--kit" ? kit : tmpl) = args[i + 1];
       ++i;
     } else if (args[i] == "-h" || args[i] == "--help") {
       usage();
@@ -49,6 +53,26 @@ int main(int argc, char** argv) {
                 << "u\nl_min " << otadia::format_um(lim.l_min) << "u\nl_max " << otadia::format_um(lim.l_max)
                 << "u\ndevices_max " << lim.devices_max << "\nfingers_max " << lim.fingers_max << "\ntap_min_length "
                 << otadia::format_um(otadia::tap_min_length(tech)) << "u\n";
+      return 0;
+    }
+    if (rest[0] == "cell" && rest.size() >= 2 && !out.empty()) {
+      std::string sizes;
+      for (std::size_t i = 2; i < rest.size(); ++i) sizes += rest[i] + ";";
+      otadia::RowTemplate tpl = otadia::RowTemplate::load(tmpl, log);
+      otadia::SymCell sym = otadia::load_symbolic(rest[1], tech, log, otadia::parse_params(sizes, log));
+      otadia::GeneratedCell g = otadia::generate_cell(sym, tpl, tech, log);
+      if (!g.ok()) {
+        // A net that cannot be routed: report it and write nothing.
+        std::cerr << otadia::route_report(g);
+        std::remove(out.c_str());
+        if (std::getenv("OTADIA_KEEP_UNROUTED")) {  // a debugging aid, never the real output name
+          otadia::write_gds(out + ".unrouted.gds", {g.cell}, tech, log);
+          std::cerr << "partial layout for inspection: " << out << ".unrouted.gds\n";
+        }
+        return 1;
+      }
+      otadia::write_gds(out, {g.cell}, tech, log);
+      log.info("CLI", 2, "wrote " + g.cell.name + " (" + std::to_string(g.width_sites) + " sites) to " + out);
       return 0;
     }
     if (rest[0] != "primitive" || rest.size() < 2 || out.empty()) return usage();

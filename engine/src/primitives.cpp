@@ -304,6 +304,8 @@ bool valid_net_name(const std::string& s) {
 
 }  // namespace
 
+std::vector<Coord> contact_positions(const Tech& tech, Coord lo, Coord hi) { return contact_rows(Rules(tech), lo, hi); }
+
 MosLimits mos_limits(const Tech& tech) {
   Coord w_min = std::max(tech.rule("Act.a"), tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c"));
   return MosLimits{w_min, 20000, tech.rule("Gat.a"), 10000, 8, 16};

@@ -95,6 +95,11 @@ std::vector<std::string> check_template(const RowTemplate& t, const Tech& tech) 
   need(t.ntap_y1 - t.ntap_y0 >= contact_high, "n-tap cannot hold a contact");
   need(t.ptap_y1 - t.ptap_y0 >= contact_high, "p-tap cannot hold a contact");
   need(t.nwell_y1 - t.ntap_y1 >= tech.rule("NW.e") && t.ntap_y0 - t.nwell_y0 >= tech.rule("NW.e"), "NWell encloses the n-tap by less than NW.e");
+  // MX neighbours mirror about the row edge: pSD, n-taps and p-taps face
+  // their own mirror images there.
+  need(2 * (t.row_height - t.psd_y1) >= tech.rule("pSD.b"), "pSD closer than pSD.b to the MX neighbour's pSD");
+  need(2 * (t.row_height - t.ntap_y1) >= tech.rule("Act.b"), "n-tap closer than Act.b to the MX neighbour's n-tap");
+  need(2 * t.ptap_y0 >= tech.rule("Act.b"), "p-tap closer than Act.b to the neighbour's p-tap across VPHIB");
   // The MX neighbour's pSD starts at 2 x row_height - psd_y1 (mirror image).
   need(2 * t.row_height - t.psd_y1 - t.ntap_y1 >= tech.rule("pSD.d1"), "n-tap closer than pSD.d1 to the MX neighbour's pSD");
   need(t.nwell_y0 - t.ptap_y1 >= tech.rule("NW.f"), "p-tap closer than NW.f to the NWell");

@@ -23,7 +23,8 @@ bool is_identifier(const std::string& s) {
 
 class Parser {
  public:
-  Parser(const std::string& file, const Tech& tech, Logger& log) : file_(file), tech_(tech), log_(log) {}
+  Parser(const std::string& file, const Tech& tech, Logger& log, const std::map<std::string, std::string>& overrides)
+      : file_(file), tech_(tech), log_(log), overrides_(overrides) {}
 
   SymCell run(const std::string& text) {
     cell_.file = file_;
@@ -40,7 +41,10 @@ class Parser {
       statement(f);
     }
     if (cell_.name.empty()) fail(1, "no 'cell' statement", 0);
-    if (cell_.prow.empty() && cell_.nrow.empty()) fail(2, "cell '" + cell_.name + "' has no devices or taps", 0);
+    if (cell_.prow.empty() && cell_.nrow.empty() && cell_.min_sites == 0)
+      fail(2, "cell '" + cell_.name + "' has no devices or taps", 0);
+    for (const auto& kv : overrides_)
+      if (!vars_.count(kv.first)) fail(31, "size '" + kv.first + "' is not set in cell '" + cell_.name + "'", 0);
     // Every net a device touches is declared; every declared signal pin is used.
     std::set<std::string> used;
     for (const auto* row : {&cell_.prow, &cell_.nrow})
@@ -71,7 +75,19 @@ class Parser {
       arity(f, 3, "set NAME VALUE");
       if (!is_identifier(f[1])) fail(7, "'" + f[1] + "' is not an identifier");
       if (vars_.count(f[1])) fail(8, "'" + f[1] + "' is set twice");
-      vars_[f[1]] = f[2];
+      auto o = overrides_.find(f[1]);
+      vars_[f[1]] = o == overrides_.end() ? f[2] : o->second;
+    } else if (kw == "sites") {
+      arity(f, 2, "sites N");
+      std::size_t used = 0;
+      int n = 0;
+      try {
+        n = std::stoi(f[1], &used);
+      } catch (const std::exception&) {
+        used = 0;
+      }
+      if (used == 0 || used != f[1].size() || n < 1 || n > 1000) fail(32, "sites '" + f[1] + "' is not a count 1..1000");
+      cell_.min_sites = n;
     } else if (kw == "pin") {
       arity(f, 3, "pin NAME input|output|inout|power|ground");
       declare(f[1]);
@@ -96,12 +112,17 @@ class Parser {
       sizes(it, f, 5);
       row(it.type).push_back(it);
     } else if (kw == "ndiode" || kw == "pdiode") {
-      if (f.size() < 4) fail(12, "expected: " + kw + " NAME TIED OTHER [w=..] [l=..] [nf=..]");
+      if (f.size() < 4) fail(12, "expected: " + kw + " NAME TIED OTHER [flip] [w=..] [l=..] [nf=..]");
       SymItem it = device(f, kw == "ndiode" ? MosType::N : MosType::P, ItemKind::Diode);
       it.gate = it.left = net(f[2]);
       it.right = net(f[3]);
       if (it.left == it.right) fail(13, "diode '" + it.name + "' has both ends on net '" + it.left + "'");
-      sizes(it, f, 4);
+      std::size_t from = 4;
+      if (f.size() > 4 && f[4] == "flip") {  // the tied diffusion on the right
+        std::swap(it.left, it.right);
+        from = 5;
+      }
+      sizes(it, f, from);
       row(it.type).push_back(it);
     } else if (kw == "break") {
       arity(f, 2, "break n|p");
@@ -219,79 +240,66 @@ class Parser {
   SymCell cell_;
   std::map<std::string, std::string> vars_;
   std::set<std::string> names_;
+  std::map<std::string, std::string> overrides_;
 };
 
 }  // namespace
 
-SymCell parse_symbolic(const std::string& text, const std::string& file, const Tech& tech, Logger& log) {
-  return Parser(file, tech, log).run(text);
+SymCell parse_symbolic(const std::string& text, const std::string& file, const Tech& tech, Logger& log,
+                       const std::map<std::string, std::string>& overrides) {
+  return Parser(file, tech, log, overrides).run(text);
 }
 
-SymCell load_symbolic(const std::string& path, const Tech& tech, Logger& log) {
-  return parse_symbolic(read_file(path, log, "SYM", 40), path, tech, log);
+SymCell load_symbolic(const std::string& path, const Tech& tech, Logger& log,
+                      const std::map<std::string, std::string>& overrides) {
+  return parse_symbolic(read_file(path, log, "SYM", 40), path, tech, log, overrides);
 }
 
 Placement place(const SymCell& cell, const RowTemplate& tpl, const Tech& tech, Logger& log) {
-  (void)log;
-  const Coord cont = tech.rule("Cnt.a"), to_gate = tech.rule("Cnt.f"), in_act = tech.rule("Cnt.c");
-  const Coord act_space = tech.rule("Act.b");
-  const Coord end_ext = std::max(tech.rule("Act.c"), to_gate + cont + in_act);
-  const Coord contacted = 2 * to_gate + cont;  // diffusion between two gates, contacted
-  // Half the Activ spacing at each cell edge, so abutted cells keep Act.b.
-  const Coord edge = snap_up((act_space + 1) / 2, tech.grid());
+  // A gate sits one slot from each neighbouring column: its half length plus
+  // Cnt.f plus half a contact must fit in one site.
+  const Coord max_l = 2 * (tpl.site_width - tech.rule("Cnt.f") - tech.rule("Cnt.a") / 2);
   Placement pl;
   auto place_row = [&](const std::vector<SymItem>& items, std::vector<PlacedItem>& out) {
-    Coord x = edge;
+    int last = 0;                      // last used slot (0: none yet)
     const PlacedItem* prev = nullptr;  // previous device, while its diffusion may be shared
-    bool after_activ = false;          // a new Activ keeps Act.b from the last one
     for (const SymItem& it : items) {
-      PlacedItem p{&it, 0, 0, {}, false};
       if (it.kind == ItemKind::Break) {
-        p.x0 = p.x1 = x;  // an explicit break: the next device starts a new Activ
         prev = nullptr;
-        out.push_back(p);
         continue;
       }
+      PlacedItem p{&it, {}, {}, false};
       if (it.kind == ItemKind::Tap) {
-        if (after_activ) x += act_space;
-        after_activ = true;
-        p.x0 = x;
-        p.x1 = x + it.w;
-        x = p.x1;
+        p.col_slots.push_back(last == 0 ? 1 : last + 2);
+        last = p.col_slots.back();
         prev = nullptr;
         out.push_back(p);
         continue;
       }
-      // Devices: share the diffusion with the previous device when the nets meet.
+      if (it.l > max_l)
+        log.error("PLC", 1, cell.file + ":" + std::to_string(it.line) + ": device '" + it.name + "': l = " + format_um(it.l) +
+                                "u is longer than one site allows (" + format_um(max_l) + "u)");
+      if (it.l % (2 * tech.grid()))
+        log.error("PLC", 2, cell.file + ":" + std::to_string(it.line) + ": device '" + it.name + "': l = " + format_um(it.l) +
+                                "u must be a multiple of " + format_um(2 * tech.grid()) + "u to centre the gate on its track");
       bool share = prev && prev->item->right_end() == it.left_end();
-      Coord g;  // left edge of the first gate
-      if (share) {
-        Coord prev_gate_right = prev->gate_x0.back() + prev->item->l;
-        g = prev_gate_right + contacted;
-        p.x0 = prev_gate_right + contacted / 2;  // the shared diffusion is split at its middle
-        out.back().x1 = p.x0;
-      } else {
-        if (after_activ) x += act_space;
-        p.x0 = x;
-        g = x + end_ext;
-      }
+      int col = share ? last : (last == 0 ? 1 : last + 2);
       p.shares_left = share;
-      after_activ = true;
+      p.col_slots.push_back(col);
       for (int f = 0; f < it.fingers; ++f) {
-        p.gate_x0.push_back(g);
-        g += it.l + (f + 1 < it.fingers ? contacted : 0);
+        p.gate_slots.push_back(col + 1);
+        col += 2;
+        p.col_slots.push_back(col);
       }
-      p.x1 = g + end_ext;
-      x = p.x1;
+      last = col;
       out.push_back(p);
       prev = &out.back();
     }
-    return x;
+    return last;
   };
-  Coord wp = place_row(cell.prow, pl.prow);
-  Coord wn = place_row(cell.nrow, pl.nrow);
-  Coord width = std::max(wp, wn) + edge;
-  pl.width_sites = static_cast<int>((width + tpl.site_width - 1) / tpl.site_width);
+  int lp = place_row(cell.prow, pl.prow);
+  int ln = place_row(cell.nrow, pl.nrow);
+  pl.width_sites = std::max(std::max(lp, ln) + 1, cell.min_sites);
   pl.width = pl.width_sites * tpl.site_width;
   return pl;
 }

@@ -40,30 +40,38 @@ int main() {
   }
   CHECK(bad_cases >= 15);
 
-  // Placement: shared diffusion makes the inverter narrower than with breaks.
+  // Placement on the slot grid: shared diffusion makes the inverter narrower
+  // than the same devices with breaks.
   SymCell inv = load_symbolic(repo_path("tests/cases/sym_good_inv.sym"), tech, log);
   SymCell brk = load_symbolic(repo_path("tests/cases/sym_good_break.sym"), tech, log);
   Placement pi = place(inv, tpl, tech, log), pb = place(brk, tpl, tech, log);
   CHECK(pi.prow.size() == 2 && pi.nrow.size() == 2);
   CHECK(pi.prow[1].shares_left && pi.nrow[1].shares_left);
-  CHECK(!pb.prow[2].shares_left);
+  CHECK(pi.prow[1].col_slots.front() == pi.prow[0].col_slots.back());
+  CHECK(!pb.prow[1].shares_left && !pb.nrow[1].shares_left);
+  // A break starts the next Activ two slots on: 2 x 0.48 - 0.30 >= Act.b.
+  CHECK(pb.prow[1].col_slots.front() == pb.prow[0].col_slots.back() + 2);
+  CHECK(2 * tpl.site_width - (tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c")) >= tech.rule("Act.b"));
   CHECK(pi.width_sites < pb.width_sites);
-  CHECK(pi.width == pi.width_sites * tpl.site_width);
-  // Shared diffusion: the gap between the facing gates is one contacted diffusion.
-  const Coord contacted = 2 * tech.rule("Cnt.f") + tech.rule("Cnt.a");
-  CHECK(pi.prow[1].gate_x0[0] - (pi.prow[0].gate_x0[0] + 130) == contacted);
-  // A break keeps Act.b between the two Activ regions.
-  CHECK(pb.prow[2].x0 - pb.prow[0].x1 >= tech.rule("Act.b"));
-  // Every gate on the grid, inside its Activ.
+  CHECK(pi.width_sites == 6 && pi.width == 6 * tpl.site_width);
+  // Columns and gates alternate; slot 0 and the last slot stay empty.
   for (const Placement* pl : {&pi, &pb})
     for (const auto* row : {&pl->prow, &pl->nrow})
-      for (const PlacedItem& it : *row)
-        for (Coord g : it.gate_x0) CHECK(g % tech.grid() == 0 && g > it.x0 && g < it.x1);
+      for (const PlacedItem& it : *row) {
+        CHECK(it.col_slots.front() >= 1 && it.col_slots.back() < pl->width_sites);
+        for (std::size_t g = 0; g < it.gate_slots.size(); ++g)
+          CHECK(it.gate_slots[g] == it.col_slots[g] + 1 && it.col_slots[g + 1] == it.gate_slots[g] + 1);
+      }
   // nf=2 ends on its left net (Y), so M2 (left Y) shares it.
   Placement pf = place(load_symbolic(repo_path("tests/cases/sym_good_fingers.sym"), tech, log), tpl, tech, log);
-  CHECK(pf.nrow.size() == 2 && pf.nrow[1].shares_left);
-  // Taps keep Act.b between each other.
+  CHECK(pf.nrow.size() == 2 && pf.nrow[1].shares_left && pf.nrow[1].col_slots.front() == 5);
+  // Taps keep two slots between each other.
   Placement pt = place(load_symbolic(repo_path("tests/cases/sym_good_taps.sym"), tech, log), tpl, tech, log);
-  CHECK(pt.prow.size() == 2 && pt.prow[1].x0 - pt.prow[0].x1 >= tech.rule("Act.b"));
+  CHECK(pt.prow.size() == 2 && pt.prow[1].col_slots[0] - pt.prow[0].col_slots[0] == 2);
+  // A gate longer than one site allows is a placement error with file:line.
+  std::string e = check::error_of([&] {
+    place(parse_symbolic("cell L\npin A input\npin Y output\nnet S\nnmos M1 A Y S l=0.8u\n", "long.sym", tech, log), tpl, tech, log);
+  });
+  CHECK_EQ(e, std::string("[ERROR PLC-0001] long.sym:5: device 'M1': l = 0.8u is longer than one site allows (0.58u)"));
   return check::finish("test_symbolic");
 }

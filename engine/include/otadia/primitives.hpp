@@ -47,6 +47,10 @@ struct MosLimits {
 MosLimits mos_limits(const Tech& tech);
 Coord tap_min_length(const Tech& tech);
 
+// Contacts (their lower/left edges) stacked along [lo, hi] of an Activ,
+// centred, on the grid, at Cnt.b spacing with Cnt.c enclosure.
+std::vector<Coord> contact_positions(const Tech& tech, Coord lo, Coord hi);
+
 Cell make_mos_stack(const Tech& tech, const MosStackParams& p, Logger& log);
 Cell make_diode(const Tech& tech, const DiodeParams& p, Logger& log);
 Cell make_tap(const Tech& tech, const TapParams& p, Logger& log);

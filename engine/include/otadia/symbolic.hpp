@@ -29,7 +29,7 @@ struct SymItem {
   ItemKind kind;
   MosType type;         // row: N (bottom) or P (top); for taps: N = ntap, P = ptap
   std::string name;     // device name (empty for break/tap)
-  std::string gate;     // Mos: gate net; Diode: the tied net (gate = left diffusion)
+  std::string gate;     // Mos: gate net; Diode: the tied net (gate = the tied diffusion)
   std::string left, right;  // diffusion nets (Tap: left = the tap's net)
   Coord w = 0, l = 0;
   int fingers = 1;
@@ -45,24 +45,34 @@ struct SymCell {
   std::vector<SymPin> pins;
   std::vector<std::string> nets;  // internal nets
   std::vector<SymItem> prow, nrow;
+  int min_sites = 0;  // 'sites N': the cell is at least N sites wide (fillers)
   bool has_net(const std::string& n) const;
 };
 
-SymCell parse_symbolic(const std::string& text, const std::string& file, const Tech& tech, Logger& log);
-SymCell load_symbolic(const std::string& path, const Tech& tech, Logger& log);
+// `overrides` replace the values of `set` statements (re-sizing without
+// editing the source); naming a value the file does not set is an error.
+SymCell parse_symbolic(const std::string& text, const std::string& file, const Tech& tech, Logger& log,
+                       const std::map<std::string, std::string>& overrides = {});
+SymCell load_symbolic(const std::string& path, const Tech& tech, Logger& log,
+                      const std::map<std::string, std::string>& overrides = {});
 
-// Symbolic placement: every device at its x along its row, shared diffusion
-// where neighbours' facing diffusions carry the same net, a break otherwise.
+// Symbolic placement on the slot grid: slot k is the vertical line
+// x = k x site_width (a Metal2 track). Contacted diffusion columns and gates
+// alternate on slots (column, gate, column, ...), so every contact column and
+// every gate lies on a Metal2 track. Neighbours whose facing diffusions carry
+// the same net share a column; otherwise the next Activ starts two slots on
+// (Act.b). Slot 0 and the last slot stay empty: Activ keeps Act.b across
+// abutted cells.
 struct PlacedItem {
   const SymItem* item;
-  Coord x0, x1;                  // Activ extent (taps and devices); break: the gap
-  std::vector<Coord> gate_x0;    // left edge of each finger's gate
-  bool shares_left = false;      // diffusion shared with the previous device
+  std::vector<int> col_slots;   // contacted columns, left to right (tap: its one slot)
+  std::vector<int> gate_slots;  // one per finger
+  bool shares_left = false;     // first column shared with the previous device
 };
 
 struct Placement {
   std::vector<PlacedItem> prow, nrow;
-  int width_sites = 0;
+  int width_sites = 0;  // cell width in sites
   Coord width = 0;
 };
 

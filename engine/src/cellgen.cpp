@@ -1,0 +1,374 @@
+#include "otadia/cellgen.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <numeric>
+#include <set>
+
+#include "otadia/primitives.hpp"
+
+namespace otadia {
+
+namespace {
+
+const char* kActiv = "Activ.drawing";
+const char* kPoly = "GatPoly.drawing";
+const char* kCont = "Cont.drawing";
+const char* kM1 = "Metal1.drawing";
+const char* kM2 = "Metal2.drawing";
+
+bool overlaps(const Rect& a, const Rect& b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; }
+
+// The vertical frame of a cell, derived from the template and the rules.
+struct Frame {
+  Coord px, py;                // slot pitch (site) and track pitch
+  int j_npad, j_mpad, j_ppad;  // tracks of the n-gate pads, merged pads, p-gate pads
+  int j_top;                   // highest routing track (below the VPHI rail)
+  Coord n_top, n_bottom_min;   // n-row Activ: fixed top, lowest bottom
+  Coord p_bottom, p_top_max;   // p-row Activ: fixed bottom, highest top
+  Coord col_w, m1pad_w, m1pad_h, polypad;
+  Coord m1pad_w_flat, m1pad_long;  // a wide pad: a Via1 high, long enough for M1.d
+  Coord n_col_min, p_col_max;  // column metal limits (rail clearances)
+};
+
+Frame make_frame(const RowTemplate& t, const Tech& tech) {
+  Frame f{};
+  f.px = t.site_width;
+  f.py = t.track_pitch;
+  const Coord cont = tech.rule("Cnt.a"), m1b = tech.rule("M1.b"), end = tech.rule("M1.c1"), encl = tech.rule("Cnt.c");
+  f.col_w = snap_up(std::max({cont + 2 * end, tech.rule("V1.a") + 2 * tech.rule("V1.c1")}), 2 * tech.grid());
+  // Gate pads as narrow as a Via1 with its endcaps (so the tracks' nodes on
+  // the neighbouring slots stay usable), tall enough for M1.d on their own.
+  f.m1pad_w = snap_up(tech.rule("V1.a") + 2 * tech.rule("V1.c1"), 2 * tech.grid());
+  f.m1pad_h = snap_up(static_cast<Coord>(std::ceil(tech.area("M1.d") / static_cast<double>(f.m1pad_w))), 2 * tech.grid());
+  f.polypad = snap_up(cont + 2 * tech.rule("Cnt.d"), 2 * tech.grid());
+  f.m1pad_w_flat = snap_up(tech.rule("V1.a") + 2 * tech.rule("V1.c") + tech.grid(), 2 * tech.grid());
+  f.m1pad_long = snap_up(static_cast<Coord>(std::ceil(tech.area("M1.d") / static_cast<double>(f.m1pad_w_flat))), 2 * tech.grid());
+  // Gate pads: the n-gates' track lies just below the NWell edge, the p-gates'
+  // one track above the mid-row track, merged gates on the mid-row track.
+  f.j_mpad = static_cast<int>((t.nwell_y0 + t.track_pitch / 2) / t.track_pitch);
+  f.j_npad = f.j_mpad - 1;
+  f.j_ppad = f.j_mpad + 1;
+  f.j_top = t.tracks - 1;
+  const Coord y_n = f.j_npad * f.py, y_p = f.j_ppad * f.py;
+  // n-row Activ top: its column metal keeps M1.b below the n pads; Cnt.e and NW.d.
+  f.n_top = std::min({y_n - f.m1pad_h / 2 - m1b + (encl - end), y_n - cont / 2 - tech.rule("Cnt.e"), t.nwell_y0 - tech.rule("NW.d")});
+  f.p_bottom = std::max({y_p + f.m1pad_h / 2 + m1b - (encl - end), y_p + cont / 2 + tech.rule("Cnt.e"), t.nwell_y0 + tech.rule("NW.c")});
+  f.n_col_min = t.vss_y() + t.vss_width / 2 + m1b;
+  f.p_col_max = t.row_height - t.rail_width / 2 - m1b;
+  f.n_bottom_min = f.n_col_min + (encl - end);
+  f.p_top_max = std::min(f.p_col_max - (encl - end), t.psd_y1 - tech.rule("pSD.i"));  // pSD.i encloses the pFET gates
+  f.n_top = snap_down(f.n_top, tech.grid());
+  f.p_bottom = snap_up(f.p_bottom, tech.grid());
+  return f;
+}
+
+// Union-find over terminals of one net that touch each other.
+struct Pieces {
+  std::vector<Terminal> terms;
+  std::vector<std::vector<Rect>> shapes;  // per terminal, its metal
+  std::vector<RouteLayer> layers;
+  void add(const std::string& net, const std::string& what, RouteLayer layer, const Rect& r) {
+    for (std::size_t k = 0; k < terms.size(); ++k)
+      if (terms[k].net == net && layers[k] == layer)
+        for (const Rect& s : shapes[k])
+          if (overlaps(s, r)) {
+            shapes[k].push_back(r);
+            return;
+          }
+    terms.push_back({net, what, {}, false});
+    shapes.push_back({r});
+    layers.push_back(layer);
+  }
+};
+
+}  // namespace
+
+GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Tech& tech, Logger& log) {
+  const Frame f = make_frame(tpl, tech);
+  Placement pl = place(sym, tpl, tech, log);
+  GeneratedCell g;
+  g.width_sites = pl.width_sites;
+  Cell& c = g.cell;
+  c.name = sym.name;
+  const Coord W = pl.width, H = tpl.row_height;
+  const Coord cont = tech.rule("Cnt.a"), end = tech.rule("M1.c1"), gate_ext = tech.rule("Gat.c");
+  auto where = [&](const SymItem& it) { return sym.file + ":" + std::to_string(it.line) + ": "; };
+
+  // Rails, wells and implant from the template.
+  c.add("Metal1.drawing", 0, -tpl.rail_width / 2, W, tpl.rail_width / 2);                 // VPHIB
+  c.add("Metal1.drawing", 0, H - tpl.rail_width / 2, W, H + tpl.rail_width / 2);          // VPHI
+  c.add("Metal1.drawing", 0, tpl.vss_y() - tpl.vss_width / 2, W, tpl.vss_y() + tpl.vss_width / 2);  // VSS
+  c.add("Metal2.drawing", 0, tpl.vdd_y - tpl.vdd_width / 2, W, tpl.vdd_y + tpl.vdd_width / 2);      // VDD
+  c.add("NWell.drawing", 0, tpl.nwell_y0, W, tpl.nwell_y1);
+  bool has_tap = false;
+  for (const auto* row : {&pl.prow, &pl.nrow})
+    for (const PlacedItem& p : *row) has_tap |= p.item->kind == ItemKind::Tap;
+  // The TAP cell leaves pSD out: its n-tap is n+ (pSD.d1 keeps the neighbours' pSD away).
+  if (!has_tap) c.add("pSD.drawing", 0, tpl.psd_y0, W, tpl.psd_y1);
+  c.add("prBoundary.boundary", 0, 0, W, H);
+
+  std::vector<NetShape> fixed;
+  Pieces pieces;
+  auto metal = [&](const std::string& net, const std::string& what, RouteLayer layer, const Rect& r, bool wide = false) {
+    c.rects.push_back(r);
+    fixed.push_back({net, layer, r, wide});
+    pieces.add(net, what, layer, r);
+  };
+  const Rect vphib{kM1, 0, -tpl.rail_width / 2, W, tpl.rail_width / 2};
+  const Rect vphi{kM1, 0, H - tpl.rail_width / 2, W, H + tpl.rail_width / 2};
+  const Rect vss{kM1, 0, tpl.vss_y() - tpl.vss_width / 2, W, tpl.vss_y() + tpl.vss_width / 2};
+  const Rect vdd{kM2, 0, tpl.vdd_y - tpl.vdd_width / 2, W, tpl.vdd_y + tpl.vdd_width / 2};
+  fixed.push_back({"VPHIB", RouteLayer::M1, vphib, true});
+  fixed.push_back({"VPHI", RouteLayer::M1, vphi, true});
+  fixed.push_back({"VSS", RouteLayer::M1, vss, false});
+  fixed.push_back({"VDD", RouteLayer::M2, vdd, false});
+
+  // Devices.
+  struct GateAt {
+    std::string net;
+    Coord l, act_y0, act_y1;
+    bool present = false;
+  };
+  std::map<int, GateAt> ngate, pgate;
+  for (bool prow : {true, false}) {
+    const auto& row = prow ? pl.prow : pl.nrow;
+    for (std::size_t k = 0; k < row.size(); ++k) {
+      const PlacedItem& p = row[k];
+      const SymItem& it = *p.item;
+      if (it.kind == ItemKind::Tap) {
+        const bool ntap = prow;
+        const std::string want = ntap ? "VPHI" : "VSS";
+        if (it.left != want)
+          log.error("CEL", 1, where(it) + (ntap ? "ntap" : "ptap") + " must tie to " + want + " (row template), not " + it.left);
+        const Coord x = p.col_slots[0] * f.px;
+        const Coord y0 = ntap ? tpl.ntap_y0 : tpl.ptap_y0, y1 = ntap ? tpl.ntap_y1 : tpl.ptap_y1;
+        const Coord x0 = x - f.px / 2, x1 = x + f.px / 2;
+        c.add(kActiv, x0, y0, x1, y1);
+        std::vector<Coord> xs = contact_positions(tech, x0, x1);
+        const Coord cy = (y0 + y1) / 2 - cont / 2;
+        for (Coord cx : xs) c.add(kCont, cx, cy, cx + cont, cy + cont);
+        if (ntap) {
+          // Metal over the contacts, merged into the VPHI rail.
+          c.add(kM1, xs.front() - end, cy - end, xs.back() + cont + end, H);
+        } else {
+          // pSD over the p-tap, edge to edge so that abutted TAP cells share it
+          // (pSD.b); the neighbours' n+ Activ keeps its slot-0 margin (pSD.d).
+          c.add("pSD.drawing", 0, y0 - tech.rule("pSD.c1"), W, y1 + tech.rule("pSD.c1"));
+        }
+        continue;
+      }
+      // Activ per device, column to column.
+      const Coord w = it.w;
+      Coord y0 = prow ? f.p_bottom : f.n_top - w, y1 = prow ? f.p_bottom + w : f.n_top;
+      if (prow ? y1 > f.p_top_max : y0 < f.n_bottom_min)
+        log.error("CEL", 2, where(it) + "device '" + it.name + "': w = " + format_um(w) + "u does not fit the " +
+                                (prow ? "p" : "n") + " row (at most " +
+                                format_um(prow ? f.p_top_max - f.p_bottom : f.n_top - f.n_bottom_min) + "u; use nf)");
+      const Coord half_col = (cont + 2 * tech.rule("Cnt.c")) / 2;
+      c.add(kActiv, p.col_slots.front() * f.px - half_col, y0, p.col_slots.back() * f.px + half_col, y1);
+      if (it.type == MosType::P && prow == false) log.error("CEL", 3, where(it) + "a pMOS in the n row");
+      for (std::size_t gi = 0; gi < p.gate_slots.size(); ++gi) {
+        auto& gm = prow ? pgate : ngate;
+        gm[p.gate_slots[gi]] = GateAt{it.gate, it.l, y0, y1, true};
+      }
+      // Columns: contacts over the narrower of the devices that share it.
+      for (std::size_t ci = 0; ci < p.col_slots.size(); ++ci) {
+        if (ci == 0 && p.shares_left) continue;  // drawn by the previous device
+        Coord cy0 = y0, cy1 = y1;
+        if (ci + 1 == p.col_slots.size() && k + 1 < row.size() && row[k + 1].shares_left) {
+          const Coord w2 = row[k + 1].item->w;
+          if (prow)
+            cy1 = std::min(cy1, f.p_bottom + w2);
+          else
+            cy0 = std::max(cy0, f.n_top - w2);
+        }
+        const std::string net = ci % 2 == 0 ? it.left : it.right;
+        const Coord x = p.col_slots[ci] * f.px;
+        std::vector<Coord> ys = contact_positions(tech, cy0, cy1);
+        for (Coord y : ys) c.add(kCont, x - cont / 2, y, x + cont / 2, y + cont);
+        Rect m{kM1, x - f.col_w / 2, ys.front() - end, x + f.col_w / 2, ys.back() + cont + end};
+        // Enough area on its own (M1.d), growing away from the gate pads.
+        const Coord need = snap_up(static_cast<Coord>(std::ceil(tech.area("M1.d") / static_cast<double>(f.col_w))), tech.grid());
+        if (m.height() < need) {
+          if (prow)
+            m.y1 = std::min(f.p_col_max, m.y0 + need);
+          else
+            m.y0 = std::max(f.n_col_min, m.y1 - need);
+        }
+        // Reach over one whole track node, when the column's limits allow, so
+        // that a Via1 lands inside it (the router's and the block router's).
+        {
+          const Coord lo = prow ? f.p_bottom + (tech.rule("Cnt.c") - end) : f.n_col_min;
+          const Coord hi = prow ? f.p_col_max : f.n_top - (tech.rule("Cnt.c") - end);
+          const Coord half = snap_up(tech.rule("V1.a") + 2 * tech.rule("V1.c"), tech.grid()) / 2;
+          Coord best = -1;
+          for (int j = 0; j <= f.j_top; ++j) {
+            const Coord y = j * f.py;
+            if (y - half < lo || y + half > hi) continue;
+            if (best < 0 || std::llabs(y - (m.y0 + m.y1) / 2) < std::llabs(best - (m.y0 + m.y1) / 2)) best = y;
+          }
+          if (best >= 0) {
+            m.y0 = std::min(m.y0, best - half);
+            m.y1 = std::max(m.y1, best + half);
+          }
+        }
+        // Columns on a rail's net reach the rail directly.
+        if (prow && net == "VPHI") m.y1 = vphi.y0;
+        if (!prow && net == "VSS") m.y0 = vss.y1;
+        metal(net, "diffusion column of " + it.name + " (" + net + ")", RouteLayer::M1, m);
+      }
+    }
+  }
+
+  // Gates: one poly line per slot and row; a p and an n gate of the same net
+  // on one slot share a line and one pad on the mid-row track.
+  std::set<int> slots;
+  for (auto& kv : ngate) slots.insert(kv.first);
+  for (auto& kv : pgate) slots.insert(kv.first);
+  // Separate n and p pads are tall (they leave the neighbouring slots' nodes
+  // on their track free); a merged pad on the mid-row track is wide instead, so
+  // the tracks just above and below it stay open for wires crossing the cell.
+  auto pad = [&](Coord x, int j, const std::string& net, const std::string& what, bool wide) {
+    const Coord y = j * f.py;
+    const Coord hw = (wide ? f.m1pad_long : f.m1pad_w) / 2, hh = (wide ? f.m1pad_w_flat : f.m1pad_h) / 2;
+    c.add(kPoly, x - f.polypad / 2, y - f.polypad / 2, x + f.polypad / 2, y + f.polypad / 2);
+    c.add(kCont, x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2);
+    metal(net, what, RouteLayer::M1, Rect{kM1, x - hw, y - hh, x + hw, y + hh});
+  };
+  for (int s : slots) {
+    const Coord x = s * f.px;
+    GateAt n = ngate.count(s) ? ngate[s] : GateAt{};
+    GateAt p = pgate.count(s) ? pgate[s] : GateAt{};
+    if (n.present && p.present && n.net == p.net && n.l == p.l) {
+      c.add(kPoly, x - n.l / 2, n.act_y0 - gate_ext, x + n.l / 2, p.act_y1 + gate_ext);
+      pad(x, f.j_mpad, n.net, "gate pad (" + n.net + ")", true);
+      continue;
+    }
+    if (n.present) {
+      c.add(kPoly, x - n.l / 2, n.act_y0 - gate_ext, x + n.l / 2, f.j_npad * f.py);
+      pad(x, f.j_npad, n.net, "n gate pad (" + n.net + ")", false);
+    }
+    if (p.present) {
+      c.add(kPoly, x - p.l / 2, f.j_ppad * f.py, x + p.l / 2, p.act_y1 + gate_ext);
+      pad(x, f.j_ppad, p.net, "p gate pad (" + p.net + ")", false);
+    }
+  }
+
+  // Terminals and their track nodes.
+  // Signal nets are wired first (they have few ways through); a supply net
+  // grows from its rail, so each of its pads takes the nearest way there.
+  RouteProblem pb;
+  pb.pitch_x = f.px;
+  pb.pitch_y = f.py;
+  pb.i_min = 1;
+  pb.i_max = pl.width_sites - 1;
+  pb.j_min = 0;
+  pb.j_max = f.j_top;
+  Router router(tech, log);
+  // Rails join the pieces of the nets that use them (merging with the columns
+  // that already reach them). VPHI and VDD lie beyond the top track: they are
+  // reached from it through a short stub, one wire wide.
+  std::set<std::string> used;
+  for (const Terminal& t : pieces.terms) used.insert(t.net);
+  struct RailDef {
+    const char* net;
+    RouteLayer layer;
+    Rect r;
+    bool stub;
+  };
+  const RailDef rails[] = {{"VPHIB", RouteLayer::M1, vphib, false},
+                           {"VSS", RouteLayer::M1, vss, false},
+                           {"VPHI", RouteLayer::M1, vphi, true},
+                           {"VDD", RouteLayer::M2, vdd, true}};
+  for (const RailDef& rd : rails)
+    if (used.count(rd.net)) pieces.add(rd.net, std::string(rd.net) + " rail", rd.layer, rd.r);
+  for (std::size_t k = 0; k < pieces.terms.size(); ++k) {
+    Terminal t = pieces.terms[k];
+    for (int i = pb.i_min; i <= pb.i_max; ++i)
+      for (int j = pb.j_min; j <= pb.j_max; ++j) {
+        GridNode n{pieces.layers[k], i, j};
+        Rect nr = router.node_rect(n, f.px, f.py);
+        bool touch = false, inside = false;
+        for (const Rect& s : pieces.shapes[k]) {
+          touch |= overlaps(nr, s);
+          inside |= nr.x0 >= s.x0 && nr.x1 <= s.x1 && nr.y0 >= s.y0 && nr.y1 <= s.y1;
+        }
+        if (touch) t.access.push_back({n, Rect{"", 0, 0, 0, 0}, inside});
+      }
+    for (const RailDef& rd : rails) {
+      if (!rd.stub || t.net != rd.net || pieces.layers[k] != rd.layer) continue;
+      if (std::none_of(pieces.shapes[k].begin(), pieces.shapes[k].end(), [&](const Rect& s) { return overlaps(s, rd.r); })) continue;
+      t.what = std::string(rd.net) + " rail";
+      for (int i = pb.i_min; i <= pb.i_max; ++i) {
+        GridNode n{rd.layer, i, f.j_top};
+        Rect nr = router.node_rect(n, f.px, f.py);
+        const Coord half = (rd.layer == RouteLayer::M1 ? nr.y1 - nr.y0 : nr.x1 - nr.x0) / 2;
+        t.access.push_back({n, Rect{nr.layer, i * f.px - half, nr.y1, i * f.px + half, rd.r.y0}, false});
+      }
+    }
+    pb.terminals.push_back(t);
+  }
+  // Signal pins keep a Via1 landing free for the block router.
+  std::set<std::string> pinned;
+  for (const SymPin& sp : sym.pins)
+    if (sp.dir == PinDir::Input || sp.dir == PinDir::Output || sp.dir == PinDir::Inout)
+      for (Terminal& t : pb.terminals)
+        if (t.net == sp.name && !pinned.count(sp.name) && t.what.find("rail") == std::string::npos &&
+            std::any_of(t.access.begin(), t.access.end(), [](const Access& a) { return a.inside; })) {
+          t.keep_accessible = true;
+          pinned.insert(sp.name);
+        }
+  std::stable_sort(pb.terminals.begin(), pb.terminals.end(), [](const Terminal& a, const Terminal& b) {
+    auto rank = [](const Terminal& t) {
+      bool supply = t.net == "VPHI" || t.net == "VPHIB" || t.net == "VSS" || t.net == "VDD";
+      bool is_rail = t.what.find(" rail") != std::string::npos;
+      return supply ? (is_rail ? 1 : 2) : 0;
+    };
+    return rank(a) < rank(b);
+  });
+  pb.fixed = fixed;
+  RouteResult rr = router.route(pb);
+  g.failures = rr.failures;
+  for (const Rect& r : rr.shapes) c.rects.push_back(r);
+
+  // Pins: labels on the kit's text layers, pin shapes inside the metal.
+  for (const SymPin& sp : sym.pins) {
+    CellPin cp{sp.name, sp.dir, kM1, {}, 0, 0};
+    if (sp.name == "VPHI" || sp.name == "VPHIB" || sp.name == "VSS" || sp.name == "VDD") {
+      const Rect& r = sp.name == "VPHI" ? vphi : sp.name == "VPHIB" ? vphib : sp.name == "VSS" ? vss : vdd;
+      cp.layer = r.layer;
+      cp.shape = r;
+      // Pin shapes stay inside the cell for the supplies on the row edges.
+      if (sp.name == "VPHI") cp.shape.y1 = H;
+      if (sp.name == "VPHIB") cp.shape.y0 = 0;
+      if (sp.name == "VDD") cp.shape.y1 = H;
+      cp.x = W / 2;
+      cp.y = (cp.shape.y0 + cp.shape.y1) / 2;
+    } else {
+      auto it = std::find_if(rr.pin_access.begin(), rr.pin_access.end(), [&](const auto& a) { return a.first == sp.name; });
+      if (it == rr.pin_access.end()) continue;  // reported as a failure by the router
+      cp.x = it->second.i * f.px;
+      cp.y = it->second.j * f.py;
+      for (std::size_t k = 0; k < pieces.terms.size(); ++k)
+        if (pieces.terms[k].net == sp.name)
+          for (const Rect& s : pieces.shapes[k])
+            if (cp.x >= s.x0 && cp.x <= s.x1 && cp.y >= s.y0 && cp.y <= s.y1) cp.shape = s;
+      if (cp.shape.layer.empty()) cp.shape = router.node_rect(it->second, f.px, f.py);
+    }
+    const bool m2 = cp.layer == kM2;
+    c.add(m2 ? "Metal2.pin" : "Metal1.pin", cp.shape.x0, cp.shape.y0, cp.shape.x1, cp.shape.y1);
+    c.label(m2 ? "Metal2.text" : "Metal1.text", cp.x, cp.y, sp.name);
+    g.pins.push_back(cp);
+  }
+  return g;
+}
+
+std::string route_report(const GeneratedCell& g) {
+  std::string out;
+  for (const RouteFailure& f : g.failures)
+    out += g.cell.name + ": net '" + f.net + "' not routed: " + f.reason + " (" + f.detail + ")\n";
+  return out;
+}
+
+}  // namespace otadia

@@ -1,0 +1,315 @@
+#include "otadia/router.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <cmath>
+#include <map>
+#include <queue>
+#include <set>
+#include <tuple>
+
+namespace otadia {
+
+namespace {
+
+double gap(const Rect& a, const Rect& b) {
+  double dx = static_cast<double>(std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1}));
+  double dy = static_cast<double>(std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1}));
+  return std::sqrt(dx * dx + dy * dy);
+}
+
+bool empty(const Rect& r) { return r.x0 == r.x1 && r.y0 == r.y1; }
+
+using Key = std::tuple<int, int, int>;  // layer, i, j
+Key key(const GridNode& n) { return {static_cast<int>(n.layer), n.i, n.j}; }
+GridNode node_of(const Key& k) { return {static_cast<RouteLayer>(std::get<0>(k)), std::get<1>(k), std::get<2>(k)}; }
+
+}  // namespace
+
+Router::Router(const Tech& tech, Logger& log)
+    : tech_(tech),
+      log_(log),
+      // Wires as wide as a Via1 with its enclosure (V1.c, M2.c): a via lands anywhere.
+      m1_w_(snap_up(tech.rule("V1.a") + 2 * tech.rule("V1.c"), tech.grid())),
+      m2_w_(snap_up(std::max(tech.rule("M2.a"), tech.rule("V1.a") + 2 * tech.rule("M2.c")) + tech.grid(), 2 * tech.grid())),
+      via_(tech.rule("V1.a")),
+      via_end_(std::max(tech.rule("V1.c1"), tech.rule("M2.c1"))),
+      m1_space_(tech.rule("M1.b")),
+      m1_wide_space_(tech.rule("M1.e")),
+      m2_space_(tech.rule("M2.b")) {}
+
+// A node is a via landing: along its layer's direction it carries the Via1
+// endcap, across it the wire width.
+Rect Router::node_rect(const GridNode& n, Coord px, Coord py) const {
+  Coord x = n.i * px, y = n.j * py;
+  Coord end = via_ / 2 + via_end_;
+  if (n.layer == RouteLayer::M1) return Rect{"Metal1.drawing", x - end, y - m1_w_ / 2, x + end, y + m1_w_ / 2};
+  return Rect{"Metal2.drawing", x - m2_w_ / 2, y - end, x + m2_w_ / 2, y + end};
+}
+
+Rect Router::edge_rect(const GridNode& a, const GridNode& b, Coord px, Coord py) const {
+  Rect ra = node_rect(a, px, py), rb = node_rect(b, px, py);
+  return Rect{ra.layer, std::min(ra.x0, rb.x0), std::min(ra.y0, rb.y0), std::max(ra.x1, rb.x1), std::max(ra.y1, rb.y1)};
+}
+
+Rect Router::via_rect(int i, int j, Coord px, Coord py) const {
+  Coord x = i * px, y = j * py;
+  return Rect{"Via1.drawing", x - via_ / 2, y - via_ / 2, x + via_ / 2, y + via_ / 2};
+}
+
+RouteResult Router::route(const RouteProblem& pb) const {
+  RouteResult res;
+  std::vector<NetShape> fixed = pb.fixed;  // grows as nets are wired
+
+  // Shapes of other nets keep the space rule; shapes of the same net either
+  // touch the new piece or keep it too (a same-net gap is a notch).
+  auto clear_of_others = [&](const Rect& r, RouteLayer layer, const std::string& net,
+                             const std::vector<NetShape>& shapes) {
+    for (const NetShape& s : shapes) {
+      if (s.layer != layer || (s.keepout && s.net == net)) continue;
+      double need = static_cast<double>(layer == RouteLayer::M2 ? m2_space_ : s.wide ? m1_wide_space_ : m1_space_);
+      double g = gap(r, s.r);
+      if (s.net == net ? (g > 0 && g < need) : g < need) return false;
+    }
+    return true;
+  };
+  auto in_range = [&](int i, int j) { return i >= pb.i_min && i <= pb.i_max && j >= pb.j_min && j <= pb.j_max; };
+
+  // Keep one Via1 landing of every cell pin free: reserve its Metal2 node for
+  // the pin's net before any net is wired.
+  std::vector<NetShape> reserved;
+  for (const Terminal& t : pb.terminals) {
+    if (!t.keep_accessible) continue;
+    bool found = false;
+    for (const Access& a : t.access) {
+      if (a.node.layer != RouteLayer::M1 || !empty(a.stub) || !a.inside) continue;
+      GridNode up{RouteLayer::M2, a.node.i, a.node.j};
+      if (!in_range(up.i, up.j) || !clear_of_others(node_rect(a.node, pb.pitch_x, pb.pitch_y), RouteLayer::M1, t.net, fixed) ||
+          !clear_of_others(node_rect(up, pb.pitch_x, pb.pitch_y), RouteLayer::M2, t.net, fixed))
+        continue;
+      reserved.push_back({t.net, RouteLayer::M2, node_rect(up, pb.pitch_x, pb.pitch_y), false, true});
+      res.pin_access.push_back({t.net, a.node});
+      found = true;
+      break;
+    }
+    if (!found) res.failures.push_back({t.net, "pin inaccessible", t.what + " has no free Via1 landing on a track"});
+  }
+  if (!res.ok()) return res;
+  for (const NetShape& s : reserved) fixed.push_back(s);
+
+  // Nets in order of first appearance; within a net, terminals in order.
+  std::vector<std::string> nets;
+  for (const Terminal& t : pb.terminals)
+    if (std::find(nets.begin(), nets.end(), t.net) == nets.end()) nets.push_back(t.net);
+
+  for (const std::string& net : nets) {
+    std::vector<const Terminal*> terms;
+    for (const Terminal& t : pb.terminals)
+      if (t.net == net) terms.push_back(&t);
+    if (terms.size() < 2) continue;
+
+    auto node_ok = [&](const GridNode& n) {
+      return in_range(n.i, n.j) && clear_of_others(node_rect(n, pb.pitch_x, pb.pitch_y), n.layer, net, fixed);
+    };
+    // (The net's own finished pieces join `fixed` path by path, below.)
+    // A node with a stub is drawn together with its stub: check them as one piece.
+    std::map<Key, Rect> stub_of;
+    for (const Terminal* t : terms)
+      for (const Access& a : t->access)
+        if (!empty(a.stub)) stub_of[key(a.node)] = a.stub;
+    auto with_stub = [&](Rect r, const GridNode& n) {
+      auto it = stub_of.find(key(n));
+      if (it == stub_of.end()) return r;
+      r.x0 = std::min(r.x0, it->second.x0);
+      r.y0 = std::min(r.y0, it->second.y0);
+      r.x1 = std::max(r.x1, it->second.x1);
+      r.y1 = std::max(r.y1, it->second.y1);
+      return r;
+    };
+    auto piece_ok = [&](const Rect& r, const GridNode& n) { return clear_of_others(with_stub(r, n), n.layer, net, fixed); };
+    auto usable_access = [&](const Terminal& t) {
+      std::vector<Access> out;
+      for (const Access& a : t.access)
+        if (in_range(a.node.i, a.node.j) && piece_ok(node_rect(a.node, pb.pitch_x, pb.pitch_y), a.node)) out.push_back(a);
+      return out;
+    };
+
+    std::vector<std::vector<Access>> acc;
+    bool fail = false;
+    for (const Terminal* t : terms) {
+      acc.push_back(usable_access(*t));
+      if (acc.back().empty()) {
+        res.failures.push_back({net, "pin inaccessible", t->what + " touches no usable track node"});
+        fail = true;
+      }
+    }
+    if (fail) continue;
+
+    std::set<Key> tree;
+    std::vector<bool> joined(terms.size(), false);
+    std::vector<Rect> net_rects;
+    std::size_t drawn = 0;  // net_rects already added to `fixed`
+    // A joined terminal brings all its stub-less nodes into the tree: its own
+    // metal already connects them.
+    auto join = [&](std::size_t k, const Access& a) {
+      joined[k] = true;
+      tree.insert(key(a.node));
+      if (!empty(a.stub)) net_rects.push_back(a.stub);
+      net_rects.push_back(node_rect(a.node, pb.pitch_x, pb.pitch_y));
+      for (const Access& other : acc[k])
+        if (empty(other.stub)) tree.insert(key(other.node));
+    };
+    // Any access node of the first terminal may start the tree; its stub is
+    // drawn if a path leaves from it.
+    std::map<Key, Rect> start_stub;
+    joined[0] = true;
+    for (const Access& a : acc[0]) {
+      tree.insert(key(a.node));
+      start_stub.emplace(key(a.node), a.stub);
+    }
+    std::set<Key> drawn_start;
+    auto draw_start = [&](const Key& k) {
+      auto it = start_stub.find(k);
+      if (it == start_stub.end() || !drawn_start.insert(k).second) return;
+      if (!empty(it->second)) net_rects.push_back(it->second);
+      net_rects.push_back(node_rect(node_of(k), pb.pitch_x, pb.pitch_y));
+    };
+
+    for (std::size_t round = 1; round < terms.size(); ++round) {
+      // Terminals already touched by the tree are joined for free.
+      for (std::size_t k = 0; k < terms.size(); ++k)
+        if (!joined[k])
+          for (const Access& a : acc[k])
+            if (tree.count(key(a.node)) && !start_stub.count(key(a.node))) {
+              join(k, a);
+              break;
+            }
+      std::map<Key, std::size_t> target;  // access node -> terminal index
+      for (std::size_t k = 0; k < terms.size(); ++k)
+        if (!joined[k])
+          for (const Access& a : acc[k]) target.emplace(key(a.node), k);
+      if (target.empty()) break;
+
+      // Dijkstra from the whole tree; a via costs more than a step along a track.
+      std::map<Key, int> dist;
+      std::map<Key, Key> from;
+      using Item = std::pair<int, Key>;
+      std::priority_queue<Item, std::vector<Item>, std::greater<Item>> q;
+      for (const Key& k : tree) {
+        dist[k] = 0;
+        q.push({0, k});
+      }
+      Key hit{};
+      bool found = false;
+      while (!q.empty()) {
+        auto [d, k] = q.top();
+        q.pop();
+        if (d != dist[k]) continue;
+        if (target.count(k)) {
+          hit = k;
+          found = true;
+          break;
+        }
+        GridNode n = node_of(k);
+        std::vector<std::pair<GridNode, int>> next;
+        if (n.layer == RouteLayer::M1) {
+          next.push_back({{RouteLayer::M1, n.i - 1, n.j}, 1});
+          next.push_back({{RouteLayer::M1, n.i + 1, n.j}, 1});
+        } else {
+          next.push_back({{RouteLayer::M2, n.i, n.j - 1}, 1});
+          next.push_back({{RouteLayer::M2, n.i, n.j + 1}, 1});
+        }
+        next.push_back({{n.layer == RouteLayer::M1 ? RouteLayer::M2 : RouteLayer::M1, n.i, n.j}, 3});
+        for (auto& [m, cost] : next) {
+          // Along a track the piece drawn is the edge (it covers both nodes);
+          // a via draws the node on the other layer.
+          if (!in_range(m.i, m.j)) continue;
+          // An edge leaving a stub node is drawn with that stub too.
+          if (!piece_ok(m.layer == n.layer ? with_stub(edge_rect(n, m, pb.pitch_x, pb.pitch_y), n)
+                                           : node_rect(m, pb.pitch_x, pb.pitch_y),
+                        m))
+            continue;
+          Key mk = key(m);
+          int nd = d + cost;
+          auto it = dist.find(mk);
+          if (it != dist.end() && it->second <= nd) continue;
+          dist[mk] = nd;
+          from[mk] = k;
+          q.push({nd, mk});
+        }
+      }
+      if (!found) {
+        if (std::getenv("OTADIA_ROUTER_TRACE")) {
+          for (const auto& kv : dist) {
+            GridNode n = node_of(kv.first);
+            std::fprintf(stderr, "  reached %s (%d,%d)\n", n.layer == RouteLayer::M1 ? "M1" : "M2", n.i, n.j);
+          }
+          for (const auto& kv : target) {
+            GridNode n = node_of(kv.first);
+            std::fprintf(stderr, "  target %s (%d,%d)\n", n.layer == RouteLayer::M1 ? "M1" : "M2", n.i, n.j);
+          }
+        }
+        std::size_t k = target.begin()->second;
+        // Name the reason: a pin whose every landing is sealed has no Via1 landing.
+        bool any_exit = false;
+        for (const Access& a : acc[k]) {
+          GridNode other{a.node.layer == RouteLayer::M1 ? RouteLayer::M2 : RouteLayer::M1, a.node.i, a.node.j};
+          if (node_ok(other)) any_exit = true;
+          for (int di : {-1, 1}) {
+            GridNode side = a.node.layer == RouteLayer::M1 ? GridNode{RouteLayer::M1, a.node.i + di, a.node.j}
+                                                           : GridNode{RouteLayer::M2, a.node.i, a.node.j + di};
+            if (node_ok(side) && clear_of_others(edge_rect(a.node, side, pb.pitch_x, pb.pitch_y), a.node.layer, net, fixed))
+              any_exit = true;
+          }
+        }
+        res.failures.push_back({net, any_exit ? "blocked track" : "no Via1 landing",
+                                "no path on the tracks to " + terms[k]->what});
+        fail = true;
+        break;
+      }
+      std::size_t k = target[hit];
+      for (const Access& a : acc[k])
+        if (key(a.node) == hit) join(k, a);
+      // Walk back to the tree, drawing wires and vias.
+      Key cur = hit;
+      while (from.count(cur)) {
+        Key prev = from[cur];
+        GridNode a = node_of(prev), b = node_of(cur);
+        tree.insert(cur);
+        if (a.layer == b.layer) {
+          net_rects.push_back(edge_rect(a, b, pb.pitch_x, pb.pitch_y));
+        } else {
+          net_rects.push_back(node_rect(a, pb.pitch_x, pb.pitch_y));
+          net_rects.push_back(node_rect(b, pb.pitch_x, pb.pitch_y));
+          res.shapes.push_back(via_rect(a.i, a.j, pb.pitch_x, pb.pitch_y));
+        }
+        cur = prev;
+      }
+      draw_start(cur);
+      tree.insert(hit);
+      net_rects.push_back(node_rect(node_of(hit), pb.pitch_x, pb.pitch_y));
+      // The finished path is metal now: later paths of this net keep clear of it
+      // (or touch it), and so do other nets.
+      for (; drawn < net_rects.size(); ++drawn)
+        fixed.push_back({net, net_rects[drawn].layer == "Metal1.drawing" ? RouteLayer::M1 : RouteLayer::M2, net_rects[drawn], false});
+    }
+    if (fail) continue;
+    for (std::size_t k = 0; k < terms.size(); ++k)
+      if (!joined[k]) {
+        res.failures.push_back({net, "blocked track", "no path on the tracks to " + terms[k]->what});
+        fail = true;
+      }
+    if (fail) continue;
+    for (const Rect& r : net_rects) {
+      res.shapes.push_back(r);
+      res.net_shapes.push_back({net, r});
+    }
+    for (; drawn < net_rects.size(); ++drawn)
+      fixed.push_back({net, net_rects[drawn].layer == "Metal1.drawing" ? RouteLayer::M1 : RouteLayer::M2, net_rects[drawn], false});
+  }
+  for (const RouteFailure& f : res.failures) log_.warn("RTR", 1, "net '" + f.net + "': " + f.reason + ": " + f.detail);
+  return res;
+}
+
+}  // namespace otadia
