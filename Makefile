@@ -12,8 +12,12 @@ KLAYOUT_PATH_OTADIA := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(CURDIR)/python
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all engine primitives test clean tools
-all: engine primitives
+CELL_NAMES := $(sort $(notdir $(wildcard cells/*)))
+CELLS_STAMP := $(BUILD)/cells/.stamp
+ARRAYS_STAMP := $(BUILD)/arrays/.stamp
+
+.PHONY: all engine primitives cells arrays test clean tools
+all: engine primitives cells arrays
 
 tools: $(BUILD)/.tools-ok
 $(BUILD)/.tools-ok: checks/ensure_tools.sh
@@ -29,12 +33,28 @@ primitives: engine $(BUILD)/sweep/sweep.gds
 $(BUILD)/sweep/sweep.gds: checks/primitive_sweep.py $(LIB)
 	@klayout -zz -r checks/primitive_sweep.py -rd out=$(BUILD)/sweep
 
+# Every library cell from its symbolic source (a cell that cannot be routed
+# stops the build with the router's report, and no GDS is left for it).
+cells: engine $(CELLS_STAMP)
+$(CELLS_STAMP): $(wildcard cells/*/*.sym) template/row.tmpl $(OTADIA)
+	@mkdir -p $(BUILD)/cells
+	@set -e; for c in $(CELL_NAMES); do $(OTADIA) cell cells/$$c/$$c.sym -o $(BUILD)/cells/$$c.gds 2>&1 | grep -v INFO || true; \
+	  test -f $(BUILD)/cells/$$c.gds || { echo "cell $$c was not generated"; exit 1; }; done
+	@touch $@
+
+# Cells between TAPs, the abutment array, and the LVS wrappers.
+arrays: cells $(ARRAYS_STAMP)
+$(ARRAYS_STAMP): $(CELLS_STAMP) checks/cell_arrays.py $(wildcard cells/*/*.cdl)
+	@klayout -zz -r checks/cell_arrays.py -rd cells=$(BUILD)/cells -rd out=$(BUILD)/arrays
+	@touch $@
+
 # ---- checks -------------------------------------------------------------
-CHECKS := unit_tests pcell_wrapper sweep_drc sweep_lvs fault_drc_narrow fault_lvs_nocont
+CHECKS := unit_tests pcell_wrapper sweep_drc sweep_lvs fault_drc_narrow fault_lvs_nocont \
+  cells_drc_contexts cells_drc_array $(addprefix lvs_,$(CELL_NAMES)) fault_inv_diode_lvs area_table
 RUN := checks/run_check.sh
 
 test: engine
-	@rm -rf $(BUILD)/results
+	@rm -rf $(BUILD)/results $(BUILD)/reports
 	@$(MAKE) -j $(JOBS) -k $(addprefix check-,$(CHECKS)); true
 	@checks/summary.sh $(CHECKS)
 
@@ -59,6 +79,28 @@ check-fault_drc_narrow:
 check-fault_lvs_nocont:
 	@$(RUN) fault_lvs_nocont bash -c 'klayout -zz -r checks/primitive_sweep.py -rd out=$(BUILD)/faults/nocont -rd damage=nocont && \
 	  checks/kit_lvs.py $(BUILD)/faults/nocont/sweep.gds $(BUILD)/faults/nocont/sweep.cdl $(BUILD)/checks/fault_lvs_nocont --topcell SWEEP --expect-fail'
+
+check-cells_drc_contexts: arrays
+	@$(RUN) cells_drc_contexts checks/kit_drc.py $(BUILD)/arrays/contexts.gds $(BUILD)/checks/cells_drc_contexts
+
+check-cells_drc_array: arrays
+	@$(RUN) cells_drc_array checks/kit_drc.py $(BUILD)/arrays/array.gds $(BUILD)/checks/cells_drc_array
+
+check-lvs_%: arrays
+	@$(RUN) lvs_$* checks/kit_lvs.py $(BUILD)/arrays/lvs/$*.gds $(BUILD)/arrays/lvs/$*.cdl $(BUILD)/checks/lvs_$* \
+	  --topcell LVS_$(shell echo $* | tr a-z A-Z)
+
+# Planted fault: the INV with its D1 diode's gate contact removed must fail LVS.
+FAULT_INV := $(BUILD)/faults/inv_diode
+check-fault_inv_diode_lvs: cells
+	@$(RUN) fault_inv_diode_lvs bash -c 'rm -rf $(FAULT_INV) && mkdir -p $(FAULT_INV)/cells && \
+	  cp $(BUILD)/cells/tap.gds $(FAULT_INV)/cells/ && \
+	  klayout -zz -r checks/damage_cell.py -rd in=$(BUILD)/cells/inv_x1.gds -rd out=$(FAULT_INV)/cells/inv_x1.gds -rd damage=diode_cont && \
+	  klayout -zz -r checks/cell_arrays.py -rd cells=$(FAULT_INV)/cells -rd out=$(FAULT_INV)/arrays && \
+	  checks/kit_lvs.py $(FAULT_INV)/arrays/lvs/inv_x1.gds $(FAULT_INV)/arrays/lvs/inv_x1.cdl $(FAULT_INV)/lvs --topcell LVS_INV_X1 --expect-fail'
+
+check-area_table: cells
+	@$(RUN) area_table bash -c 'mkdir -p $(BUILD)/reports && klayout -zz -r checks/area_table.py -rd cells=$(BUILD)/cells -rd out=$(BUILD)/reports/area.txt'
 
 clean:
 	rm -rf $(BUILD)

@@ -126,27 +126,50 @@ ly.write(os.path.join(out_dir, "array.gds"))
 print(f"cell_arrays: {len(pairs)} abutted pairs in {len(rows)} rows")
 
 # ---- LVS wrappers ------------------------------------------------------------------
-for n in names:
-    ly, lib = load_library()
-    c = lib[n]
-    cdl = os.path.join(repo, "cells", n, n + ".cdl")
-    text = open(cdl).read()
+def hand_cdl(n):
+    path = os.path.join(repo, "cells", n, n + ".cdl")
+    text = open(path).read()
     m = re.search(r"^\.SUBCKT\s+(\S+)\s+(.*)$", text, re.M | re.I)
     if not m:
-        fail(f"{cdl}: no .SUBCKT line")
-    ports = m.group(2).split()
-    wrap = ly.create_cell(f"LVS_{c.name}")
-    place(wrap, lib["tap"], 0, 0)
-    place(wrap, c, tw, 0)
-    place(wrap, lib["tap"], tw + width(c, ly), 0)
-    # Only the wrapper and what it uses: other cells are not written.
-    for other in [x for x in ly.each_cell() if x.cell_index() not in (wrap.cell_index(), c.cell_index(), lib["tap"].cell_index())]:
+        fail(f"{path}: no .SUBCKT line")
+    has_devices = re.search(r"^[MX]", text, re.M | re.I) is not None
+    return path, text, m.group(1), m.group(2).split(), has_devices
+
+
+for n in names:
+    ly, lib = load_library()
+    path, text, sub, ports, has_devices = hand_cdl(n)
+    # A cell without devices has nothing to compare on its own: it is checked
+    # carrying the rails, the NWell and the substrate from an INV_X1 to a TAP
+    # (TAP | cell | TAP for logic cells, INV_X1 | cell [| TAP] otherwise).
+    if has_devices:
+        row = ["tap", n, "tap"]
+    elif n == "tap":
+        row = ["inv_x1", "tap"]
+    else:
+        row = ["inv_x1", n, "tap"]
+    wrap = ly.create_cell(f"LVS_{lib[n].name}")
+    x = 0
+    for part in row:
+        place(wrap, lib[part], x, 0)
+        x += width(lib[part], ly)
+    keep = {wrap.cell_index()} | {lib[p].cell_index() for p in row}
+    for other in [c for c in ly.each_cell() if c.cell_index() not in keep]:
         ly.delete_cell(other.cell_index())
     ly.write(os.path.join(out_dir, "lvs", n + ".gds"))
+    supplies = ["VPHI", "VPHIB", "VSS", "VDD"]
     with open(os.path.join(out_dir, "lvs", n + ".cdl"), "w") as f:
-        f.write(f"* LVS wrapper: TAP + {c.name} + TAP; the cell is its hand CDL {cdl}\n")
-        f.write(text + "\n")
-        f.write(".SUBCKT TAP VPHI VPHIB VSS VDD\n.ENDS TAP\n" if n != "tap" else "")
-        f.write(f".SUBCKT LVS_{c.name} {' '.join(ports)}\n")
-        f.write(f"XL VPHI VPHIB VSS VDD TAP\nXC {' '.join(ports)} {c.name}\nXR VPHI VPHIB VSS VDD TAP\n")
-        f.write(f".ENDS LVS_{c.name}\n")
+        f.write(f"* LVS wrapper: {' | '.join(row)}, each cell its hand CDL (cells/<name>/<name>.cdl)\n")
+        pins = list(supplies)
+        for k, part in enumerate(dict.fromkeys(row)):
+            f.write(hand_cdl(part)[1] + "\n")
+        for k, part in enumerate(row):
+            _, _, psub, pports, _ = hand_cdl(part)
+            for p in pports:
+                if p not in pins:
+                    pins.append(p)
+        f.write(f".SUBCKT LVS_{lib[n].name} {' '.join(pins)}\n")
+        for k, part in enumerate(row):
+            _, _, psub, pports, _ = hand_cdl(part)
+            f.write(f"X{k} {' '.join(pports)} {psub}\n")
+        f.write(f".ENDS LVS_{lib[n].name}\n")

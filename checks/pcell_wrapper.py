@@ -61,6 +61,27 @@ for kind, params in CASES:
     same = rc == 0 and pc is not None and shapes_of(ly, pc) == shapes_of(ref, ref.top_cell()) and len(shapes_of(ly, pc)) > 10
     result(same, f"{kind} {params}: PCell shapes == CLI GDS shapes")
 
+# Library cells as PCells: the same shapes as the CLI's GDS; a size override
+# changes them; a bad override is refused.
+for name, sizes, cli_sizes in (("inv_x1", "", []), ("nand2_x1", "wp:0.6u", ["wp=0.6u"])):
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    pc = ly.create_cell("cell", "Otadia", {"stdcell": name, "sizes": sizes})
+    gds = os.path.join(out_dir, f"{name}.gds")
+    repo = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+    rc = subprocess.run([cli, "cell", os.path.join(repo, "cells", name, name + ".sym"), "-o", gds, "--template",
+                         os.path.join(repo, "template", "row.tmpl")] + cli_sizes, capture_output=True).returncode
+    ref = pya.Layout()
+    ref.read(gds)
+    same = rc == 0 and pc is not None and len(shapes_of(ly, pc)) > 20 and shapes_of(ly, pc) == shapes_of(ref, ref.top_cell())
+    result(same, f"cell {name} sizes='{sizes}': PCell shapes == CLI GDS shapes")
+ly = pya.Layout()
+a = ly.create_cell("cell", "Otadia", {"stdcell": "inv_x1", "sizes": ""})
+b = ly.create_cell("cell", "Otadia", {"stdcell": "inv_x1", "sizes": "wn:0.6u"})
+result(shapes_of(ly, a) != shapes_of(ly, b), "cell inv_x1: sizes='wn:0.6u' changes the layout")
+bad = ly.create_cell("cell", "Otadia", {"stdcell": "inv_x1", "sizes": "wq:1u"})
+result(bad is not None and all(bad.shapes(li).is_empty() for li in ly.layer_indexes()), "cell inv_x1 sizes='wq:1u': refused, empty")
+
 BAD = [("mos_stack", dict(w="abc")), ("mos_stack", dict(w="-1u")), ("mos_stack", dict(w="0.1u")),
        ("diode", dict(type="q")), ("tap", dict(length="0.1u"))]
 for kind, params in BAD:

@@ -13,5 +13,8 @@ for name in "$@"; do
   echo "$line"
   case $line in PASS*) pass=$((pass + 1)) ;; *) fail=$((fail + 1)) ;; esac
 done
+for report in build/reports/*.txt; do
+  [ -f "$report" ] && { echo "---- $(basename "$report" .txt) ----"; cat "$report"; }
+done
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]

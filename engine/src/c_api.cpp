@@ -5,6 +5,7 @@
 #include <mutex>
 #include <string>
 
+#include "otadia/cellgen.hpp"
 #include "otadia/gds.hpp"
 #include "otadia/otadia.h"
 #include "otadia/params.hpp"
@@ -41,7 +42,21 @@ extern "C" int otadia_primitive(const char* kit_dir, const char* kind, const cha
   try {
     std::string dir = kit_dir && *kit_dir ? kit_dir : otadia::Tech::default_kit_dir(log);
     const otadia::Tech& tech = cached_tech(dir, log);
-    otadia::Cell cell = otadia::make_primitive(tech, kind ? kind : "", otadia::parse_params(params ? params : "", log), log);
+    auto p = otadia::parse_params(params ? params : "", log);
+    if (kind && std::string(kind) == "cell") {
+      // A library cell: source= its symbolic file, template= the row
+      // template; every other key overrides one of the cell's `set` sizes.
+      std::string source = p["source"], tmpl = p["template"];
+      p.erase("source");
+      p.erase("template");
+      if (source.empty() || tmpl.empty()) log.error("PRM", 40, "cell: 'source' and 'template' are required");
+      otadia::RowTemplate tpl = otadia::RowTemplate::load(tmpl, log);
+      otadia::GeneratedCell g = otadia::generate_cell(otadia::load_symbolic(source, tech, log, p), tpl, tech, log);
+      if (!g.ok()) log.error("RTR", 2, otadia::route_report(g));
+      *out = dup(otadia::to_text(g.cell, tech));
+      return 0;
+    }
+    otadia::Cell cell = otadia::make_primitive(tech, kind ? kind : "", p, log);
     *out = dup(otadia::to_text(cell, tech));
     return 0;
   } catch (const std::exception& e) {

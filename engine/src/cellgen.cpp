@@ -330,7 +330,11 @@ GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Te
   pb.fixed = fixed;
   RouteResult rr = router.route(pb);
   g.failures = rr.failures;
-  for (const Rect& r : rr.shapes) c.rects.push_back(r);
+  g.wiring = rr.net_shapes;
+  for (const Rect& r : rr.shapes) {
+    c.rects.push_back(r);
+    if (r.layer == "Via1.drawing") g.vias.push_back(r);
+  }
 
   // Pins: labels on the kit's text layers, pin shapes inside the metal.
   for (const SymPin& sp : sym.pins) {

@@ -109,10 +109,6 @@ RouteResult Router::route(const RouteProblem& pb) const {
       if (t.net == net) terms.push_back(&t);
     if (terms.size() < 2) continue;
 
-    auto node_ok = [&](const GridNode& n) {
-      return in_range(n.i, n.j) && clear_of_others(node_rect(n, pb.pitch_x, pb.pitch_y), n.layer, net, fixed);
-    };
-    // (The net's own finished pieces join `fixed` path by path, below.)
     // A node with a stub is drawn together with its stub: check them as one piece.
     std::map<Key, Rect> stub_of;
     for (const Terminal* t : terms)
@@ -228,7 +224,7 @@ RouteResult Router::route(const RouteProblem& pb) const {
           // An edge leaving a stub node is drawn with that stub too.
           if (!piece_ok(m.layer == n.layer ? with_stub(edge_rect(n, m, pb.pitch_x, pb.pitch_y), n)
                                            : node_rect(m, pb.pitch_x, pb.pitch_y),
-                        m))
+                        m))  // the net's own finished paths are in `fixed` too
             continue;
           Key mk = key(m);
           int nd = d + cost;
@@ -250,21 +246,34 @@ RouteResult Router::route(const RouteProblem& pb) const {
             std::fprintf(stderr, "  target %s (%d,%d)\n", n.layer == RouteLayer::M1 ? "M1" : "M2", n.i, n.j);
           }
         }
+        // Name the reason: a terminal of the net whose every landing is sealed
+        // (no via, no step along its track to a node of its own) has no Via1
+        // landing; otherwise the tracks between are blocked.
         std::size_t k = target.begin()->second;
-        // Name the reason: a pin whose every landing is sealed has no Via1 landing.
-        bool any_exit = false;
-        for (const Access& a : acc[k]) {
-          GridNode other{a.node.layer == RouteLayer::M1 ? RouteLayer::M2 : RouteLayer::M1, a.node.i, a.node.j};
-          if (node_ok(other)) any_exit = true;
-          for (int di : {-1, 1}) {
-            GridNode side = a.node.layer == RouteLayer::M1 ? GridNode{RouteLayer::M1, a.node.i + di, a.node.j}
-                                                           : GridNode{RouteLayer::M2, a.node.i, a.node.j + di};
-            if (node_ok(side) && clear_of_others(edge_rect(a.node, side, pb.pitch_x, pb.pitch_y), a.node.layer, net, fixed))
-              any_exit = true;
+        auto sealed = [&](std::size_t t) {
+          std::set<Key> own;
+          for (const Access& a : acc[t]) own.insert(key(a.node));
+          for (const Access& a : acc[t]) {
+            GridNode other{a.node.layer == RouteLayer::M1 ? RouteLayer::M2 : RouteLayer::M1, a.node.i, a.node.j};
+            if (in_range(other.i, other.j) && piece_ok(node_rect(other, pb.pitch_x, pb.pitch_y), other)) return false;
+            for (int di : {-1, 1}) {
+              GridNode side = a.node.layer == RouteLayer::M1 ? GridNode{RouteLayer::M1, a.node.i + di, a.node.j}
+                                                             : GridNode{RouteLayer::M2, a.node.i, a.node.j + di};
+              if (own.count(key(side)) || !in_range(side.i, side.j)) continue;
+              if (piece_ok(with_stub(edge_rect(a.node, side, pb.pitch_x, pb.pitch_y), a.node), side)) return false;
+            }
           }
-        }
-        res.failures.push_back({net, any_exit ? "blocked track" : "no Via1 landing",
-                                "no path on the tracks to " + terms[k]->what});
+          return true;
+        };
+        std::size_t culprit = k;
+        bool no_landing = false;
+        for (std::size_t t = 0; t < terms.size() && !no_landing; ++t)
+          if (sealed(t)) {
+            culprit = t;
+            no_landing = true;
+          }
+        res.failures.push_back({net, no_landing ? "no Via1 landing" : "blocked track",
+                                (no_landing ? "nothing leaves " : "no path on the tracks to ") + terms[culprit]->what});
         fail = true;
         break;
       }

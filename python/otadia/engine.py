@@ -37,10 +37,12 @@ def build(kind, params):
     for key, value in params.items():
         if not isinstance(value, str):
             raise EngineError(f"parameter '{key}' must be a string, got {type(value).__name__}")
-        if any(c in value for c in ";= \t\n"):
+        if any(c in value for c in ";= \t\n") and key not in ("source", "template"):
             raise EngineError(f"parameter '{key}' = '{value}' contains a separator character")
     lib = _load()
     out = ctypes.c_void_p()
+    if any(c in v for v in params.values() for c in ";\n\t "):
+        raise EngineError("a path with a space or separator cannot be passed to the engine")
     text_params = ";".join(f"{k}={v}" for k, v in params.items())
     rc = lib.otadia_primitive(None, kind.encode(), text_params.encode(), ctypes.byref(out))
     try:

@@ -1,9 +1,13 @@
 """The Otadia KLayout PCell library. Every parameter is a string, as in the
 kit's SG13_dev PCells; the engine checks and draws, this file only passes
 the strings and copies the returned shapes."""
+import os
+
 import pya
 
 from otadia import engine
+
+REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
 LIBRARY_NAME = "Otadia"
 
@@ -60,6 +64,34 @@ class Tap(_EnginePCell):
               ("net_prefix", "prefix of the label", ""))
 
 
+class LibraryCell(pya.PCellDeclarationHelper):
+    """An Otadia standard cell (cells/<name>/<name>.sym), re-sized by string
+    overrides of its `set` values: sizes='wp:0.6u,wd2:0.8u'."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("stdcell", self.TypeString, "cell (folder under cells/)", default="inv_x1")
+        self.param("sizes", self.TypeString, "size overrides name:value, comma separated", default="")
+
+    def display_text_impl(self):
+        return f"{self.stdcell}({self.sizes})"
+
+    def produce_impl(self):
+        name = self.stdcell.strip().lower()
+        if not name or not all(c.isalnum() or c == "_" for c in name):
+            raise engine.EngineError(f"cell name '{self.stdcell}' is not a cell folder name")
+        source = os.path.join(REPO, "cells", name, name + ".sym")
+        if not os.path.exists(source):
+            raise engine.EngineError(f"{source}: no such cell source")
+        params = {"source": source, "template": os.path.join(REPO, "template", "row.tmpl")}
+        for item in filter(None, (x.strip() for x in self.sizes.split(","))):
+            key, sep, value = item.partition(":")
+            if not sep or not key or not value:
+                raise engine.EngineError(f"sizes entry '{item}' is not name:value")
+            params[key] = value
+        draw(self.layout, self.cell, "cell", params)
+
+
 class OtadiaLibrary(pya.Library):
     def __init__(self):
         super().__init__()
@@ -67,6 +99,7 @@ class OtadiaLibrary(pya.Library):
         self.layout().register_pcell("mos_stack", MosStack())
         self.layout().register_pcell("diode", Diode())
         self.layout().register_pcell("tap", Tap())
+        self.layout().register_pcell("cell", LibraryCell())
         self.register(LIBRARY_NAME)
 
 

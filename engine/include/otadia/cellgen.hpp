@@ -27,6 +27,8 @@ struct GeneratedCell {
   std::vector<CellPin> pins;
   int width_sites = 0;
   std::vector<RouteFailure> failures;  // empty when every net is wired
+  std::vector<std::pair<std::string, Rect>> wiring;  // (net, Metal1/Metal2 rect) the router drew
+  std::vector<Rect> vias;                            // the router's Via1
   bool ok() const { return failures.empty(); }
 };
 
