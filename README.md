@@ -26,7 +26,8 @@ which `make` runs first. Everything generated goes to `build/` (ignored).
 | `python/` | the KLayout wrapper: `otadia/` (ctypes binding, PCells), `pymacros/` (autorun) |
 | `template/row.tmpl` | the row template: site, tracks, rails, wells, tap pitch, each value with its reason |
 | `docs/symbolic-format.md` | the symbolic layout format |
-| `checks/` | kit DRC/LVS glue, the primitive sweep, the planted faults, the `make test` runner |
+| `cells/<name>/` | one cell: `<name>.sym` (symbolic source, sizes as `set` lines, the design reasoning in comments) and `<name>.cdl` (the hand-written reference netlist) |
+| `checks/` | kit DRC/LVS glue, the primitive sweep, cell contexts and abutment array, planted faults, the `make test` runner |
 | `tests/cases/` | inputs the project writes itself (malformed symbolic files and templates with expected messages) |
 
 ## The engine
@@ -45,6 +46,31 @@ build/engine/otadia limits
 ```
 
 - Messages are module-tagged and numbered: `[ERROR PRM-0010] w = 0.1u is below the minimum 0.3u ...`.
+- Cells: `build/engine/otadia cell cells/inv_x1/inv_x1.sym -o inv.gds [wn=0.6u ...]` (size overrides
+  replace the cell's `set` values). A net the router cannot wire is reported and nothing is written
+  (`OTADIA_KEEP_UNROUTED=1` also writes `OUT.unrouted.gds` for inspection, under another name).
+
+## Cells (first release)
+
+2PASCL cells: static CMOS with the power clock VPHI as supply and VPHIB as
+ground, a pMOS diode D1 from the output to VPHI (hold-phase discharge) and an
+nMOS diode D2 beside the nMOS tree to VPHIB (evaluation-phase discharge); the
+reasoning is written in each `.sym`.
+
+| cell | what |
+|---|---|
+| `INV_X1`, `NAND2_X1`, `BUF_X1` | 2PASCL logic (BUF = two 2PASCL inverters) |
+| `TAP` | n-tap to VPHI, p-tap to VSS; the VDD Metal2 rail is strapped over TAP columns by the block PDN |
+| `FILL1`, `FILL2`, `FILL4` | rails, NWell and pSD only |
+| `TIEHI` | output follows VPHI through an always-on pMOS (gate on VSS): a driven pMOS never conducts |
+| `TIELO` | output held at VSS (0 V DC) by an nMOS whose gate is on the always-on VDD |
+
+The row (template/row.tmpl): 0.48 µm site, 11 Metal1 tracks of 0.42 µm = 4.62 µm,
+VPHIB and VPHI Metal1 rails on the bottom and top edges, VSS Metal1 rail on track 2,
+VDD Metal2 rail on the top edge, NWell from 2.31 µm, taps every 72 sites.
+
+In KLayout the cells are the PCell `cell` of the Otadia library:
+`stdcell='nand2_x1'`, `sizes='wp:0.6u,wd2:0.8u'`.
 
 ## The PCells in KLayout
 
@@ -74,3 +100,13 @@ contact (Cnt.a + 2·Cnt.c), not the kit's 0.15 µm Act.a.
 | `sweep_lvs` | kit `run_lvs.py` against a netlist written from the parameters: PASS (read from the summary) |
 | `fault_drc_narrow` | a Metal1 column narrowed below M1.a: DRC must fail |
 | `fault_lvs_nocont` | a gate contact removed: LVS must fail |
+| `cells_drc_contexts` | kit DRC, zero: every cell between two TAP cells |
+| `cells_drc_array` | kit DRC, zero: every cell beside every cell in R0 and MY, rows stacked R0/MX, TAP columns |
+| `lvs_<cell>` | kit LVS PASS: TAP, cell, TAP against the hand CDL (cells without devices: INV_X1, cell, TAP) |
+| `fault_inv_diode_lvs` | the INV with D1's gate contact removed must fail LVS |
+| `area_table` | cell, sites, area, kit cell of the same function, its area, ratio (printed at the end) |
+
+The router's own tests (in `unit_tests`) read `tests/cases/route_*.sym`: a
+straight two-pin net, a net that needs Metal2, shared diffusion, a multi-pin
+net, pins that must stay accessible, rail and VDD access, diodes, and one cell
+that cannot be routed, whose report is asserted.

@@ -14,8 +14,9 @@ the n row (bottom half), each read left to right in the order the lines appear.
 | `net NAME ...` | internal nets; every net a device uses must be a pin or a net |
 | `nmos NAME GATE LEFT RIGHT [w=] [l=] [nf=]` | a transistor in the n row; LEFT/RIGHT are its diffusion nets |
 | `pmos NAME GATE LEFT RIGHT [w=] [l=] [nf=]` | the same in the p row |
-| `ndiode NAME TIED OTHER [w=] [l=] [nf=]` | diode-connected nMOS: gate and left diffusion on TIED |
-| `pdiode NAME TIED OTHER [w=] [l=] [nf=]` | diode-connected pMOS |
+| `ndiode NAME TIED OTHER [flip] [w=] [l=] [nf=]` | diode-connected nMOS: gate and left diffusion on TIED (`flip`: TIED on the right) |
+| `pdiode NAME TIED OTHER [flip] [w=] [l=] [nf=]` | diode-connected pMOS |
+| `sites N` | the cell is at least N sites wide (fillers, which have no devices) |
 | `break n\|p` | force a diffusion break in that row |
 | `ntap NET` / `ptap NET` | a tap in the p row (n-tap, NWell) / n row (p-tap, substrate) |
 
@@ -28,6 +29,21 @@ facing diffusion net of the device before it in the same row (fingers
 alternate sides, so with even `nf` a device ends on its LEFT net), the two share
 one contacted diffusion. Otherwise a break (Act.b) is placed.
 
-Placement (`otadia::place`) turns the order into x positions on the 5 nm grid
-and rounds the cell up to whole 0.48 µm sites of the row template
-(`template/row.tmpl`). Wiring is the router's job.
+Placement (`otadia::place`) puts the order on the **slot grid**: slot k is
+the vertical line x = k · 0.48 µm, a Metal2 track. Contacted diffusion columns
+and gates alternate on slots, so every column and every gate lies on a track;
+shared columns are shared slots, a break skips a slot (Act.b), slot 0 and the
+last slot stay empty (Act.b across abutted cells). A gate may be at most
+0.58 µm long (one site minus Cnt.f and half a contact on each side). A p gate
+and an n gate on the same slot with the same net share one poly line and one
+pad on the mid-row track.
+
+The cell generator (`otadia::generate_cell`) draws the row template, the
+devices and the pads, then the **grid router** wires every net on the tracks:
+Metal1 along the horizontal tracks (y = j · 0.42 µm), Metal2 along the vertical
+ones, Via1 at crossings. A net it cannot wire is reported by name with the
+reason (`blocked track`, `pin inaccessible`, `no Via1 landing`) and nothing is
+written. Each signal pin keeps a free Via1 landing on a track for the block
+router. Supply nets: p-row columns on VPHI and n-row columns on VSS reach their
+rail directly; VPHIB is reached by Metal2 and a Via1 on its rail; VDD (Metal2)
+by a Metal2 stub.
