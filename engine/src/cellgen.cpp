@@ -6,16 +6,14 @@
 #include <set>
 
 #include "otadia/primitives.hpp"
+#include "otadia/layers.hpp"
 
 namespace otadia {
 
 namespace {
 
-const char* kActiv = "Activ.drawing";
-const char* kPoly = "GatPoly.drawing";
-const char* kCont = "Cont.drawing";
-const char* kM1 = "Metal1.drawing";
-const char* kM2 = "Metal2.drawing";
+using namespace layers;
+
 
 bool overlaps(const Rect& a, const Rect& b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; }
 

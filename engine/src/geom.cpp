@@ -62,6 +62,19 @@ Coord parse_length(const std::string& text) {
   return rounded;
 }
 
+bool parse_int(const std::string& text, long lo, long hi, int& out) {
+  std::size_t used = 0;
+  long n = 0;
+  try {
+    n = std::stol(text, &used);
+  } catch (const std::exception&) {
+    return false;
+  }
+  if (used == 0 || used != text.size() || n < lo || n > hi) return false;
+  out = static_cast<int>(n);
+  return true;
+}
+
 std::string format_um(Coord nm) {
   char buf[32];
   std::snprintf(buf, sizeof buf, "%.3f", static_cast<double>(nm) / 1000.0);

@@ -1,4 +1,5 @@
 #include "otadia/primitives.hpp"
+#include "otadia/layers.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -8,16 +9,8 @@ namespace otadia {
 
 namespace {
 
-const char* kActiv = "Activ.drawing";
-const char* kPoly = "GatPoly.drawing";
-const char* kCont = "Cont.drawing";
-const char* kM1 = "Metal1.drawing";
-const char* kM1Text = "Metal1.text";
-const char* kVia1 = "Via1.drawing";
-const char* kM2 = "Metal2.drawing";
-const char* kM2Text = "Metal2.text";
-const char* kNWell = "NWell.drawing";
-const char* kPSD = "pSD.drawing";
+using namespace layers;
+
 
 // Rule values used by every primitive, read once from the kit.
 struct Rules {
@@ -424,16 +417,10 @@ struct ParamReader {
   }
   int integer(const std::string& k, const std::string& def) {
     std::string v = str(k, def);
-    std::size_t used_chars = 0;
-    long n = 0;
-    try {
-      n = std::stol(v, &used_chars);
-    } catch (const std::exception&) {
-      used_chars = 0;
-    }
-    if (used_chars == 0 || used_chars != v.size() || n < -1000000 || n > 1000000)
+    int n = 0;
+    if (!parse_int(v, -1000000, 1000000, n))
       log.error("PRM", 3, kind + ": parameter '" + k + "' = '" + v + "' is not an integer");
-    return static_cast<int>(n);
+    return n;
   }
   MosType type(const std::string& k, const std::string& def) {
     std::string v = str(k, def);

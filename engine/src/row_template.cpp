@@ -52,14 +52,8 @@ RowTemplate RowTemplate::parse(const std::string& text, const std::string& name,
         log.error("TPL", 6, where + "'" + key + "': " + e.what());
       }
     } else {
-      std::size_t used = 0;
       int n = 0;
-      try {
-        n = std::stoi(value, &used);
-      } catch (const std::exception&) {
-        used = 0;
-      }
-      if (used == 0 || used != value.size() || n < 0) log.error("TPL", 7, where + "'" + key + "' = '" + value + "' is not a count");
+      if (!parse_int(value, 0, 1000000, n)) log.error("TPL", 7, where + "'" + key + "' = '" + value + "' is not a count");
       *it->second.count = n;
     }
   }

@@ -79,14 +79,8 @@ class Parser {
       vars_[f[1]] = o == overrides_.end() ? f[2] : o->second;
     } else if (kw == "sites") {
       arity(f, 2, "sites N");
-      std::size_t used = 0;
       int n = 0;
-      try {
-        n = std::stoi(f[1], &used);
-      } catch (const std::exception&) {
-        used = 0;
-      }
-      if (used == 0 || used != f[1].size() || n < 1 || n > 1000) fail(32, "sites '" + f[1] + "' is not a count 1..1000");
+      if (!parse_int(f[1], 1, 1000, n)) fail(32, "sites '" + f[1] + "' is not a count 1..1000");
       cell_.min_sites = n;
     } else if (kw == "pin") {
       arity(f, 3, "pin NAME input|output|inout|power|ground");
@@ -211,14 +205,8 @@ class Parser {
     } catch (const std::invalid_argument& e) {
       fail(26, std::string("device '") + it.name + "': " + e.what());
     }
-    std::size_t used = 0;
     int n = 0;
-    try {
-      n = std::stoi(nf, &used);
-    } catch (const std::exception&) {
-      used = 0;
-    }
-    if (used == 0 || used != nf.size()) fail(27, "device '" + it.name + "': nf = '" + nf + "' is not an integer");
+    if (!parse_int(nf, -1000000, 1000000, n)) fail(27, "device '" + it.name + "': nf = '" + nf + "' is not an integer");
     it.fingers = n;
     MosLimits lim = mos_limits(tech_);
     auto range = [&](const char* what, Coord v, Coord lo, Coord hi) {

@@ -39,6 +39,10 @@ struct Cell {
 Coord parse_length(const std::string& text);
 std::string format_um(Coord nm);  // 500 -> "0.5"
 
+// A whole decimal integer in [lo, hi] ("2", "-3"); false for anything else
+// ("2x", "", "1e3", out of range), leaving `out` untouched.
+bool parse_int(const std::string& text, long lo, long hi, int& out);
+
 Coord snap_up(Coord v, Coord grid);
 Coord snap_down(Coord v, Coord grid);
 
