@@ -1,4 +1,4 @@
-"""klayout -zz -r checks/cell_arrays.py -rd cells=DIR -rd out=DIR [-rd only=NAME,NAME]
+"""klayout -zz -r checks/cell_arrays.py -rd cells=DIR -rd out=DIR
 
 From the generated cell GDS files (DIR/<name>.gds, top cell = the cell) builds:
   contexts.gds   every cell placed between two TAP cells, each context apart

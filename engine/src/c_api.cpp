@@ -22,14 +22,13 @@ char* dup(const std::string& s) {
 
 // The kit's files are read once per kit folder per process (KLayout calls
 // produce_impl for every PCell variant).
-const otadia::Tech& cached_tech(const std::string& kit_dir, otadia::Logger& log) {
+const otadia::Tech& cached_tech(const std::string& kit_dir) {
   static std::mutex mutex;
   static std::map<std::string, std::unique_ptr<otadia::Tech>> cache;
   static otadia::Logger tech_log;  // a Tech keeps its logger for rule look-ups
   std::lock_guard<std::mutex> lock(mutex);
   auto it = cache.find(kit_dir);
   if (it == cache.end()) {
-    (void)log;
     it = cache.emplace(kit_dir, std::make_unique<otadia::Tech>(otadia::Tech::load(kit_dir, tech_log))).first;
   }
   return *it->second;
@@ -41,7 +40,7 @@ extern "C" int otadia_primitive(const char* kit_dir, const char* kind, const cha
   otadia::Logger log;
   try {
     std::string dir = kit_dir && *kit_dir ? kit_dir : otadia::Tech::default_kit_dir(log);
-    const otadia::Tech& tech = cached_tech(dir, log);
+    const otadia::Tech& tech = cached_tech(dir);
     auto p = otadia::parse_params(params ? params : "", log);
     if (kind && std::string(kind) == "cell") {
       // A library cell: source= its symbolic file, template= the row

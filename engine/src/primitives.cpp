@@ -104,12 +104,11 @@ struct Body {
   std::vector<int> gate_device;  // which device each gate belongs to
 };
 
-Cell build_mos(const Tech& tech, const Rules& r, MosType type, const std::vector<Element>& seq, int devices,
+Cell build_mos(const Rules& r, MosType type, const std::vector<Element>& seq, int devices,
                Coord w, Coord l, bool diode, const std::vector<std::string>& gate_nets, const std::string& prefix,
                const std::string& name) {
   Cell c;
   c.name = name;
-  (void)tech;
   const Coord half_cont = r.cont / 2;
   const Coord pad = std::max(l, r.poly_pad());
   // Uncontacted neighbours need room for their gate pads side by side.
@@ -346,7 +345,7 @@ Cell make_mos_stack(const Tech& tech, const MosStackParams& p, Logger& log) {
   }
   std::string name = "mos_" + type_name(p.type) + (p.series ? "_ser" : "_par") + std::to_string(p.devices) + "_w" +
                      name_um(p.w) + "_l" + name_um(p.l) + "_f" + std::to_string(p.fingers);
-  return build_mos(tech, Rules(tech), p.type, seq, p.devices, p.w, p.l, false, nets, p.net_prefix, name);
+  return build_mos(Rules(tech), p.type, seq, p.devices, p.w, p.l, false, nets, p.net_prefix, name);
 }
 
 Cell make_diode(const Tech& tech, const DiodeParams& p, Logger& log) {
@@ -357,7 +356,7 @@ Cell make_diode(const Tech& tech, const DiodeParams& p, Logger& log) {
     seq.push_back({true, 0});
   }
   std::string name = "diode_" + type_name(p.type) + "_w" + name_um(p.w) + "_l" + name_um(p.l) + "_f" + std::to_string(p.fingers);
-  return build_mos(tech, Rules(tech), p.type, seq, 1, p.w, p.l, true, {"D"}, p.net_prefix, name);
+  return build_mos(Rules(tech), p.type, seq, 1, p.w, p.l, true, {"D"}, p.net_prefix, name);
 }
 
 Cell make_tap(const Tech& tech, const TapParams& p, Logger& log) {
