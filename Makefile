@@ -23,10 +23,13 @@ tools: $(BUILD)/.tools-ok
 $(BUILD)/.tools-ok: checks/ensure_tools.sh
 	@checks/ensure_tools.sh
 
-engine: tools
+ENGINE_SOURCES := $(shell find engine -name '*.cpp' -o -name '*.hpp' -o -name '*.h' -o -name CMakeLists.txt)
+engine: $(OTADIA)
+$(OTADIA) $(LIB) &: $(ENGINE_SOURCES) $(BUILD)/.tools-ok
 	@cmake -S engine -B $(ENGINE) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	@cmake --build $(ENGINE) -j $(JOBS) 2>&1 | grep -E "error|warning|Error" || true
 	@test -x $(OTADIA) -a -f $(LIB) || { echo "engine build failed"; exit 1; }
+	@touch $(OTADIA) $(LIB)
 
 # The primitive sweep: 25 PCell instances in one GDS plus its reference netlist.
 primitives: engine $(BUILD)/sweep/sweep.gds

@@ -16,11 +16,12 @@
 # Sizes are set here so that re-sizing is a one-line change; the simulation
 # issue tunes them. Bodies: pMOS on VPHI (NWell), nMOS on VSS (p-taps).
 cell INV_X1
-set wp  0.5u
-set wn  0.5u
-set wd1 0.3u
-set wd2 0.5u
-set ld2 0.13u
+set wp   0.6u
+set wd1  0.3u
+set wn   0.6u
+set wd2  0.6u
+set ld2  0.58u
+set nfd2 6
 pin A input
 pin Y output
 pin VPHI power
@@ -28,9 +29,13 @@ pin VPHIB ground
 pin VSS ground
 pin VDD power
 net X
-# p row, left to right: [VPHI] D1 [Y] MP [VPHI]
-pdiode D1 VPHI Y        w=$wd1
-pmos   MP A Y VPHI      w=$wp
-# n row: [VPHIB] D2 [X] MN [Y]
-ndiode D2 X VPHIB flip  w=$wd2 l=$ld2
-nmos   MN A X Y         w=$wn
+# n row: the D2 fingers share their X diffusions with each other and with MN:
+#   [X] D2 [VPHIB] D2 [X] ... D2 [X] MN [Y]
+ndiode D2 X VPHIB  w=$wd2 l=$ld2 nf=$nfd2
+nmos   MN A X Y    w=$wn
+# p row, moved right so that MP's gate shares MN's slot (one pad on the middle
+# track, leaving the n pad track to X) and Y sits above MN's Y column:
+#   [VPHI] MP [Y] D1 [VPHI]
+break p 12
+pmos   MP A VPHI Y w=$wp
+pdiode D1 VPHI Y flip w=$wd1

@@ -266,7 +266,7 @@ GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Te
   Router router(tech, log);
   // Rails join the pieces of the nets that use them (merging with the columns
   // that already reach them). VPHI and VDD lie beyond the top track: they are
-  // reached from it through a short stub, one wire wide.
+  // reached from it through a short stub as wide as the landing.
   std::set<std::string> used;
   for (const Terminal& t : pieces.terms) used.insert(t.net);
   struct RailDef {
@@ -301,7 +301,9 @@ GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Te
       for (int i = pb.i_min; i <= pb.i_max; ++i) {
         GridNode n{rd.layer, i, f.j_top};
         Rect nr = router.node_rect(n, f.px, f.py);
-        const Coord half = (rd.layer == RouteLayer::M1 ? nr.y1 - nr.y0 : nr.x1 - nr.x0) / 2;
+        // As wide as the landing pad: a narrower stub leaves a notch between
+        // the pad's shoulders and the rail (M1.b flags it, same net or not).
+        const Coord half = (nr.x1 - nr.x0) / 2;
         t.access.push_back({n, Rect{nr.layer, i * f.px - half, nr.y1, i * f.px + half, rd.r.y0}, false});
       }
     }

@@ -119,11 +119,17 @@ class Parser {
       sizes(it, f, from);
       row(it.type).push_back(it);
     } else if (kw == "break") {
-      arity(f, 2, "break n|p");
+      if (f.size() != 2 && f.size() != 3) fail(15, "expected: break n|p [EMPTY_SLOTS]");
       SymItem it{};
       it.kind = ItemKind::Break;
       it.type = row_type(f[1]);
       it.line = line_;
+      // Extra empty slots after the break line one row's devices up with the
+      // other's (a shared gate pad needs the p and n gates on one slot). An
+      // even count keeps columns on odd slots and gates on even ones.
+      if (f.size() == 3 && (!parse_int(f[2], 0, 1000, it.fingers) || it.fingers % 2))
+        fail(33, "break slots '" + f[2] + "' is not an even count 0..1000");
+      if (f.size() == 2) it.fingers = 0;
       row(it.type).push_back(it);
     } else if (kw == "ntap" || kw == "ptap") {
       arity(f, 2, kw + " NET");
@@ -254,6 +260,8 @@ Placement place(const SymCell& cell, const RowTemplate& tpl, const Tech& tech, L
     for (const SymItem& it : items) {
       if (it.kind == ItemKind::Break) {
         prev = nullptr;
+        // the requested empty slots (at the row start: the first column moves right)
+        if (it.fingers) last = last == 0 ? it.fingers - 1 : last + it.fingers;
         continue;
       }
       PlacedItem p{&it, {}, {}, false};

@@ -32,7 +32,7 @@ struct SymItem {
   std::string gate;     // Mos: gate net; Diode: the tied net (gate = the tied diffusion)
   std::string left, right;  // diffusion nets (Tap: left = the tap's net)
   Coord w = 0, l = 0;
-  int fingers = 1;
+  int fingers = 1;      // Break: extra empty slots
   int line = 0;
   // Net of the diffusion at each end of the device (fingers alternate sides).
   std::string left_end() const { return left; }

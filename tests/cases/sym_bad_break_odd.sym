@@ -1,0 +1,5 @@
+cell X
+pin A input
+pin Y output
+break p 3
+pmos M1 A Y Y
