@@ -5,11 +5,12 @@
 # phase (a pMOS diode, gate and drain on VPHI).
 # Stack order (asymmetric, checked by LVS): A next to the output, B next to X.
 cell NAND2_X1
-set wp  0.5u
-set wn  0.5u
-set wd1 0.3u
-set wd2 0.5u
-set ld2 0.13u
+set wp   0.6u
+set wn   0.6u
+set wd1  0.3u
+set wd2  0.6u
+set ld2  0.58u
+set nfd2 6
 pin A input
 pin B input
 pin Y output
@@ -18,11 +19,15 @@ pin VPHIB ground
 pin VSS ground
 pin VDD power
 net X N1
-# p row: [VPHI] D1 [Y] MPB [VPHI] MPA [Y]
-pdiode D1 VPHI Y        w=$wd1
-pmos   MPB B Y VPHI     w=$wp
-pmos   MPA A VPHI Y     w=$wp
-# n row: [VPHIB] D2 [X] MNB [N1] MNA [Y]
-ndiode D2 X VPHIB flip  w=$wd2 l=$ld2
-nmos   MNB B X N1       w=$wn
-nmos   MNA A N1 Y       w=$wn
+# n row: D2's fingers share X with each other and with the bottom of the stack:
+#   [X] D2 [VPHIB] ... D2 [X] MNB [N1] MNA [Y]
+ndiode D2 X VPHIB  w=$wd2 l=$ld2 nf=$nfd2
+nmos   MNB B X N1  w=$wn
+nmos   MNA A N1 Y  w=$wn
+# p row, moved right so that MPB and MPA share MNB's and MNA's gate slots
+# (one pad each on the middle track, leaving the n pad track to X):
+#   [Y] MPB [VPHI] MPA [Y] D1 [VPHI]
+break p 12
+pmos   MPB B Y VPHI w=$wp
+pmos   MPA A VPHI Y w=$wp
+pdiode D1 VPHI Y flip w=$wd1

@@ -1,0 +1,4 @@
+"""placeholder"""
+def add_parser(sub):
+    pass
+def run(a): pass

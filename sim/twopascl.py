@@ -1,0 +1,330 @@
+#!/usr/bin/env python3
+"""2PASCL benches on extracted netlists (ngspice 45, the kit's models).
+
+    sim/twopascl.py chain  --pex DIR --corner mos_tt --temp 27 [--freq 50e6] [--load 10e-15]
+    sim/twopascl.py nand2  --pex DIR --corner mos_ss --temp 27 [--freq 50e6]
+    sim/twopascl.py fmax   --pex DIR --corner mos_ss --temp 125 [--out FILE]
+    sim/twopascl.py energy --pex DIR --out reports/energy.md [--plot build/sim/energy.png]
+
+--pex DIR holds the extracted subcircuits (sim/pex.py): INV_X1.spice,
+NAND2_X1.spice and, for the CMOS comparison, sg13g2_inv_1.spice.
+
+Power clocks (Anuar et al., split-level sinusoids at Vdd = 1.2 V), with the
+clock at twice the transition frequency f:
+    VPHI  = 0.9 + 0.3 sin(2 pi 2f t)   (0.6 -> 1.2 V)
+    VPHIB = 0.3 - 0.3 sin(2 pi 2f t)   (0.6 -> 0 V)
+    VSS = 0 V, VDD = 1.2 V (DC).
+With Tc = 1/(2f) the clock period, evaluation phases (VPHI rising) run from
+(k - 1/4) Tc to (k + 1/4) Tc and peak at (k + 1/4) Tc. Inputs are 0/1.2 V
+pulses whose edges sit at (k + 3/4) Tc, where an evaluation phase starts, so
+each evaluation sees one input value; a signal may change once per clock
+period.
+
+Logic criterion (every 2PASCL output read here): at every evaluation peak
+after two settling input periods, a high output is >= 1.0 V and a low output
+<= 0.5 V, and the value is the logic function of the inputs of that
+evaluation. The criterion is fixed; nothing here relaxes it.
+"""
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+V_HIGH_MIN = 1.0
+V_LOW_MAX = 0.5
+SETTLE_INPUT_PERIODS = 2
+CHECK_INPUT_PERIODS = 4
+CORNERS = [("mos_tt", 27), ("mos_ss", 125), ("mos_ss", 27)]
+SUPPLIES = ["VPHI", "VPHIB", "VSS", "VDD"]
+
+
+def fail(msg):
+    print(f"twopascl: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+# ---- running ngspice ----------------------------------------------------------
+
+def spice_dir():
+    """A scratch folder with the kit's .spiceinit (one solver thread: many
+    decks run side by side)."""
+    root = os.environ.get("PDK_ROOT") or fail("PDK_ROOT is not set")
+    d = tempfile.mkdtemp(prefix="otadia-sim-")
+    shutil.copy(os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), d)
+    with open(os.path.join(d, ".spiceinit"), "a") as f:
+        f.write("\nset num_threads=1\n")
+    return d
+
+
+def run_deck(deck, vectors):
+    """Run one transient deck; return {vector: array} with 'time'."""
+    d = spice_dir()
+    try:
+        out = os.path.join(d, "out.txt")
+        text = deck + (".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+                       f"wrdata {out} {' '.join(vectors)}\n.endc\n.end\n")
+        with open(os.path.join(d, "deck.sp"), "w") as f:
+            f.write(text)
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)
+        if not os.path.exists(out):
+            errs = [l for l in (p.stdout + p.stderr).splitlines() if "rror" in l or "too small" in l]
+            raise RuntimeError("ngspice produced no data:\n" + "\n".join(errs[-8:]))
+        data = np.genfromtxt(out, names=True)
+        return {n: data[n] for n in data.dtype.names}
+    finally:
+        shutil.rmtree(d, ignore_errors=True)
+
+
+def vname(v):
+    """wrdata column name of a vector expression: v(y1) -> vy1, i(vphi) -> ivphi."""
+    return v.replace("(", "").replace(")", "").replace(".", "")
+
+
+# ---- decks --------------------------------------------------------------------
+
+def subckt_ports(path, name):
+    for line in open(path):
+        f = line.split()
+        if len(f) > 1 and f[0].lower() == ".subckt" and f[1] == name:
+            return f[2:]
+    fail(f"{path}: no .subckt {name}")
+
+
+def instance(inst, path, cell, conn):
+    """An X card in the port order of the extracted subcircuit."""
+    ports = subckt_ports(path, cell)
+    missing = [p for p in ports if p not in conn]
+    if missing:
+        fail(f"{path}: {cell} port(s) {', '.join(missing)} not connected by the bench")
+    return f"X{inst} " + " ".join(conn[p] for p in ports) + f" {cell}\n"
+
+
+def header(corner, temp, includes):
+    s = f"* Otadia bench\n.lib cornerMOSlv.lib {corner}\n.temp {temp}\n.option method=gear\n"
+    return s + "".join(f".include {os.path.abspath(p)}\n" for p in includes)
+
+
+def clock_sources(f):
+    fc = 2 * f
+    return (f"VPHI vphi 0 SIN(0.9 0.3 {fc:.6g})\n"
+            f"VPHIB vphib 0 SIN(0.3 -0.3 {fc:.6g})\n"
+            "VVSS vss 0 0\nVVDD vdd 0 1.2\n")
+
+
+def pulse(name, node, tc, period_clocks, high_clocks, edge=100e-12):
+    """0/1.2 V pulse, first rising edge where the first evaluation starts."""
+    return (f"{name} {node} 0 PULSE(0 1.2 {0.75 * tc:.6g} {edge:.3g} {edge:.3g} "
+            f"{high_clocks * tc - edge:.6g} {period_clocks * tc:.6g})\n")
+
+
+def tran(tc, input_period_clocks, periods):
+    stop = periods * input_period_clocks * tc
+    return f".tran {tc / 400:.4g} {stop:.6g} 0 {tc / 200:.4g}\n", stop
+
+
+def inv_chain_deck(pex_inv, corner, temp, f, load, stages=4):
+    tc = 0.5 / f
+    nodes = ["in"] + [f"y{i}" for i in range(1, stages + 1)]
+    d = header(corner, temp, [pex_inv]) + clock_sources(f) + pulse("VIN", "in", tc, 2, 1)
+    for i in range(stages):
+        d += instance(i + 1, pex_inv, "INV_X1", {"A": nodes[i], "Y": nodes[i + 1], "VPHI": "vphi",
+                                                 "VPHIB": "vphib", "VSS": "vss", "VDD": "vdd"})
+    d += f"CL {nodes[-1]} 0 {load:.4g}\n"
+    t, stop = tran(tc, 2, SETTLE_INPUT_PERIODS + CHECK_INPUT_PERIODS)
+    return d + t, nodes, stop
+
+
+def kit_chain_deck(pex_kit, corner, temp, f, load, stages=4):
+    tc = 0.5 / f
+    nodes = ["in"] + [f"y{i}" for i in range(1, stages + 1)]
+    d = header(corner, temp, [pex_kit]) + "VVSS vss 0 0\nVVDD vdd 0 1.2\n" + pulse("VIN", "in", tc, 2, 1)
+    for i in range(stages):
+        d += instance(i + 1, pex_kit, "sg13g2_inv_1", {"A": nodes[i], "Y": nodes[i + 1], "VSS": "vss", "VDD": "vdd"})
+    d += f"CL {nodes[-1]} 0 {load:.4g}\n"
+    t, stop = tran(tc, 2, SETTLE_INPUT_PERIODS + CHECK_INPUT_PERIODS)
+    return d + t, nodes, stop
+
+
+def nand2_deck(pex_inv, pex_nand, corner, temp, f, load):
+    """A toggles every clock, B every two: the four input pairs in four clocks.
+    Each input reaches the NAND through two extracted INV_X1."""
+    tc = 0.5 / f
+    d = header(corner, temp, [pex_inv, pex_nand]) + clock_sources(f)
+    d += pulse("VA", "a0", tc, 2, 1) + pulse("VB", "b0", tc, 4, 2)
+    sup = {"VPHI": "vphi", "VPHIB": "vphib", "VSS": "vss", "VDD": "vdd"}
+    for x in "ab":
+        d += instance(f"{x}1", pex_inv, "INV_X1", dict(sup, A=f"{x}0", Y=f"{x}1"))
+        d += instance(f"{x}2", pex_inv, "INV_X1", dict(sup, A=f"{x}1", Y=f"{x}2"))
+    d += instance("nand", pex_nand, "NAND2_X1", dict(sup, A="a2", B="b2", Y="y"))
+    d += f"CL y 0 {load:.4g}\n"
+    t, stop = tran(tc, 4, SETTLE_INPUT_PERIODS + CHECK_INPUT_PERIODS // 2)
+    return d + t, stop
+
+
+# ---- reading the waveforms --------------------------------------------------------
+
+def at(w, node, t):
+    return float(np.interp(t, w["time"], w[vname(f"v({node})")]))
+
+
+def peaks(f, stop, settle_clocks):
+    tc = 0.5 / f
+    k = settle_clocks
+    out = []
+    while (k + 0.25) * tc < stop:
+        out.append((k + 0.25) * tc)
+        k += 1
+    return out
+
+
+def level_ok(v, want_high):
+    return v >= V_HIGH_MIN if want_high else v <= V_LOW_MAX
+
+
+def chain_verdict(w, nodes, f, stop):
+    """Rows (t, input, [stage levels], ok) at each checked evaluation peak."""
+    rows = []
+    for tp in peaks(f, stop, 2 * SETTLE_INPUT_PERIODS):
+        x = at(w, nodes[0], tp) > 0.6
+        levels, ok = [], True
+        for s, n in enumerate(nodes[1:], start=1):
+            want = x if s % 2 == 0 else not x
+            v = at(w, n, tp)
+            levels.append(v)
+            ok &= level_ok(v, want)
+        rows.append((tp, x, levels, ok))
+    return rows
+
+
+def energies(w, t0, t1, sources):
+    """Energy delivered by each source over [t0, t1]: the integral of -v*i."""
+    m = (w["time"] >= t0) & (w["time"] <= t1)
+    t = w["time"][m]
+    e = {}
+    for name, node in sources.items():
+        p = -w[vname(f"v({node})")][m] * w[vname(f"i({name.lower()})")][m]
+        e[name] = float(np.trapezoid(p, t))
+    return e
+
+
+# ---- commands ---------------------------------------------------------------------
+
+def pex_file(a, cell):
+    p = os.path.join(a.pex, cell + ".spice")
+    if not os.path.exists(p):
+        fail(f"{p}: no extracted netlist (run sim/pex.py)")
+    return p
+
+
+def simulate_chain(pex_inv, corner, temp, f, load, stages=4):
+    deck, nodes, stop = inv_chain_deck(pex_inv, corner, temp, f, load, stages)
+    vecs = [f"v({n})" for n in nodes] + ["v(vphi)", "v(vphib)", "v(vss)", "v(vdd)",
+                                         "i(vphi)", "i(vphib)", "i(vvss)", "i(vvdd)", "i(vin)"]
+    w = run_deck(deck, vecs)
+    return w, chain_verdict(w, nodes, f, stop), stop
+
+
+def cmd_chain(a):
+    _, rows, _ = simulate_chain(pex_file(a, "INV_X1"), a.corner, a.temp, a.freq, a.load)
+    print(f"4 x INV_X1 (extracted), {a.corner} {a.temp} C, {a.freq / 1e6:g} MHz transition, "
+          f"{a.load * 1e15:g} fF: levels at evaluation peaks (high >= {V_HIGH_MIN} V, low <= {V_LOW_MAX} V)")
+    print("  t/ns    in   " + "  ".join(f"   Y{i}" for i in range(1, 5)) + "  logic")
+    for tp, x, lv, ok in rows:
+        print(f"  {tp * 1e9:6.1f}   {int(x)}   " + "  ".join(f"{v:5.3f}" for v in lv) + ("  ok" if ok else "  WRONG"))
+    good = all(r[3] for r in rows)
+    print(f"chain {a.corner} {a.temp}C {a.freq / 1e6:g} MHz: {'right logic' if good else 'WRONG logic'}")
+    return 0 if good else 1
+
+
+def cmd_nand2(a):
+    deck, stop = nand2_deck(pex_file(a, "INV_X1"), pex_file(a, "NAND2_X1"), a.corner, a.temp, a.freq, a.load)
+    w = run_deck(deck, ["v(a2)", "v(b2)", "v(a0)", "v(b0)", "v(y)"])
+    print(f"NAND2_X1 (extracted; inputs through 2 x INV_X1), {a.corner} {a.temp} C, {a.freq / 1e6:g} MHz, "
+          f"{a.load * 1e15:g} fF")
+    print("  t/ns   A B   A'    B'     Y      want  logic")
+    good, seen = True, set()
+    for tp in peaks(a.freq, stop, 4 * SETTLE_INPUT_PERIODS):
+        xa, xb = at(w, "a0", tp) > 0.6, at(w, "b0", tp) > 0.6
+        want = not (xa and xb)
+        y = at(w, "y", tp)
+        ok = level_ok(y, want) and level_ok(at(w, "a2", tp), xa) and level_ok(at(w, "b2", tp), xb)
+        seen.add((xa, xb))
+        good &= ok
+        print(f"  {tp * 1e9:6.1f}  {int(xa)} {int(xb)}  {at(w, 'a2', tp):5.3f} {at(w, 'b2', tp):5.3f}  "
+              f"{y:5.3f}  {int(want)}     {'ok' if ok else 'WRONG'}")
+    if len(seen) != 4:
+        print(f"only {len(seen)} of 4 input pairs were applied")
+        good = False
+    print(f"nand2 {a.corner} {a.temp}C {a.freq / 1e6:g} MHz: {'right logic' if good else 'WRONG logic'}")
+    return 0 if good else 1
+
+
+def chain_ok(args):
+    pex_inv, corner, temp, f = args
+    try:
+        return all(r[3] for r in simulate_chain(pex_inv, corner, temp, f, 10e-15)[1])
+    except RuntimeError:
+        return False
+
+
+def cmd_fmax(a):
+    """Highest transition frequency (5 MHz steps) up to which every step has
+    the right logic."""
+    pex_inv = pex_file(a, "INV_X1")
+    freqs = [5e6 * k for k in range(1, int(a.fstop / 5e6) + 1)]
+    with ThreadPoolExecutor(a.jobs) as ex:
+        ok = list(ex.map(chain_ok, [(pex_inv, a.corner, a.temp, f) for f in freqs]))
+    best = 0.0
+    for f, good in zip(freqs, ok):
+        if not good:
+            break
+        best = f
+    line = (f"fmax {a.corner} {a.temp}C: {best / 1e6:g} MHz (first wrong step: "
+            + (f"{freqs[ok.index(False)] / 1e6:g} MHz)" if False in ok else f"none up to {a.fstop / 1e6:g} MHz)"))
+    print(line)
+    if a.out:
+        write_atomic(a.out, line + "\n")
+    return 0
+
+
+def write_atomic(path, text):
+    os.makedirs(os.path.dirname(os.path.abspath(path)) or ".", exist_ok=True)
+    with open(path + ".tmp", "w") as f:
+        f.write(text)
+    os.replace(path + ".tmp", path)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name in ("chain", "nand2", "fmax"):
+        p = sub.add_parser(name)
+        p.add_argument("--pex", required=True)
+        p.add_argument("--corner", default="mos_tt", choices=["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"])
+        p.add_argument("--temp", type=float, default=27)
+        p.add_argument("--freq", type=float, default=50e6)
+        p.add_argument("--load", type=float, default=10e-15)
+        p.add_argument("--fstop", type=float, default=200e6)
+        p.add_argument("--jobs", type=int, default=int(os.environ.get("OTADIA_SIM_JOBS", os.cpu_count() or 1)))
+        p.add_argument("--out")
+    import energy_report  # noqa: E402  (the energy command lives beside this file)
+    energy_report.add_parser(sub)
+    a = ap.parse_args()
+    if a.cmd != "energy" and not (0 < a.freq <= 1e9 and 0 < a.load <= 1e-11):
+        fail(f"frequency {a.freq:g} Hz or load {a.load:g} F out of range (0..1 GHz, 0..10 pF)")
+    cmd = {"chain": cmd_chain, "nand2": cmd_nand2, "fmax": cmd_fmax, "energy": energy_report.run}[a.cmd]
+    try:
+        sys.exit(cmd(a))
+    except RuntimeError as e:
+        fail(str(e))
+
+
+if __name__ == "__main__":
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    main()
