@@ -16,8 +16,8 @@ CELL_NAMES := $(sort $(notdir $(wildcard cells/*)))
 CELLS_STAMP := $(BUILD)/cells/.stamp
 ARRAYS_STAMP := $(BUILD)/arrays/.stamp
 
-.PHONY: all engine primitives cells arrays test clean tools
-all: engine primitives cells arrays
+.PHONY: all engine primitives cells arrays pex reports test clean tools
+all: engine primitives cells arrays pex
 
 tools: $(BUILD)/.tools-ok
 $(BUILD)/.tools-ok: checks/ensure_tools.sh
@@ -51,9 +51,31 @@ $(ARRAYS_STAMP): $(CELLS_STAMP) checks/cell_arrays.py $(wildcard cells/*/*.cdl)
 	@klayout -zz -r checks/cell_arrays.py -rd cells=$(BUILD)/cells -rd out=$(BUILD)/arrays
 	@touch $@
 
+# Magic extraction of every cell with devices, and of the kit's inverter for
+# the CMOS comparison (the kit GDS is read where it lies, never copied).
+PEX := $(BUILD)/pex
+PEX_STAMP := $(PEX)/.stamp
+KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+SIM_CELLS := inv_x1 nand2_x1 buf_x1
+pex: cells $(PEX_STAMP)
+$(PEX_STAMP): $(CELLS_STAMP) sim/pex.py checks/pex.tcl
+	@set -e; for c in $(SIM_CELLS); do python3 sim/pex.py $(BUILD)/cells/$$c.gds $$(echo $$c | tr a-z A-Z) $(PEX)/$$(echo $$c | tr a-z A-Z).spice; done
+	@python3 sim/pex.py $(KIT_GDS) sg13g2_inv_1 $(PEX)/sg13g2_inv_1.spice --well VDD
+	@touch $@
+
+# The committed short reports (figures printed by the benches, never typed).
+SIM := python3 sim/twopascl.py
+reports: pex
+	@mkdir -p reports
+	@$(SIM) energy --pex $(PEX) --out reports/energy.md --plot $(BUILD)/sim/energy.png
+	@{ $(foreach c,$(SIM_CORNERS),$(SIM) fmax --pex $(PEX) $(call corner_args,$(c)) &&) true; } > reports/fmax.txt.tmp
+	@mv reports/fmax.txt.tmp reports/fmax.txt
+
 # ---- checks -------------------------------------------------------------
+SIM_CORNERS := tt27 ss125 ss27
 CHECKS := unit_tests pcell_wrapper sweep_drc sweep_lvs fault_drc_narrow fault_lvs_nocont \
-  cells_drc_contexts cells_drc_array $(addprefix lvs_,$(CELL_NAMES)) fault_inv_diode_lvs area_table
+  cells_drc_contexts cells_drc_array $(addprefix lvs_,$(CELL_NAMES)) fault_inv_diode_lvs area_table \
+  $(addprefix chain_,$(SIM_CORNERS)) $(addprefix nand2_,$(SIM_CORNERS)) fault_chain_vphib_open fmax energy
 RUN := checks/run_check.sh
 
 test: engine
@@ -101,6 +123,32 @@ check-fault_inv_diode_lvs: cells
 	  klayout -zz -r checks/damage_cell.py -rd in=$(BUILD)/cells/inv_x1.gds -rd out=$(FAULT_INV)/cells/inv_x1.gds -rd damage=diode_cont && \
 	  klayout -zz -r checks/cell_arrays.py -rd cells=$(FAULT_INV)/cells -rd out=$(FAULT_INV)/arrays && \
 	  checks/kit_lvs.py $(FAULT_INV)/arrays/lvs/inv_x1.gds $(FAULT_INV)/arrays/lvs/inv_x1.cdl $(FAULT_INV)/lvs --topcell LVS_INV_X1 --expect-fail'
+
+# The 2PASCL benches (sim/twopascl.py) on the extracted cells: tt27 is
+# mos_tt at 27 C, ss125 and ss27 mos_ss at 125 C and 27 C.
+corner_args = --corner mos_$(shell echo $(1) | sed 's/[0-9]*$$//') --temp $(shell echo $(1) | sed 's/^[a-z]*//')
+check-chain_%: pex
+	@$(RUN) chain_$* $(SIM) chain --pex $(PEX) $(call corner_args,$*)
+
+check-nand2_%: pex
+	@$(RUN) nand2_$* $(SIM) nand2 --pex $(PEX) $(call corner_args,$*)
+
+# Planted fault: an INV whose D2 no longer reaches VPHIB (its Via1s on the
+# rail removed) must give the chain the wrong logic.
+FAULT_OPEN := $(BUILD)/faults/vphib_open
+check-fault_chain_vphib_open: cells
+	@$(RUN) fault_chain_vphib_open bash -c 'rm -rf $(FAULT_OPEN) && mkdir -p $(FAULT_OPEN) && \
+	  klayout -zz -r checks/damage_cell.py -rd in=$(BUILD)/cells/inv_x1.gds -rd out=$(FAULT_OPEN)/inv_x1.gds -rd damage=vphib_open && \
+	  python3 sim/pex.py $(FAULT_OPEN)/inv_x1.gds INV_X1 $(FAULT_OPEN)/INV_X1.spice && \
+	  checks/expect_fail.sh $(SIM) chain --pex $(FAULT_OPEN)'
+
+# Highest transition frequency with the right logic, per corner (a report).
+check-fmax: pex
+	@$(RUN) fmax bash -c 'mkdir -p $(BUILD)/reports && set -o pipefail && \
+	  { $(foreach c,$(SIM_CORNERS),$(SIM) fmax --pex $(PEX) $(call corner_args,$(c)) &&) true; } | tee $(BUILD)/reports/fmax.txt'
+
+check-energy: pex engine
+	@$(RUN) energy $(SIM) energy --pex $(PEX) --out $(BUILD)/reports/energy.md --plot $(BUILD)/sim/energy.png
 
 check-area_table: cells
 	@$(RUN) area_table bash -c 'mkdir -p $(BUILD)/reports && klayout -zz -r checks/area_table.py -rd cells=$(BUILD)/cells -rd out=$(BUILD)/reports/area.txt'

@@ -77,8 +77,8 @@ for name, sizes, cli_sizes in (("inv_x1", "", []), ("nand2_x1", "wp:0.6u", ["wp=
     result(same, f"cell {name} sizes='{sizes}': PCell shapes == CLI GDS shapes")
 ly = pya.Layout()
 a = ly.create_cell("cell", "Otadia", {"stdcell": "inv_x1", "sizes": ""})
-b = ly.create_cell("cell", "Otadia", {"stdcell": "inv_x1", "sizes": "wn:0.6u"})
-result(shapes_of(ly, a) != shapes_of(ly, b), "cell inv_x1: sizes='wn:0.6u' changes the layout")
+b = ly.create_cell("cell", "Otadia", {"stdcell": "inv_x1", "sizes": "wn:0.5u"})
+result(shapes_of(ly, a) != shapes_of(ly, b), "cell inv_x1: sizes='wn:0.5u' changes the layout")
 bad = ly.create_cell("cell", "Otadia", {"stdcell": "inv_x1", "sizes": "wq:1u"})
 result(bad is not None and all(bad.shapes(li).is_empty() for li in ly.layer_indexes()), "cell inv_x1 sizes='wq:1u': refused, empty")
 

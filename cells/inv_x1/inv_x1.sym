@@ -13,8 +13,22 @@
 #    tied to VPHI, like the pMOS tree.
 # The charging path (VPHI -> MP -> Y) has no diode: that is the point of 2PASCL.
 #
-# Sizes are set here so that re-sizing is a one-line change; the simulation
-# issue tunes them. Bodies: pMOS on VPHI (NWell), nMOS on VSS (p-taps).
+# Sizes (one `set` line each; checked by `make test`: chain_* and nand2_*,
+# 4 x INV_X1 with 0.01 pF at 50 MHz, right logic at mos_tt 27 C, mos_ss 125 C
+# and mos_ss 27 C on the Magic-extracted cell):
+#  - D2 is what sets the speed: a low output falls through MN and D2 late in
+#    the evaluation ramp, and a diode-connected lv nMOS at the slow corner
+#    barely conducts at 0.5 V (mos_ss 27 C: ~0.05 uA per um at L = 0.5 um).
+#    D2 = 6 fingers x 0.6 um at L = 0.58 um: longer than minimum because the
+#    threshold falls with length (reverse short-channel effect), 0.58 um being
+#    the longest gate one site holds; six fingers for width. With minimum D2
+#    (0.5/0.13) the chain fails even at mos_tt (last stage low at 0.79 V).
+#  - MN 0.6 um, one finger: wider MN loads the stage before more than it helps.
+#  - MP 0.6 um: enough to lift a 0.01 pF output to >= 1.0 V by the peak; a
+#    wider pMOS loads the previous stage.
+#  - D1 0.3 um (minimum): it only returns charge in the hold phase; a larger
+#    D1 only adds output capacitance.
+# Bodies: pMOS on VPHI (NWell), nMOS on VSS (p-taps).
 cell INV_X1
 set wp   0.6u
 set wd1  0.3u

@@ -4,6 +4,9 @@
 # evaluation phase (gate and drain on X), D1 conducts Y -> VPHI in the hold
 # phase (a pMOS diode, gate and drain on VPHI).
 # Stack order (asymmetric, checked by LVS): A next to the output, B next to X.
+# Sizes as INV_X1 (see its source for why): D2 6 x 0.6/0.58 um, MP* 0.6 um,
+# D1 0.3 um; the two-high stack MNA/MNB at 0.6 um each is enough: the full
+# truth table is right at 50 MHz at all three corners (make test: nand2_*).
 cell NAND2_X1
 set wp   0.6u
 set wn   0.6u

@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "otadia/cellgen.hpp"
+#include "otadia/energy.hpp"
 #include "otadia/gds.hpp"
 #include "otadia/params.hpp"
 #include "otadia/primitives.hpp"
@@ -21,6 +22,7 @@ int usage() {
   std::cerr << "usage: otadia primitive (mos_stack|diode|tap) -o OUT.gds [key=value ...]\n"
                "       otadia cell CELL.sym -o OUT.gds [--template ROW.tmpl] [size=value ...]\n"
                "       otadia limits\n"
+               "       otadia eq3 CL VTP VTN VPHI_PP VPHIB_PP   (SI units: F, V)\n"
                "Kit rules are read from $PDK_ROOT/ihp-sg13g2 (or --kit DIR).\n";
   return 2;
 }
@@ -53,6 +55,18 @@ int main(int argc, char** argv) {
                 << "u\nl_min " << otadia::format_um(lim.l_min) << "u\nl_max " << otadia::format_um(lim.l_max)
                 << "u\ndevices_max " << lim.devices_max << "\nfingers_max " << lim.fingers_max << "\ntap_min_length "
                 << otadia::format_um(otadia::tap_min_length(tech)) << "u\n";
+      return 0;
+    }
+    if (rest[0] == "eq3" && rest.size() == 6) {
+      double v[5];
+      for (int i = 0; i < 5; ++i) {
+        char* end = nullptr;
+        v[i] = std::strtod(rest[i + 1].c_str(), &end);
+        if (end == rest[i + 1].c_str() || *end) log.error("CLI", 3, "eq3: '" + rest[i + 1] + "' is not a number");
+      }
+      otadia::Eq3Energy e = otadia::eq3_energy(v[0], v[1], v[2], v[3], v[4], log);
+      std::printf("charge_mp %.6g\ndischarge_d1 %.6g\ndischarge_d2 %.6g\ntotal %.6g\n", e.charge_mp, e.discharge_d1,
+                  e.discharge_d2, e.total);
       return 0;
     }
     if (rest[0] == "cell" && rest.size() >= 2 && !out.empty()) {
