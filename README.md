@@ -15,7 +15,8 @@ make test   # runs every check, one line each, ending "N passed, N failed"
 
 Both need `PDK_ROOT` (with `ihp-sg13g2`) and `PYTHON_EXE` (the kit's Python for
 `run_drc.py`/`run_lvs.py`), as set on this kind of machine. Missing Debian
-packages (cmake, g++, klayout, bc) are installed by `checks/ensure_tools.sh`,
+packages (cmake, g++, klayout, bc, magic, ngspice) and the Python packages the
+benches import (numpy, matplotlib, via pip) are installed by `checks/ensure_tools.sh`,
 which `make` runs first. Everything generated goes to `build/` (ignored).
 
 ## Layout
@@ -27,6 +28,8 @@ which `make` runs first. Everything generated goes to `build/` (ignored).
 | `template/row.tmpl` | the row template: site, tracks, rails, wells, tap pitch, each value with its reason |
 | `docs/symbolic-format.md` | the symbolic layout format |
 | `cells/<name>/` | one cell: `<name>.sym` (symbolic source, sizes as `set` lines, the design reasoning in comments) and `<name>.cdl` (the hand-written reference netlist) |
+| `sim/` | Magic extraction (`pex.py`, with `checks/pex.tcl`) and the 2PASCL ngspice benches (`twopascl.py`: chain, NAND2, fmax, energy) |
+| `reports/` | short generated reports (`make reports`): energy per cycle beside the kit's inverter, fmax per corner |
 | `checks/` | kit DRC/LVS glue, the primitive sweep, cell contexts and abutment array, planted faults, the `make test` runner |
 | `tests/cases/` | inputs the project writes itself (malformed symbolic files and templates with expected messages) |
 
@@ -70,7 +73,7 @@ VPHIB and VPHI Metal1 rails on the bottom and top edges, VSS Metal1 rail on trac
 VDD Metal2 rail on the top edge, NWell from 2.31 µm, taps every 72 sites.
 
 In KLayout the cells are the PCell `cell` of the Otadia library:
-`stdcell='nand2_x1'`, `sizes='wp:0.6u,wd2:0.8u'`.
+`stdcell='nand2_x1'`, `sizes='wp:0.5u,nfd2:4'`.
 
 ## The PCells in KLayout
 
@@ -105,6 +108,35 @@ contact (Cnt.a + 2·Cnt.c), not the kit's 0.15 µm Act.a.
 | `lvs_<cell>` | kit LVS PASS: TAP, cell, TAP against the hand CDL (cells without devices: INV_X1, cell, TAP) |
 | `fault_inv_diode_lvs` | the INV with D1's gate contact removed must fail LVS |
 | `area_table` | cell, sites, area, kit cell of the same function, its area, ratio (printed at the end) |
+| `chain_tt27`, `chain_ss125`, `chain_ss27` | 4 x extracted INV_X1, 0.01 pF, 50 MHz: right logic at every stage and every evaluation peak (mos_tt 27 C, mos_ss 125 C, mos_ss 27 C) |
+| `nand2_tt27`, `nand2_ss125`, `nand2_ss27` | extracted NAND2_X1, each input through two extracted INV_X1, 0.01 pF, 50 MHz: the full truth table right |
+| `fault_chain_vphib_open` | an INV whose D2 is cut from VPHIB (Via1s on the rail removed): the chain must give the wrong logic |
+| `fmax` | highest transition frequency (5 MHz steps) with the right logic, per corner (printed at the end) |
+| `energy` | the energy tables and equation (3) (written to `build/reports/energy.md`; the committed copy is `reports/energy.md`) |
+
+## Simulation after extraction (`sim/`)
+
+- **Extraction**: Magic (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic`) extracts each
+  generated GDS with all coupling capacitance (`cthresh 0`); resistance is not
+  extracted (the cells' wires are a few µm of Metal1/Metal2, well below an ohm
+  against MΩ-range diode resistance at the evaluation peak). The cells are
+  tapless, so the lone cell's NWell and substrate are tied by name to VPHI and
+  VSS as the row's TAP cells do (`sim/pex.py`). Devices run with
+  **`pre_layout=0`** (the model's schematic overlap/fringe additions off; the
+  extracted netlist carries its own). The kit's `sg13g2_inv_1` is extracted the
+  same way from the kit GDS for the CMOS comparison.
+- **Clocks**: VPHI = 0.9 + 0.3 sin(2π·2f·t), VPHIB = 0.3 − 0.3 sin(2π·2f·t),
+  VSS = 0, VDD = 1.2 V DC, f the transition frequency (clock at 2f). Input
+  pulses (0/1.2 V, 100 ps edges) switch at (k + 3/4)·Tc, where VPHI is at its
+  minimum and an evaluation phase starts; outputs are read at the evaluation
+  peaks (k + 1/4)·Tc.
+- **Logic criterion**: at every evaluation peak after two input periods, high
+  ≥ 1.0 V, low ≤ 0.5 V, and the logic right. Not relaxed anywhere.
+- `make reports` regenerates `reports/energy.md` (energy per cycle per supply,
+  2PASCL vs `sg13g2_inv_1` at 1.2 V, against frequency and load, each row with
+  its logic verdict; equation (3) from `otadia eq3` with thresholds extracted by
+  constant current) and `reports/fmax.txt`; the plot goes to
+  `build/sim/energy.png` (not committed).
 
 The router's own tests (in `unit_tests`) read `tests/cases/route_*.sym`: a
 straight two-pin net, a net that needs Metal2, shared diffusion, a multi-pin
