@@ -17,7 +17,7 @@ the n row (bottom half), each read left to right in the order the lines appear.
 | `ndiode NAME TIED OTHER [flip] [w=] [l=] [nf=]` | diode-connected nMOS: gate and left diffusion on TIED (`flip`: TIED on the right) |
 | `pdiode NAME TIED OTHER [flip] [w=] [l=] [nf=]` | diode-connected pMOS |
 | `sites N` | the cell is at least N sites wide (fillers, which have no devices) |
-| `break n\|p` | force a diffusion break in that row |
+| `break n\|p [N]` | force a diffusion break in that row; N (even) more empty slots after it line one row's devices up with the other's (at the row start: the first column moves N slots right) |
 | `ntap NET` / `ptap NET` | a tap in the p row (n-tap, NWell) / n row (p-tap, substrate) |
 
 Sizes: `w` per finger (default 0.5u, minimum 0.3u: a diffusion that holds a
