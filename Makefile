@@ -16,8 +16,8 @@ CELL_NAMES := $(sort $(notdir $(wildcard cells/*)))
 CELLS_STAMP := $(BUILD)/cells/.stamp
 ARRAYS_STAMP := $(BUILD)/arrays/.stamp
 
-.PHONY: all engine primitives cells arrays pex reports test clean tools
-all: engine primitives cells arrays pex
+.PHONY: all engine primitives cells arrays pex views views-update reports test clean tools
+all: engine primitives cells arrays pex views
 
 tools: $(BUILD)/.tools-ok
 $(BUILD)/.tools-ok: checks/ensure_tools.sh
@@ -56,12 +56,37 @@ $(ARRAYS_STAMP): $(CELLS_STAMP) checks/cell_arrays.py $(wildcard cells/*/*.cdl)
 PEX := $(BUILD)/pex
 PEX_STAMP := $(PEX)/.stamp
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-SIM_CELLS := inv_x1 nand2_x1 buf_x1
+SIM_CELLS := inv_x1 nand2_x1 buf_x1 tiehi tielo
 pex: cells $(PEX_STAMP)
 $(PEX_STAMP): $(CELLS_STAMP) sim/pex.py checks/pex.tcl
 	@set -e; for c in $(SIM_CELLS); do python3 sim/pex.py $(BUILD)/cells/$$c.gds $$(echo $$c | tr a-z A-Z) $(PEX)/$$(echo $$c | tr a-z A-Z).spice; done
 	@python3 sim/pex.py $(KIT_GDS) sg13g2_inv_1 $(PEX)/sg13g2_inv_1.spice --well VDD
 	@touch $@
+
+# Views: LEF from the engine, Liberty from our ngspice runs (both corners),
+# Verilog and datasheets from the Liberty, all into build/views; the committed
+# copies in views/ must equal them (check views_equal). `make views-update`
+# copies a fresh set into views/ after a deliberate change.
+BV := $(BUILD)/views
+LIB_TT := otadia_tt_1p20V_25C.lib
+LIB_SS := otadia_ss_1p20V_125C.lib
+SYMS := $(sort $(wildcard cells/*/*.sym))
+views: $(BV)/.stamp
+$(BV)/.stamp: $(PEX_STAMP) $(OTADIA) sim/characterize.py sim/views.py sim/twopascl.py sim/kit_cells.py
+	@mkdir -p $(BV)
+	@$(OTADIA) lef -o $(BV)/otadia.lef $(SYMS) 2>&1 | grep -v INFO || true
+	@test -f $(BV)/otadia.lef
+	@python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner tt --out $(BV)
+	@python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ss --out $(BV)
+	@python3 sim/views.py --lib-typ $(BV)/$(LIB_TT) --lib-slow $(BV)/$(LIB_SS) --cells $(BUILD)/cells \
+	  --verilog $(BV)/otadia.v --datasheets $(BV)/datasheets --img $(BV)/img
+	@touch $@
+
+views-update: views
+	@mkdir -p views/datasheets
+	@cp $(BV)/otadia.lef $(BV)/$(LIB_TT) $(BV)/$(LIB_SS) $(BV)/otadia.v views/
+	@cp $(BV)/datasheets/*.md views/datasheets/
+	@echo "views/ updated from $(BV)"
 
 # The committed short reports (figures printed by the benches, never typed).
 SIM := python3 sim/twopascl.py
@@ -73,9 +98,12 @@ reports: pex
 
 # ---- checks -------------------------------------------------------------
 SIM_CORNERS := tt27 ss125 ss27
+TIMED_CELLS := INV_X1 NAND2_X1 BUF_X1
 CHECKS := unit_tests pcell_wrapper sweep_drc sweep_lvs fault_drc_narrow fault_lvs_nocont \
   cells_drc_contexts cells_drc_array $(addprefix lvs_,$(CELL_NAMES)) fault_inv_diode_lvs area_table \
-  $(addprefix chain_,$(SIM_CORNERS)) $(addprefix nand2_,$(SIM_CORNERS)) fault_chain_vphib_open fmax energy
+  $(addprefix chain_,$(SIM_CORNERS)) $(addprefix nand2_,$(SIM_CORNERS)) fault_chain_vphib_open fmax energy \
+  views_equal lef_vs_layout fault_lef_pin_moved lef_openroad liberty_sta \
+  $(addprefix resim_,$(TIMED_CELLS)) fault_lib_delay_halved logic_tt logic_ss
 RUN := checks/run_check.sh
 
 test: engine
@@ -149,6 +177,38 @@ check-fmax: pex
 
 check-energy: pex engine
 	@$(RUN) energy $(SIM) energy --pex $(PEX) --out $(BUILD)/reports/energy.md --plot $(BUILD)/sim/energy.png
+
+# ---- views (issue 5): the committed views/ against fresh ones, and each view
+# against the layout or a new simulation.
+check-views_equal: views
+	@$(RUN) views_equal bash -c 'for f in otadia.lef $(LIB_TT) $(LIB_SS) otadia.v; do diff -q views/$$f $(BV)/$$f || exit 1; done && \
+	  diff -r -q views/datasheets $(BV)/datasheets && echo "views/ equals a fresh generation"'
+
+check-lef_vs_layout: cells
+	@$(RUN) lef_vs_layout klayout -zz -r checks/lef_vs_layout.py -rd lef=views/otadia.lef -rd cells=$(BUILD)/cells
+
+check-fault_lef_pin_moved: cells
+	@$(RUN) fault_lef_pin_moved bash -c 'mkdir -p $(BUILD)/faults/lef && python3 checks/damage_lef.py views/otadia.lef $(BUILD)/faults/lef/otadia.lef && \
+	  checks/expect_fail.sh klayout -zz -r checks/lef_vs_layout.py -rd lef=$(BUILD)/faults/lef/otadia.lef -rd cells=$(BUILD)/cells'
+
+check-lef_openroad:
+	@$(RUN) lef_openroad env OTADIA_LEF=views/otadia.lef openroad -exit -no_init checks/openroad_read_lef.tcl
+
+# OpenSTA must read both Liberty files without a single warning.
+check-liberty_sta:
+	@$(RUN) liberty_sta bash -c 'out=$$(OTADIA_LIBS="views/$(LIB_TT) views/$(LIB_SS)" sta -no_init -exit checks/sta_read_liberty.tcl 2>&1); \
+	  echo "$$out"; ! grep -qiE "warning|error" <<<"$$out"'
+
+check-resim_%: pex
+	@$(RUN) resim_$* python3 sim/resim.py --lib views/$(LIB_TT) --pex $(PEX) --cells $(BUILD)/cells --cell $*
+
+check-fault_lib_delay_halved: pex
+	@$(RUN) fault_lib_delay_halved bash -c 'mkdir -p $(BUILD)/faults/lib && \
+	  python3 checks/damage_liberty.py views/$(LIB_TT) $(BUILD)/faults/lib/$(LIB_TT) INV_X1 && \
+	  checks/expect_fail.sh python3 sim/resim.py --lib $(BUILD)/faults/lib/$(LIB_TT) --pex $(PEX) --cells $(BUILD)/cells --cell INV_X1'
+
+check-logic_%: pex
+	@$(RUN) logic_$* python3 sim/logic_check.py --verilog views/otadia.v --pex $(PEX) --cells $(BUILD)/cells --corner $*
 
 check-area_table: cells
 	@$(RUN) area_table bash -c 'mkdir -p $(BUILD)/reports && klayout -zz -r checks/area_table.py -rd cells=$(BUILD)/cells -rd out=$(BUILD)/reports/area.txt'

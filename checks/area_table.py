@@ -3,20 +3,14 @@
 Prints the library's cells with width in sites and area (from each cell's
 prBoundary) beside the kit cell of the same function (from the kit's LEF)."""
 import os
-import re
+import sys
 
 import pya
 
-KIT = {"INV_X1": "sg13g2_inv_1", "NAND2_X1": "sg13g2_nand2_1", "BUF_X1": "sg13g2_buf_1",
-       "TIEHI": "sg13g2_tiehi", "TIELO": "sg13g2_tielo", "FILL1": "sg13g2_fill_1", "FILL2": "sg13g2_fill_2",
-       "FILL4": "sg13g2_fill_4"}
-lef = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
-kit_area = {}
-text = open(lef).read()
-for m in re.finditer(r"MACRO\s+(\S+)(.*?)END\s+\1", text, re.S):
-    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2))
-    if size:
-        kit_area[m.group(1)] = float(size.group(1)) * float(size.group(2))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "sim"))
+from kit_cells import KIT_CELL as KIT, kit_sizes  # noqa: E402
+
+kit_area = {k: w * h for k, (w, h) in kit_sizes().items()}
 
 rows = []
 for f in sorted(os.listdir(cells)):  # noqa: F821

@@ -1,6 +1,7 @@
 // otadia: writes a primitive (and, later, a cell) to GDS with the engine's
 // own GDSII writer.
 //   otadia primitive KIND -o OUT.gds [key=value ...]
+//   otadia lef -o OUT.lef [--template ROW.tmpl] CELL.sym...
 //   otadia limits
 #include <cstdio>
 #include <cstdlib>
@@ -12,6 +13,7 @@
 #include "otadia/cellgen.hpp"
 #include "otadia/energy.hpp"
 #include "otadia/gds.hpp"
+#include "otadia/lef.hpp"
 #include "otadia/params.hpp"
 #include "otadia/primitives.hpp"
 #include "otadia/tech.hpp"
@@ -21,6 +23,7 @@ namespace {
 int usage() {
   std::cerr << "usage: otadia primitive (mos_stack|diode|tap) -o OUT.gds [key=value ...]\n"
                "       otadia cell CELL.sym -o OUT.gds [--template ROW.tmpl] [size=value ...]\n"
+               "       otadia lef -o OUT.lef [--template ROW.tmpl] CELL.sym...\n"
                "       otadia limits\n"
                "       otadia eq3 CL VTP VTN VPHI_PP VPHIB_PP   (SI units: F, V)\n"
                "Kit rules are read from $PDK_ROOT/ihp-sg13g2 (or --kit DIR).\n";
@@ -87,6 +90,29 @@ int main(int argc, char** argv) {
       }
       otadia::write_gds(out, {g.cell}, tech, log);
       log.info("CLI", 2, "wrote " + g.cell.name + " (" + std::to_string(g.width_sites) + " sites) to " + out);
+      return 0;
+    }
+    if (rest[0] == "lef" && rest.size() >= 2 && !out.empty()) {
+      // Every cell generated as the cell command does it (no size overrides);
+      // one unroutable cell and nothing is written.
+      otadia::RowTemplate tpl = otadia::RowTemplate::load(tmpl, log);
+      std::vector<otadia::SymCell> syms;
+      std::vector<otadia::GeneratedCell> cells;
+      bool routed = true;
+      for (std::size_t i = 1; i < rest.size(); ++i) {
+        syms.push_back(otadia::load_symbolic(rest[i], tech, log));
+        cells.push_back(otadia::generate_cell(syms.back(), tpl, tech, log));
+        if (!cells.back().ok()) {
+          std::cerr << otadia::route_report(cells.back());
+          routed = false;
+        }
+      }
+      if (!routed) {
+        std::remove(out.c_str());
+        return 1;
+      }
+      otadia::write_lef(out, cells, syms, tpl, log);
+      log.info("CLI", 4, "wrote " + std::to_string(cells.size()) + " macros to " + out);
       return 0;
     }
     if (rest[0] != "primitive" || rest.size() < 2 || out.empty()) return usage();

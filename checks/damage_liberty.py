@@ -1,0 +1,26 @@
+#!/usr/bin/env python3
+"""damage_liberty.py IN.lib OUT.lib CELL: a copy of a Liberty file with every
+cell_rise and cell_fall value of CELL halved (a planted fault that the
+re-simulation check must catch)."""
+import re
+import sys
+
+src, dst, cell = sys.argv[1:4]
+text = open(src).read()
+m = re.search(r"\n  cell \(" + re.escape(cell) + r"\) \{.*?\n  \}", text, re.S)
+if not m:
+    sys.exit(f"damage_liberty: no cell {cell} in {src}")
+
+
+def halve_tables(body):
+    def halve(t):
+        vals = re.sub(r"[\d.]+", lambda x: f"{float(x.group()) / 2:.5f}", t.group(2))
+        return t.group(1) + vals
+    return re.sub(r"((?:cell_rise|cell_fall) \(delay_5x5\) \{.*?values \()(.*?\))", halve, body, flags=re.S)
+
+
+out = text[:m.start()] + halve_tables(m.group()) + text[m.end():]
+if out == text:
+    sys.exit(f"damage_liberty: {cell} has no delay tables")
+open(dst, "w").write(out)
+print(f"damage_liberty: {cell} delays halved in {dst}")

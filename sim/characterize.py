@@ -1,0 +1,384 @@
+#!/usr/bin/env python3
+"""Liberty, Verilog and datasheets for every Otadia cell, from our own
+ngspice 45 runs on the Magic-extracted netlists.
+
+    sim/characterize.py --pex build/pex --cells build/cells --sym cells \
+        --corner tt --out views [--jobs N]          # writes views/otadia_<corner>.lib
+    sim/characterize.py ... --verilog views/otadia.v --datasheets views/datasheets \
+        --lib-typ views/otadia_tt_1p20V_25C.lib     # Verilog/datasheets from a Liberty
+
+Timing view: a 2PASCL cell computes in the evaluation phase, at whose peak
+VPHI = 1.2 V and VPHIB = 0 V. The delay tables are taken with the clocks held
+there (DC), VSS = 0 V, VDD = 1.2 V. Thresholds: delay at 50 % of 1.2 V on input
+and output; transitions between 40 % and 80 % (0.48 V and 0.96 V), because a
+falling 2PASCL output slows down a diode drop above VPHIB (D2 leaves strong
+inversion there) and reaches 20 % only long after its delay. An input ramp of table slew S is a linear
+0-1.2 V ramp lasting S / 0.4.
+
+The adiabatic figure (energy per cycle under the split-level clocks, the cell
+driving 10 fF, first input toggled at each clock, other inputs held at their
+non-controlling level, summed over every supply) is the user attribute
+`otadia_energy_per_cycle_<f>mhz_fj`, declared with `define`.
+"""
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import twopascl as tp  # noqa: E402
+
+CORNERS = {"tt": ("mos_tt", 25, "otadia_tt_1p20V_25C"), "ss": ("mos_ss", 125, "otadia_ss_1p20V_125C")}
+VDD = 1.2
+SLEWS_NS = [0.05, 0.1, 0.2, 0.5, 1.0]
+LOADS_PF = [0.001, 0.002, 0.005, 0.01, 0.02]
+LO_PCT, HI_PCT, MID_PCT = 40, 80, 50
+ENERGY_MHZ = [1, 10, 50]
+SUPPLIES = ["VPHI", "VPHIB", "VSS", "VDD"]
+# The logic function of each cell (Liberty syntax); cells without a signal
+# output (TAP, FILL*) have none.
+FUNCTIONS = {"INV_X1": "!A", "BUF_X1": "A", "NAND2_X1": "!(A&B)", "TIEHI": "1", "TIELO": "0"}
+
+
+def fail(msg):
+    print(f"characterize: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+# ---- cells ------------------------------------------------------------------------
+
+def read_sym(path):
+    """Cell name and pins (name, direction) from a symbolic source."""
+    name, pins = None, []
+    for n, line in enumerate(open(path), 1):
+        f = line.split("#")[0].split()
+        if not f:
+            continue
+        if f[0] == "cell":
+            name = f[1]
+        elif f[0] == "pin" and len(f) == 3:
+            pins.append((f[1], f[2]))
+    if not name:
+        fail(f"{path}: no cell statement")
+    return name, pins
+
+
+def evaluate(function, values):
+    expr = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return bool(eval(expr, {}, dict(values)))  # names are the cell's own pins
+
+
+def cell_info(sym_dir, cells_dir):
+    import klayout.db as kdb
+    cells = []
+    for d in sorted(os.listdir(sym_dir)):
+        name, pins = read_sym(os.path.join(sym_dir, d, d + ".sym"))
+        ly = kdb.Layout()
+        ly.read(os.path.join(cells_dir, d + ".gds"))
+        box = ly.top_cell().bbox_per_layer(ly.layer(189, 4))
+        w, h = box.width() * ly.dbu, box.height() * ly.dbu
+        ins = [p for p, k in pins if k == "input"]
+        outs = [p for p, k in pins if k == "output"]
+        cells.append(dict(name=name, file=d, pins=pins, inputs=ins, outputs=outs, width=w, height=h,
+                          area=w * h, function=FUNCTIONS.get(name)))
+        if outs and name not in FUNCTIONS:
+            fail(f"{name}: no logic function known (add it to FUNCTIONS)")
+    return cells
+
+
+def arcs(c):
+    """(input, sense, side-input values) for every input that controls the output."""
+    out = []
+    for a in c["inputs"]:
+        others = [p for p in c["inputs"] if p != a]
+        for k in range(2 ** len(others)):
+            side = {p: bool(k >> i & 1) for i, p in enumerate(others)}
+            y0 = evaluate(c["function"], dict(side, **{a: False}))
+            y1 = evaluate(c["function"], dict(side, **{a: True}))
+            if y0 != y1:
+                out.append((a, "positive_unate" if y1 else "negative_unate", side))
+                break
+    return out
+
+
+# ---- benches ------------------------------------------------------------------------
+
+def dc_supplies():
+    return "VPHI vphi 0 1.2\nVPHIB vphib 0 0\nVVSS vss 0 0\nVVDD vdd 0 1.2\n"
+
+
+def conn(c, drive):
+    m = {"VPHI": "vphi", "VPHIB": "vphib", "VSS": "vss", "VDD": "vdd"}
+    m.update(drive)
+    return m
+
+
+def crossings(t, v, level):
+    d = v - level  # a sample exactly on the level counts once, as the end of a crossing
+    idx = np.where(((d[:-1] < 0) & (d[1:] >= 0)) | ((d[:-1] > 0) & (d[1:] <= 0)))[0]
+    return [t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in idx]
+
+
+def first_after(ts, t0):
+    for x in ts:
+        if x > t0:
+            return x
+    return None
+
+
+def timing_point(args):
+    """Delay and transition of one arc at one slew and load, both edges."""
+    c, pex, corner, temp, arc, slew_ns, load_pf = args
+    a, sense, side = arc
+    ramp = slew_ns * 1e-9 / ((HI_PCT - LO_PCT) / 100)
+    t1 = 1e-9
+    hold = 6e-9 + load_pf * 400e-9  # a heavy load settles more slowly
+    t2 = t1 + ramp + hold
+    stop = t2 + ramp + hold
+    pwl = f"PWL(0 0 {t1:.4g} 0 {t1 + ramp:.4g} {VDD} {t2:.4g} {VDD} {t2 + ramp:.4g} 0)"
+    drive = {a: "in"}
+    deck = tp.header(corner, temp, [pex]) + dc_supplies() + f"VIN in 0 {pwl}\n"
+    for p, v in side.items():
+        deck += f"V{p} side_{p} 0 {VDD if v else 0}\n"
+        drive[p] = f"side_{p}"
+    y = c["outputs"][0]
+    drive[y] = "out"
+    deck += tp.instance("dut", pex, c["name"], conn(c, drive))
+    deck += f"CL out 0 {load_pf}p\n.tran {ramp / 50:.4g} {stop:.4g} 0 {min(ramp / 20, 20e-12):.4g}\n"
+    w = tp.run_deck(deck, ["v(in)", "v(out)"])
+    t, vin, vout = w["time"], w["vin"], w["vout"]
+    mid, lo, hi = VDD * MID_PCT / 100, VDD * LO_PCT / 100, VDD * HI_PCT / 100
+    res = {}
+    for edge_t, in_rising in ((t1, True), (t2, False)):
+        tin = first_after(crossings(t, vin, mid), edge_t)
+        out_rising = in_rising == (sense == "positive_unate")
+        tout = first_after(crossings(t, vout, mid), tin)
+        tlo = first_after(crossings(t, vout, lo), tin - ramp)
+        thi = first_after(crossings(t, vout, hi), tin - ramp)
+        if None in (tout, tlo, thi):
+            raise RuntimeError(f"{c['name']} {a}: output does not cross {lo:.2f}/{mid:.2f}/{hi:.2f} V "
+                               f"(slew {slew_ns} ns, load {load_pf} pF, {corner} {temp} C)")
+        key = "rise" if out_rising else "fall"
+        res["cell_" + key] = (tout - tin) * 1e9
+        res[key + "_transition"] = abs(thi - tlo) * 1e9
+    return res
+
+
+def pin_cap(args):
+    """Input capacitance: the charge the input source delivers on a rising
+    edge over the swing (other inputs at 1.2 V, output unloaded)."""
+    c, pex, corner, temp, a = args
+    deck = tp.header(corner, temp, [pex]) + dc_supplies()
+    deck += f"VIN in 0 PWL(0 0 1n 0 1.5n {VDD} 6n {VDD} 6.5n 0)\n"
+    drive = {a: "in"}
+    for p in c["inputs"]:
+        if p != a:
+            deck += f"V{p} side_{p} 0 {VDD}\n"
+            drive[p] = f"side_{p}"
+    drive[c["outputs"][0]] = "out"
+    deck += tp.instance("dut", pex, c["name"], conn(c, drive)) + ".tran 5p 11n\n"
+    w = tp.run_deck(deck, ["v(in)", "i(vin)"])
+    t, i = w["time"], -w["ivin"]
+    rise = (t >= 0.9e-9) & (t <= 5.9e-9)
+    fall = t >= 5.9e-9
+    return (float(np.trapezoid(i[rise], t[rise])) / VDD * 1e12,
+            -float(np.trapezoid(i[fall], t[fall])) / VDD * 1e12)
+
+
+def leakage(args):
+    """Static power (nW) from every supply for one input vector."""
+    c, pex, corner, temp, vec = args
+    deck = tp.header(corner, temp, [pex]) + dc_supplies()
+    drive = {}
+    for p in c["inputs"]:
+        deck += f"V{p} side_{p} 0 {VDD if vec[p] else 0}\n"
+        drive[p] = f"side_{p}"
+    for o in c["outputs"]:
+        drive[o] = "out"
+    deck += tp.instance("dut", pex, c["name"], conn(c, drive))
+    deck += ".tran 1n 20n\n"
+    w = tp.run_deck(deck, ["v(vphi)", "v(vdd)", "i(vphi)", "i(vvdd)", "i(vphib)", "i(vvss)", "v(vphib)", "v(vss)"])
+    # The DC powers at the end of the window (static): -v*i per supply.
+    p = sum(-w[f"v{n}"][-1] * w[f"i{s}"][-1] for n, s in (("vphi", "vphi"), ("vdd", "vvdd"), ("vphib", "vphib"), ("vss", "vvss")))
+    return float(p) * 1e9
+
+
+def adiabatic_energy(args):
+    """Energy per cycle (fJ) under the split-level clocks at f MHz, 10 fF."""
+    c, pex, corner, temp, f_mhz = args
+    f = f_mhz * 1e6
+    tc = 0.5 / f
+    deck = tp.header(corner, temp, [pex]) + tp.clock_sources(f) + tp.pulse("VIN", "in", tc, 2, 1)
+    a = c["inputs"][0]
+    drive = {a: "in"}
+    for p in c["inputs"][1:]:
+        deck += f"V{p} side_{p} 0 {VDD}\n"
+        drive[p] = f"side_{p}"
+    drive[c["outputs"][0]] = "out"
+    deck += tp.instance("dut", pex, c["name"], conn(c, drive)) + "CL out 0 10f\n"
+    t, stop = tp.tran(tc, 2, 4)
+    w = tp.run_deck(deck + t, ["v(vphi)", "v(vphib)", "v(vss)", "v(vdd)", "i(vphi)", "i(vphib)", "i(vvss)", "i(vvdd)"])
+    e = tp.energies(w, stop - 1 / f, stop, {"VPHI": "vphi", "VPHIB": "vphib", "VVSS": "vss", "VVDD": "vdd"})
+    return sum(e.values()) * 1e15
+
+
+# ---- Liberty --------------------------------------------------------------------------
+
+def fmt_list(xs):
+    return ", ".join(f"{x:.5f}" for x in xs)
+
+
+def table(name, tmpl, rows):
+    vals = ", \\\n          ".join(f'"{fmt_list(r)}"' for r in rows)
+    return (f"        {name} ({tmpl}) {{\n          index_1 (\"{fmt_list(SLEWS_NS)}\");\n"
+            f"          index_2 (\"{fmt_list(LOADS_PF)}\");\n          values ({vals});\n        }}\n")
+
+
+def characterize(cells, pex_dir, corner_key, jobs):
+    corner, temp, _ = CORNERS[corner_key]
+    results = {}
+    with ThreadPoolExecutor(jobs) as ex:
+        for c in cells:
+            pex = os.path.join(pex_dir, c["name"] + ".spice")
+            r = {"arcs": [], "caps": {}, "leak": {}, "energy": {}}
+            if not os.path.exists(pex):
+                if c["outputs"]:
+                    fail(f"{pex}: no extracted netlist for {c['name']}")
+                results[c["name"]] = r
+                print(f"characterize {corner_key}: {c['name']}: no devices (area and supplies only)", flush=True)
+                continue
+            for arc in (arcs(c) if c["inputs"] else []):
+                pts = [(c, pex, corner, temp, arc, s, l) for s in SLEWS_NS for l in LOADS_PF]
+                vals = list(ex.map(timing_point, pts))
+                grid = {k: [[vals[i * len(LOADS_PF) + j][k] for j in range(len(LOADS_PF))]
+                            for i in range(len(SLEWS_NS))] for k in vals[0]}
+                r["arcs"].append((arc, grid))
+            caps = list(ex.map(pin_cap, [(c, pex, corner, temp, a) for a in c["inputs"]]))
+            r["caps"] = dict(zip(c["inputs"], caps))
+            vecs = [{p: bool(k >> i & 1) for i, p in enumerate(c["inputs"])} for k in range(2 ** len(c["inputs"]))]
+            r["leak"] = list(zip(vecs, ex.map(leakage, [(c, pex, corner, temp, v) for v in vecs])))
+            if c["inputs"]:
+                r["energy"] = dict(zip(ENERGY_MHZ, ex.map(adiabatic_energy, [(c, pex, corner, temp, f) for f in ENERGY_MHZ])))
+            results[c["name"]] = r
+            print(f"characterize {corner_key}: {c['name']}: {len(r['arcs'])} arcs x {len(SLEWS_NS)}x{len(LOADS_PF)}, "
+                  f"{len(vecs)} leakage states", flush=True)
+    return results
+
+
+def when(vec):
+    return "&".join(p if v else "!" + p for p, v in vec.items()) if vec else ""
+
+
+def liberty(cells, results, corner_key):
+    corner, temp, libname = CORNERS[corner_key]
+    o = [f"/* Otadia 2PASCL cells, {corner} {temp} C, clocks at their evaluation levels (VPHI = 1.2 V, VPHIB = 0 V).",
+         "   Generated by sim/characterize.py from ngspice 45 runs on Magic-extracted netlists; do not edit. */",
+         f"library ({libname}) {{",
+         "  delay_model : table_lookup;", '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
+         '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";', "  capacitive_load_unit (1, pf);",
+         "  nom_process : 1;", f"  nom_temperature : {temp};", f"  nom_voltage : {VDD};",
+         f"  operating_conditions ({corner_key}_1p20V_{temp}C) {{ process : 1; temperature : {temp}; voltage : {VDD}; }}",
+         f"  default_operating_conditions : {corner_key}_1p20V_{temp}C;"]
+    for k in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall"):
+        o.append(f"  {k} : {MID_PCT};")
+    for e in ("rise", "fall"):
+        o.append(f"  slew_lower_threshold_pct_{e} : {LO_PCT};")
+        o.append(f"  slew_upper_threshold_pct_{e} : {HI_PCT};")
+    o += ["  slew_derate_from_library : 1;",
+          "  voltage_map (VPHI, 1.2);", "  voltage_map (VPHIB, 0);", "  voltage_map (VSS, 0);", "  voltage_map (VDD, 1.2);"]
+    for f in ENERGY_MHZ:
+        o.append(f"  define (otadia_energy_per_cycle_{f}mhz_fj, cell, float);")
+    o += ["  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
+          "    variable_2 : total_output_net_capacitance;",
+          f'    index_1 ("{fmt_list(SLEWS_NS)}");', f'    index_2 ("{fmt_list(LOADS_PF)}");', "  }"]
+    pg = [("VPHI", "primary_power"), ("VPHIB", "primary_ground"), ("VSS", "backup_ground"), ("VDD", "backup_power")]
+    for c in cells:
+        r = results[c["name"]]
+        o.append(f"  cell ({c['name']}) {{")
+        o.append(f"    area : {c['area']:.4f};")
+        if c["name"] == "TAP":
+            o.append("    is_physical_only : true;")
+        if c["name"].startswith("FILL"):
+            o.append("    dont_use : true;")
+            o.append("    is_physical_only : true;")
+        for f, e in sorted(r["energy"].items()):
+            o.append(f"    otadia_energy_per_cycle_{f}mhz_fj : {e:.4f};")
+        if r["leak"]:
+            o.append(f"    cell_leakage_power : {np.mean([v for _, v in r['leak']]):.4f};")
+            for vec, v in r["leak"]:
+                w = when(vec)
+                o.append("    leakage_power () { " + (f'when : "{w}"; ' if w else "") + f"value : {v:.4f}; }}")
+        for n, t in pg:
+            o.append(f"    pg_pin ({n}) {{ voltage_name : {n}; pg_type : {t}; }}")
+        for a in c["inputs"]:
+            cr, cf = r["caps"][a]
+            o += [f"    pin ({a}) {{", "      direction : input;", f"      capacitance : {(cr + cf) / 2:.5f};",
+                  f"      rise_capacitance : {cr:.5f};", f"      fall_capacitance : {cf:.5f};",
+                  "      related_power_pin : VPHI;", "      related_ground_pin : VPHIB;", "    }"]
+        for y in c["outputs"]:
+            o += [f"    pin ({y}) {{", "      direction : output;", f'      function : "{c["function"]}";',
+                  "      related_power_pin : VPHI;", "      related_ground_pin : VPHIB;"]
+            if c["inputs"]:
+                o.append(f"      max_capacitance : {LOADS_PF[-1]:.5f};")
+            for (a, sense, side), grid in r["arcs"]:
+                o += ["      timing () {", f'        related_pin : "{a}";', f"        timing_sense : {sense};",
+                      "        timing_type : combinational;"]
+                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    o.append(table(k, "delay_5x5", grid[k]).rstrip("\n"))
+                o.append("      }")
+            o.append("    }")
+        o.append("  }")
+    o.append("}")
+    return "\n".join(o) + "\n"
+
+
+# ---- Liberty reading (for Verilog, datasheets and the re-simulation check) --------
+
+def read_liberty(path):
+    """{cell: {'area': a, 'arcs': {(pin, related): {table: [[...]]}}, attrs...}} from our own Liberty."""
+    import re
+    text = open(path).read()
+    cells = {}
+    for m in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
+        name, body = m.group(1), m.group(2)
+        c = {"area": float(re.search(r"area : ([\d.]+);", body).group(1)), "arcs": {}, "attrs": {}}
+        for am in re.finditer(r"(otadia_\w+) : ([\d.eE+-]+);", body):
+            c["attrs"][am.group(1)] = float(am.group(2))
+        for pm in re.finditer(r"\n    pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
+            pin, pbody = pm.group(1), pm.group(2)
+            for tm in re.finditer(r'timing \(\) \{\s*related_pin : "(\w+)";(.*?)\n      \}', pbody, re.S):
+                tabs = {}
+                for k, vals in re.findall(r"(cell_rise|cell_fall|rise_transition|fall_transition) \(delay_5x5\) \{.*?values \((.*?)\);", tm.group(2), re.S):
+                    tabs[k] = [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', vals)]
+                c["arcs"][(pin, tm.group(1))] = tabs
+            fm = re.search(r'function : "([^"]*)"', pbody)
+            if fm:
+                c.setdefault("functions", {})[pin] = fm.group(1)
+        cells[name] = c
+    return cells
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--pex", required=True)
+    ap.add_argument("--cells", required=True, help="folder of the generated GDS")
+    ap.add_argument("--sym", default="cells")
+    ap.add_argument("--corner", choices=sorted(CORNERS))
+    ap.add_argument("--out", help="folder for the Liberty file")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("OTADIA_SIM_JOBS", os.cpu_count() or 1)))
+    a = ap.parse_args()
+    cells = cell_info(a.sym, a.cells)
+    if a.corner:
+        res = characterize(cells, a.pex, a.corner, a.jobs)
+        path = os.path.join(a.out, CORNERS[a.corner][2] + ".lib")
+        tp.write_atomic(path, liberty(cells, res, a.corner))
+        print(f"characterize: wrote {path}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RuntimeError as e:
+        fail(str(e))

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Every input vector of every logic cell: ngspice on the extracted netlist
+(clocks held at their evaluation levels: VPHI = 1.2 V, VPHIB = 0 V) against
+the cell's Verilog model under Icarus. Exit 1 on any difference.
+
+    sim/logic_check.py --verilog views/otadia.v --pex build/pex --cells build/cells --corner tt
+
+The ngspice output is read after 20 ns of DC inputs: high >= 1.0 V, low <=
+0.5 V (the 2PASCL criterion), anything between is a failure.
+"""
+import argparse
+import os
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import characterize as ch  # noqa: E402
+import twopascl as tp  # noqa: E402
+
+
+def vectors(c):
+    return [{p: bool(k >> i & 1) for i, p in enumerate(c["inputs"])} for k in range(2 ** len(c["inputs"]))]
+
+
+def spice_level(args):
+    c, pex, corner, temp, vec = args
+    deck = tp.header(corner, temp, [pex]) + ch.dc_supplies()
+    drive = {}
+    for p, v in vec.items():
+        deck += f"V{p} in_{p} 0 {ch.VDD if v else 0}\n"
+        drive[p] = f"in_{p}"
+    y = c["outputs"][0]
+    drive[y] = "out"
+    deck += tp.instance("dut", pex, c["name"], ch.conn(c, drive)) + ".tran 0.1n 20n\n"
+    v = float(tp.run_deck(deck, ["v(out)"])["vout"][-1])
+    return v, (1 if v >= tp.V_HIGH_MIN else 0 if v <= tp.V_LOW_MAX else None)
+
+
+def verilog_levels(vfile, c, vecs):
+    """Run Icarus on the model: one line per vector, the output bit."""
+    ins, y = c["inputs"], c["outputs"][0]
+    tb = ["`timescale 1ns/1ps", "module tb;"]
+    tb += [f"  reg {p};" for p in ins] + [f"  wire {y};"]
+    tb.append(f"  {c['name']} dut (" + ", ".join(f".{p}({p})" for p in ins + [y]) + ");")
+    tb.append("  initial begin")
+    for vec in vecs:
+        tb += [f"    {p} = 1'b{int(vec[p])};" for p in ins]
+        tb += ["    #10;", f'    $display("%b", {y});']
+    tb += ["    $finish;", "  end", "endmodule"]
+    with tempfile.TemporaryDirectory() as d:
+        open(os.path.join(d, "tb.v"), "w").write("\n".join(tb) + "\n")
+        exe = os.path.join(d, "tb.vvp")
+        subprocess.run(["iverilog", "-gspecify", "-o", exe, os.path.join(d, "tb.v"), vfile], check=True)
+        out = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, check=True).stdout.split()
+    return [int(x) if x in "01" else None for x in out if x in ("0", "1", "x", "z")]
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--verilog", required=True)
+    ap.add_argument("--pex", required=True)
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--sym", default="cells")
+    ap.add_argument("--corner", choices=sorted(ch.CORNERS), required=True)
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("OTADIA_SIM_JOBS", os.cpu_count() or 1)))
+    a = ap.parse_args()
+    corner, temp, _ = ch.CORNERS[a.corner]
+    bad = 0
+    logic = [c for c in ch.cell_info(a.sym, a.cells) if c["outputs"]]
+    with ThreadPoolExecutor(a.jobs) as ex:
+        for c in logic:
+            vecs = vectors(c)
+            pex = os.path.join(a.pex, c["name"] + ".spice")
+            spice = list(ex.map(spice_level, [(c, pex, corner, temp, v) for v in vecs]))
+            model = verilog_levels(a.verilog, c, vecs)
+            for vec, (v, s), m in zip(vecs, spice, model):
+                same = s is not None and s == m
+                bad += not same
+                ins = " ".join(f"{p}={int(x)}" for p, x in vec.items()) or "(no inputs)"
+                print(f"{c['name']:9} {ins:10} ngspice {v:.3f} V -> {s}  Verilog {m}  {'ok' if same else 'DIFFERENT'}")
+    print(f"logic_check {a.corner}: {len(logic)} cells, {bad} differences")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except RuntimeError as e:
+        ch.fail(str(e))

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Re-simulate one timing arc of a cell at one table point and compare with
+its Liberty value (the check that a Liberty file says what ngspice says).
+
+    sim/resim.py --lib views/otadia_tt_1p20V_25C.lib --pex build/pex --cells build/cells --cell INV_X1
+
+The point is slew index 2 and load index 2 (0.2 ns, 0.005 pF: inside the
+table, not on its edge); both cell_rise and cell_fall must lie within 10 % of
+the Liberty values. Exit 1 when they do not.
+"""
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import characterize as ch  # noqa: E402
+
+TOLERANCE = 0.10
+SLEW_I, LOAD_I = 2, 2
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--lib", required=True)
+    ap.add_argument("--pex", required=True)
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--sym", default="cells")
+    ap.add_argument("--cell", required=True)
+    a = ap.parse_args()
+    lib = ch.read_liberty(a.lib)
+    corner_key = next((k for k, v in ch.CORNERS.items() if os.path.basename(a.lib) == v[2] + ".lib"), None)
+    if corner_key is None:
+        ch.fail(f"{a.lib}: not one of " + ", ".join(v[2] + ".lib" for v in ch.CORNERS.values()))
+    corner, temp, _ = ch.CORNERS[corner_key]
+    c = next((x for x in ch.cell_info(a.sym, a.cells) if x["name"] == a.cell), None)
+    if c is None or a.cell not in lib:
+        ch.fail(f"no cell {a.cell} in {a.sym} and {a.lib}")
+    arc = ch.arcs(c)[0]
+    tables = lib[a.cell]["arcs"][(c["outputs"][0], arc[0])]
+    sim = ch.timing_point((c, os.path.join(a.pex, a.cell + ".spice"), corner, temp, arc,
+                           ch.SLEWS_NS[SLEW_I], ch.LOADS_PF[LOAD_I]))
+    ok = True
+    for k in ("cell_rise", "cell_fall"):
+        want = tables[k][SLEW_I][LOAD_I]
+        err = abs(sim[k] - want) / want
+        good = err <= TOLERANCE
+        ok &= good
+        print(f"{a.cell} {arc[0]}->{c['outputs'][0]} {k} at {ch.SLEWS_NS[SLEW_I]} ns, {ch.LOADS_PF[LOAD_I]} pF, "
+              f"{corner} {temp} C: simulated {sim[k]:.4f} ns, Liberty {want:.4f} ns, off by {100 * err:.1f} % "
+              f"({'ok' if good else 'over 10 %'})")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except RuntimeError as e:
+        ch.fail(str(e))
