@@ -29,6 +29,7 @@ which `make` runs first. Everything generated goes to `build/` (ignored).
 | `docs/symbolic-format.md` | the symbolic layout format |
 | `cells/<name>/` | one cell: `<name>.sym` (symbolic source, sizes as `set` lines, the design reasoning in comments) and `<name>.cdl` (the hand-written reference netlist) |
 | `sim/` | Magic extraction (`pex.py`, with `checks/pex.tcl`) and the 2PASCL ngspice benches (`twopascl.py`: chain, NAND2, fmax, energy) |
+| `views/` | committed generated views: `otadia.lef` (engine), `otadia_tt_1p20V_25C.lib` / `otadia_ss_1p20V_125C.lib` (our ngspice characterization), `otadia.v` (models with specify), `datasheets/<CELL>.md` |
 | `reports/` | short generated reports (`make reports`): energy per cycle beside the kit's inverter, fmax per corner |
 | `checks/` | kit DRC/LVS glue, the primitive sweep, cell contexts and abutment array, planted faults, the `make test` runner |
 | `tests/cases/` | inputs the project writes itself (malformed symbolic files and templates with expected messages) |
@@ -113,6 +114,44 @@ contact (Cnt.a + 2·Cnt.c), not the kit's 0.15 µm Act.a.
 | `fault_chain_vphib_open` | an INV whose D2 is cut from VPHIB (Via1s on the rail removed): the chain must give the wrong logic |
 | `fmax` | highest transition frequency (5 MHz steps) with the right logic, per corner (printed at the end) |
 | `energy` | the energy tables and equation (3) (written to `build/reports/energy.md`; the committed copy is `reports/energy.md`) |
+
+## Views (`views/`)
+
+`make` generates every view into `build/views/` (plus pictures in
+`build/views/img`, not committed); `make test` checks that the committed
+`views/` **equal** a fresh generation byte for byte (`views_equal`), so every
+landing regenerates and compares them. After a deliberate change,
+`make views-update` copies the fresh set into `views/`.
+
+- **LEF** (`otadia lef`): `SITE otadia_core` 0.48 x 4.62 µm; one `MACRO` per cell
+  from the same geometry as the GDS (CLASS CORE, WELLTAP for TAP, SPACER for
+  fillers, TIEHIGH/TIELOW), signal pins on their Metal1 pin shapes, VPHI/VDD
+  `USE POWER`, VPHIB/VSS `USE GROUND` on their rails, OBS for all other metal.
+- **Liberty** (`sim/characterize.py`, ngspice in parallel, progress per cell):
+  clocks held at their evaluation levels (VPHI 1.2 V, VPHIB 0 V, DC), VSS 0 V,
+  VDD 1.2 V; NLDM 5 slews x 5 loads for cell_rise/fall and transitions; delay
+  thresholds 50 %, slew thresholds **40 %/80 %** (a falling 2PASCL output slows
+  down a diode drop above VPHIB); pin capacitance from the input charge;
+  leakage per state; four `pg_pin`s (VPHI primary_power, VPHIB primary_ground,
+  VSS backup_ground, VDD backup_power); the energy per cycle under the
+  split-level clocks at 1/10/50 MHz (10 fF) as the user attributes
+  `otadia_energy_per_cycle_<f>mhz_fj` (declared with `define`). Corners:
+  mos_tt 1.2 V 25 °C and mos_ss 1.2 V 125 °C.
+- **Verilog** (`sim/views.py`): functional models for Icarus, specify delays
+  from the typical Liberty at 0.1 ns / 0.01 pF.
+- **Datasheets**: function, pins, size and area beside the kit cell, a delay
+  excerpt at both corners, energy per cycle at 1/10/50 MHz, picture links.
+
+| check | what it shows |
+|---|---|
+| `views_equal` | committed LEF, Liberty, Verilog and datasheets equal a fresh generation |
+| `lef_vs_layout` | every LEF pin rect lies on the layout's metal labelled with its name; SIZE equals prBoundary |
+| `fault_lef_pin_moved` | a LEF pin moved 1 µm off its shape: `lef_vs_layout` must fail |
+| `lef_openroad` | OpenROAD reads the kit tech LEF and ours: no errors, no warnings |
+| `liberty_sta` | OpenSTA reads both Liberty files without a warning |
+| `resim_<cell>` | one arc re-simulated at 0.2 ns / 0.005 pF lands within 10 % of the Liberty (INV_X1, NAND2_X1, BUF_X1; TIE/TAP/FILL have no arcs) |
+| `fault_lib_delay_halved` | INV_X1's delays halved in a copy: the re-simulation must fail |
+| `logic_tt`, `logic_ss` | ngspice on the extracted netlists (clocks at evaluation levels) gives the Verilog model's output for every input vector |
 
 ## Simulation after extraction (`sim/`)
 
