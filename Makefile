@@ -16,8 +16,8 @@ CELL_NAMES := $(sort $(notdir $(wildcard cells/*)))
 CELLS_STAMP := $(BUILD)/cells/.stamp
 ARRAYS_STAMP := $(BUILD)/arrays/.stamp
 
-.PHONY: all engine primitives cells arrays pex views views-update reports test clean tools
-all: engine primitives cells arrays pex views
+.PHONY: all engine primitives cells arrays pex views views-update block reports test clean tools
+all: engine primitives cells arrays pex views block
 
 tools: $(BUILD)/.tools-ok
 $(BUILD)/.tools-ok: checks/ensure_tools.sh
@@ -88,6 +88,24 @@ views-update: views
 	@cp $(BV)/datasheets/*.md views/datasheets/
 	@echo "views/ updated from $(BV)"
 
+# The block (issue 6): OpenROAD from flow/block.v with the fresh views, the
+# routed DEF merged with the cells' GDS, and its LVS reference built from the
+# Verilog and the hand CDLs.
+BB := $(BUILD)/block
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+RCX := $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+block: $(BB)/.stamp
+$(BB)/.stamp: $(BV)/.stamp flow/block.v flow/block.tcl flow/merge.py flow/block_spice.py $(wildcard cells/*/*.cdl)
+	@mkdir -p $(BB)
+	@OTADIA_TECH_LEF=$(TECH_LEF) OTADIA_LEF=$(BV)/otadia.lef OTADIA_LIB=$(BV)/$(LIB_TT) OTADIA_VERILOG=flow/block.v \
+	  OTADIA_RCX=$(RCX) OTADIA_OUT=$(BB) openroad -exit -no_init flow/block.tcl > $(BB)/openroad.log 2>&1 \
+	  || { tail -20 $(BB)/openroad.log; echo "block: OpenROAD failed (log: $(BB)/openroad.log)"; exit 1; }
+	@grep "^otadia_block" $(BB)/openroad.log | sort -u
+	@klayout -zz -r flow/merge.py -rd def=$(BB)/otadia_block.def -rd lef=$(BV)/otadia.lef -rd cells=$(BUILD)/cells \
+	  -rd out=$(BB)/otadia_block.gds -rd lvs_out=$(BB)/otadia_block_lvs.gds
+	@python3 flow/block_spice.py flow/block.v cells $(BB)/otadia_block.cdl
+	@touch $@
+
 # The committed short reports (figures printed by the benches, never typed).
 SIM := python3 sim/twopascl.py
 reports: pex
@@ -103,7 +121,9 @@ CHECKS := unit_tests pcell_wrapper sweep_drc sweep_lvs fault_drc_narrow fault_lv
   cells_drc_contexts cells_drc_array $(addprefix lvs_,$(CELL_NAMES)) fault_inv_diode_lvs area_table \
   $(addprefix chain_,$(SIM_CORNERS)) $(addprefix nand2_,$(SIM_CORNERS)) fault_chain_vphib_open fmax energy \
   views_equal lef_vs_layout fault_lef_pin_moved lef_openroad liberty_sta \
-  $(addprefix resim_,$(TIMED_CELLS)) fault_lib_delay_halved logic_tt logic_ss
+  $(addprefix resim_,$(TIMED_CELLS)) fault_lib_delay_halved logic_tt logic_ss \
+  block_drc block_lvs block_power block_sta block_sim kit_xor \
+  fault_kit_copy fault_block_lvs fault_block_sim fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim
 RUN := checks/run_check.sh
 
 test: engine
@@ -209,6 +229,73 @@ check-fault_lib_delay_halved: pex
 
 check-logic_%: pex
 	@$(RUN) logic_$* python3 sim/logic_check.py --verilog views/otadia.v --pex $(PEX) --cells $(BUILD)/cells --corner $*
+
+# ---- the block (issue 6) ----------------------------------------------------
+check-block_drc: block
+	@$(RUN) block_drc checks/kit_drc.py $(BB)/otadia_block.gds $(BUILD)/checks/block_drc --threads 1
+
+check-block_lvs: block
+	@$(RUN) block_lvs checks/kit_lvs.py $(BB)/otadia_block_lvs.gds $(BB)/otadia_block.cdl $(BUILD)/checks/block_lvs --topcell otadia_block
+
+# check_power_grid stops the flow on a fault; each net must also say so.
+check-block_power: block
+	@$(RUN) block_power bash -c 'for n in VPHI VPHIB VSS VDD; do grep -F "All shapes on net $$n are connected" $(BB)/openroad.log || exit 1; done'
+
+check-block_sta: block
+	@$(RUN) block_sta bash -c 'OTADIA_LIB=$(BV)/$(LIB_TT) OTADIA_NETLIST=$(BB)/otadia_block.v OTADIA_SPEF=$(BB)/otadia_block.spef \
+	  sta -no_init -exit flow/sta.tcl > $(BB)/sta.rpt 2>&1; cat $(BB)/sta.rpt; grep -q "slack (MET)" $(BB)/sta.rpt && \
+	  ! grep -qiE "^(warning|error)" $(BB)/sta.rpt && grep -q "Found 0 partially unannotated" $(BB)/sta.rpt && \
+	  mkdir -p $(BUILD)/reports && grep -m1 -B0 "data arrival time" $(BB)/sta.rpt | sed "s/^ */block_sta: longest path arrival /" > $(BUILD)/reports/block_sta.txt'
+
+BLOCK_SIM = iverilog -gspecify -o $(1)/tb.vvp flow/block_tb.v $(2) views/otadia.v && vvp -n $(1)/tb.vvp | tee $(1)/tb.log && grep -q "all 8 vectors right" $(1)/tb.log
+check-block_sim: block
+	@$(RUN) block_sim bash -c 'mkdir -p $(BB)/sim && $(call BLOCK_SIM,$(BB)/sim,$(BB)/otadia_block.v)'
+
+check-kit_xor: cells
+	@$(RUN) kit_xor klayout -zz -r checks/kit_xor.py -rd cells=$(BUILD)/cells
+
+# ---- CI that damages copies: each prints "caught" or "MISSED" ---------------
+FK := $(BUILD)/faults
+check-fault_kit_copy: cells
+	@$(RUN) fault_kit_copy bash -c 'klayout -zz -r checks/make_kit_copy.py -rd out=$(FK)/kitcopy/cells && \
+	  checks/expect_fail.sh klayout -zz -r checks/kit_xor.py -rd cells=$(FK)/kitcopy/cells'
+
+# The block's LVS reference built from a Verilog with one connection moved
+# (u_inv5 reads a instead of y_nand) must not match the layout.
+check-fault_block_lvs: block
+	@$(RUN) fault_block_lvs bash -c 'mkdir -p $(FK)/block && sed "s/u_inv5  (.A(y_nand)/u_inv5  (.A(a)/" flow/block.v > $(FK)/block/block.v && \
+	  ! cmp -s flow/block.v $(FK)/block/block.v && python3 flow/block_spice.py $(FK)/block/block.v cells $(FK)/block/block.cdl && \
+	  checks/kit_lvs.py $(BB)/otadia_block_lvs.gds $(FK)/block/block.cdl $(FK)/block/lvs --topcell otadia_block --expect-fail'
+
+# The routed netlist with the same connection moved must fail the Icarus test.
+check-fault_block_sim: block
+	@$(RUN) fault_block_sim bash -c 'mkdir -p $(FK)/block_sim && \
+	  sed "/u_inv5/,/;/s/.A(y_nand)/.A(a)/" $(BB)/otadia_block.v > $(FK)/block_sim/otadia_block.v && \
+	  ! cmp -s $(BB)/otadia_block.v $(FK)/block_sim/otadia_block.v && \
+	  checks/expect_fail.sh bash -c "$(call BLOCK_SIM,$(FK)/block_sim,$(FK)/block_sim/otadia_block.v) && exit 0 || exit 1"'
+
+# A Metal1 spacing cut below M1.b in a copy of INV_X1: the kit DRC must report M1.b.
+check-fault_m1_space: cells
+	@$(RUN) fault_m1_space bash -c 'set -o pipefail; F=$(FK)/m1_space; rm -rf $$F && mkdir -p $$F/cells && cp $(BUILD)/cells/tap.gds $$F/cells/ && \
+	  klayout -zz -r checks/damage_cell.py -rd in=$(BUILD)/cells/inv_x1.gds -rd out=$$F/cells/inv_x1.gds -rd damage=m1_space && \
+	  klayout -zz -r checks/cell_arrays.py -rd cells=$$F/cells -rd out=$$F/arrays && \
+	  checks/kit_drc.py $$F/arrays/contexts.gds $$F/drc --expect-fail | tee $$F/drc.txt && grep -q "^  M1\.b: " $$F/drc.txt'
+
+# NAND2_X1 with its A and B labels swapped (the stack order no longer that of
+# its CDL): the kit LVS must fail (its strict port check does it: the device
+# comparison itself maps A to B), and the re-simulated A arc must leave its
+# Liberty value (A next to Y is faster than B next to X).
+SWAP := $(FK)/swap_inputs
+$(SWAP)/.stamp: $(CELLS_STAMP) checks/damage_cell.py
+	@rm -rf $(SWAP) && mkdir -p $(SWAP)/cells $(SWAP)/pex && cp $(BUILD)/cells/tap.gds $(BUILD)/cells/inv_x1.gds $(SWAP)/cells/
+	@klayout -zz -r checks/damage_cell.py -rd in=$(BUILD)/cells/nand2_x1.gds -rd out=$(SWAP)/cells/nand2_x1.gds -rd damage=swap_inputs
+	@touch $@
+check-fault_nand2_swap_lvs: $(SWAP)/.stamp
+	@$(RUN) fault_nand2_swap_lvs bash -c 'klayout -zz -r checks/cell_arrays.py -rd cells=$(SWAP)/cells -rd out=$(SWAP)/arrays && \
+	  checks/kit_lvs.py $(SWAP)/arrays/lvs/nand2_x1.gds $(SWAP)/arrays/lvs/nand2_x1.cdl $(SWAP)/lvs --topcell LVS_NAND2_X1 --expect-fail'
+check-fault_nand2_swap_resim: $(SWAP)/.stamp
+	@$(RUN) fault_nand2_swap_resim bash -c 'python3 sim/pex.py $(SWAP)/cells/nand2_x1.gds NAND2_X1 $(SWAP)/pex/NAND2_X1.spice && \
+	  checks/expect_fail.sh python3 sim/resim.py --lib views/$(LIB_TT) --pex $(SWAP)/pex --cells $(BUILD)/cells --cell NAND2_X1'
 
 check-area_table: cells
 	@$(RUN) area_table bash -c 'mkdir -p $(BUILD)/reports && klayout -zz -r checks/area_table.py -rd cells=$(BUILD)/cells -rd out=$(BUILD)/reports/area.txt'

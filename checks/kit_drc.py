@@ -62,6 +62,7 @@ def main():
     if rc not in (0, 1) or (rc == 1) != (total > 0):
         sys.exit(f"kit_drc: run_drc.py exit {rc} disagrees with {total} violations; see {a.run_dir}/run_drc.log")
     if a.expect_fail:
+        print("caught" if total > 0 else "MISSED")
         sys.exit(0 if total > 0 else 1)
     sys.exit(0 if total == 0 else 1)
 

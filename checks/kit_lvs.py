@@ -46,6 +46,7 @@ def main():
         sys.exit(f"kit_lvs: summary says {status.group(1)} but {log} disagrees")
     print(f"kit LVS of {a.gds} against {a.netlist}: {status.group(1)}")
     if a.expect_fail:
+        print("caught" if not passed else "MISSED")
         sys.exit(0 if not passed else 1)
     sys.exit(0 if passed else 1)
 

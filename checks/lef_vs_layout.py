@@ -5,8 +5,9 @@ LEF (parsed here, not by KLayout's LEF reader) and the GDS
 CELLS/<lowercase name>.gds:
   - SIZE equals the prBoundary (189/4) box, with the origin at 0 0;
   - the PIN names equal the pin labels (Metal1 text 8/25, Metal2 text 10/25);
-  - every PIN RECT lies inside the merged drawing metal of its layer
-    (Metal1 8/0, Metal2 10/0) that carries that pin's label: a rect moved off
+  - every PIN RECT lies inside the drawing metal of its layer (Metal1 8/0,
+    Metal2 10/0) of the net that carries that pin's label (Metal1 and Metal2
+    joined through Via1 19/0): a rect moved off
     its shape, or onto another net's metal, fails.
 Prints "ok CELL: N pins" per cell and the count; any failure goes to stderr
 and the exit status is 1.
@@ -18,6 +19,7 @@ import pya
 
 LAYERS = {"Metal1": ((8, 0), (8, 25)), "Metal2": ((10, 0), (10, 25))}
 PRBOUNDARY = (189, 4)
+VIA1 = (19, 0)
 
 lef_path = globals().get("lef")
 cells_dir = globals().get("cells")
@@ -139,28 +141,44 @@ def check_macro(name, m, errors):
     if label_names != set(m["pins"]):
         errors.append(f"{name}: LEF pins {sorted(m['pins'])} but layout pin labels {sorted(label_names)}")
 
+    via1 = region(VIA1)
+
+    def net_metal(pin):
+        """The metal of the net that carries the pin's label, on each layer,
+        following Via1 between Metal1 and Metal2."""
+        own = {l: pya.Region() for l in LAYERS}
+        for lname in LAYERS:
+            pts = [p for s, p in texts[lname] if s == pin]
+            for poly in metal[lname].each():
+                if any(poly.inside(p) for p in pts):
+                    own[lname].insert(poly)
+        size = -1
+        while size != sum(r.count() for r in own.values()):
+            size = sum(r.count() for r in own.values())
+            vias = via1.interacting(own["Metal1"]) + via1.interacting(own["Metal2"])
+            for lname in LAYERS:
+                own[lname] = metal[lname].interacting(vias) + own[lname]
+                own[lname].merge()
+        return own
+
     for pin, rects in m["pins"].items():
         if not rects:
             errors.append(f"{name}: PIN {pin} has no RECT")
+        if not any(s == pin for v in texts.values() for s, _ in v):
+            errors.append(f"{name}: PIN {pin}: no label '{pin}' in the layout")
+            continue
+        own = net_metal(pin)
         for lname, (x0, y0, x1, y1) in rects:
             if lname not in LAYERS:
                 errors.append(f"{name}: PIN {pin}: RECT on {lname} (only Metal1/Metal2 are checked)")
                 continue
-            pts = [p for s, p in texts[lname] if s == pin]
-            if not pts:
-                errors.append(f"{name}: PIN {pin}: no {lname} label '{pin}' in the layout")
-                continue
-            own = pya.Region()
-            for poly in metal[lname].each():
-                if any(poly.inside(p) for p in pts):
-                    own.insert(poly)
             r = pya.Region(pya.Box(to_dbu(x0), to_dbu(y0), to_dbu(x1), to_dbu(y1)))
-            outside = r - own
+            outside = r - own[lname]
             if not outside.is_empty():
-                other = r & (metal[lname] - own)
+                other = r & (metal[lname] - own[lname])
                 errors.append(
-                    f"{name}: PIN {pin}: {lname} RECT {x0:g} {y0:g} {x1:g} {y1:g} is not inside the {lname} "
-                    f"labelled {pin} ({outside.area() * dbu * dbu:.4f} um2 outside"
+                    f"{name}: PIN {pin}: {lname} RECT {x0:g} {y0:g} {x1:g} {y1:g} is not inside the metal "
+                    f"of the net labelled {pin} ({outside.area() * dbu * dbu:.4f} um2 outside"
                     + (", on another net's metal" if not other.is_empty() else "") + ")")
     return len(m["pins"])
 

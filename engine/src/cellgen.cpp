@@ -331,6 +331,8 @@ GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Te
   RouteResult rr = router.route(pb);
   g.failures = rr.failures;
   g.wiring = rr.net_shapes;
+  for (std::size_t k = 0; k < pieces.terms.size(); ++k)
+    for (const Rect& r : pieces.shapes[k]) g.device_metal.push_back({pieces.terms[k].net, r});
   for (const Rect& r : rr.shapes) {
     c.rects.push_back(r);
     if (r.layer == "Via1.drawing") g.vias.push_back(r);

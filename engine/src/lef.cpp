@@ -69,6 +69,15 @@ void write_macro(std::ostringstream& o, const GeneratedCell& g, const std::strin
       if (best) port = *best;
     }
     p.rects.push_back(port);
+    if (!p.supply) {
+      // A signal port is all the metal of its net (the block router may land
+      // anywhere on it, and none of it is an obstruction to its own net).
+      for (const auto* list : {&g.device_metal, &g.wiring})
+        for (const auto& [net, r] : *list)
+          if (net == cp.name && !lef_layer(r.layer).empty() && !same(r, port)) p.rects.push_back(r);
+      std::sort(p.rects.begin() + 1, p.rects.end(), [](const Rect& a, const Rect& b) { return key(a) < key(b); });
+      p.rects.erase(std::unique(p.rects.begin(), p.rects.end(), same), p.rects.end());
+    }
     ports.push_back(p);
   }
   if (ports.size() != g.pins.size()) log.error("LEF", 4, name + ": pins lost");

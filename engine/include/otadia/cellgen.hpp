@@ -29,6 +29,7 @@ struct GeneratedCell {
   std::vector<RouteFailure> failures;  // empty when every net is wired
   std::vector<std::pair<std::string, Rect>> wiring;  // (net, Metal1/Metal2 rect) the router drew
   std::vector<Rect> vias;                            // the router's Via1
+  std::vector<std::pair<std::string, Rect>> device_metal;  // (net, Metal1/Metal2 rect) drawn before routing
   bool ok() const { return failures.empty(); }
 };
 

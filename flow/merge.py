@@ -1,0 +1,100 @@
+"""klayout -zz -r flow/merge.py -rd def=BLOCK.def -rd lef=OTADIA.lef -rd cells=DIR -rd out=BLOCK.gds [-rd lvs_out=BLOCK_LVS.gds]
+
+Merges the routed DEF with the Otadia cells' GDS (the engine's layouts, not
+the LEF abstracts) through KLayout's LEF/DEF reader and the kit's layer map
+($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map, read where it lies).
+The output is written to a temporary name and renamed when complete."""
+import glob
+import os
+import sys
+
+import pya
+
+
+def fail(msg):
+    print(f"merge: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+g = globals()
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+opt = pya.LoadLayoutOptions()
+cfg = opt.lefdef_config
+cfg.map_file = os.path.join(kit, "libs.tech", "klayout", "tech", "sg13g2.map")
+cfg.lef_files = [os.path.join(kit, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef"), os.path.abspath(g["lef"])]
+cells = sorted(f for f in glob.glob(os.path.join(g["cells"], "*.gds")) if os.path.basename(f).count(".") == 1)
+if not cells:
+    fail(f"no cell GDS in {g['cells']}")
+cfg.macro_layout_files = [os.path.abspath(f) for f in cells]
+cfg.macro_resolution_mode = 2  # always the layout files (FOREIGN), never the LEF abstracts
+cfg.read_lef_with_def = False
+ly = pya.Layout()
+ly.read(g["def"], opt)
+top = ly.top_cell()
+lib_cells = {os.path.splitext(os.path.basename(f))[0].upper() for f in cells}
+if not any(ly.cell(n) for n in lib_cells):
+    fail("no Otadia cell layout was merged (the LEF abstracts were used instead)")
+
+# DEF pins are metal: the map file puts them on the pin purpose (n/2) only, so
+# the top cell's pin shapes are drawn on the metal (n/0) too, where the pin
+# labels (n/25) name the net.
+for ln in (8, 10, 30, 50, 67):
+    pin_li, draw_li = ly.find_layer(ln, 2), ly.find_layer(ln, 0)
+    if pin_li is not None:
+        draw_li = draw_li if draw_li is not None else ly.layer(ln, 0)
+        top.shapes(draw_li).insert(top.shapes(pin_li))
+
+# Minimum-area patches. OpenROAD's detailed router leaves lone via pads on
+# Metal2/Metal3 where it stacks Via1-Via2-Via3 (0.21 x 0.29 um, below
+# M2.d/M3.d = 0.144 um2). Each such routing piece (the top cell's wires and
+# vias, never a library cell's metal) is lengthened along its layer's routing
+# direction, centred, to the minimum area; the kit DRC then judges the result.
+MIN_AREA = {(10, 0): (0.144, "v"), (30, 0): (0.144, "h")}
+patched = 0
+for (ln, dt), (area, direction) in MIN_AREA.items():
+    li = ly.find_layer(ln, dt)
+    if li is None:
+        continue
+    routing = pya.Region()
+    it = top.begin_shapes_rec(li)
+    while not it.at_end():
+        inst_cell = ly.cell(it.cell_index())
+        if inst_cell.name.upper() not in lib_cells:
+            routing.insert(it.shape().polygon.transformed(it.trans()))
+        it.next()
+    everything = pya.Region(top.begin_shapes_rec(li)).merged()
+    amin = int(round(area / ly.dbu / ly.dbu))
+    for poly in everything.each():
+        if poly.area() >= amin or (pya.Region(poly) & routing).is_empty() or not poly.is_box():
+            continue
+        b = poly.bbox()
+        if direction == "v":
+            need = -(-amin // b.width()) - b.height()
+            grow = pya.Box(b.left, b.bottom - (need + 1) // 2, b.right, b.top + (need + 1) // 2)
+        else:
+            need = -(-amin // b.height()) - b.width()
+            grow = pya.Box(b.left - (need + 1) // 2, b.bottom, b.right + (need + 1) // 2, b.top)
+        grid = 5  # the kit's 5 nm grid
+        grow = pya.Box(grow.left // grid * grid, grow.bottom // grid * grid,
+                       -(-grow.right // grid) * grid, -(-grow.top // grid) * grid)
+        top.shapes(li).insert(grow)
+        patched += 1
+print(f"merge: {patched} minimum-area patches on Metal2/Metal3")
+if g.get("lvs_out"):
+    # The LVS copy: the same geometry without the library cells' own pin
+    # labels. Flat extraction otherwise names each block net after every
+    # cell pin on it too ("A|a"), and the kit's strict port check then finds
+    # no port called "a". The top cell's labels stay.
+    lvs = pya.Layout()
+    lvs.assign(ly)
+    for cell in lvs.each_cell():
+        if cell.name.upper() in lib_cells:
+            for li in lvs.layer_indexes():
+                if lvs.get_info(li).datatype == 25:
+                    cell.shapes(li).clear()
+    lvs.write(g["lvs_out"] + ".tmp.gds")
+    os.replace(g["lvs_out"] + ".tmp.gds", g["lvs_out"])
+tmp = g["out"] + ".tmp.gds"
+ly.write(tmp)
+os.replace(tmp, g["out"])
+print(f"merge: {top.name}: {sum(1 for _ in top.each_inst())} instances -> {g['out']}")
