@@ -27,14 +27,14 @@ ENGINE_SOURCES := $(shell find engine -name '*.cpp' -o -name '*.hpp' -o -name '*
 engine: $(OTADIA)
 $(OTADIA) $(LIB) &: $(ENGINE_SOURCES) $(BUILD)/.tools-ok
 	@cmake -S engine -B $(ENGINE) -DCMAKE_BUILD_TYPE=Release >/dev/null
-	@cmake --build $(ENGINE) -j $(JOBS) 2>&1 | grep -E "error|warning|Error" || true
+	@checks/timed.sh engine bash -c 'cmake --build $(ENGINE) -j $(JOBS) 2>&1 | grep -E "error|warning|Error" || true'
 	@test -x $(OTADIA) -a -f $(LIB) || { echo "engine build failed"; exit 1; }
 	@touch $(OTADIA) $(LIB)
 
 # The primitive sweep: 25 PCell instances in one GDS plus its reference netlist.
 primitives: engine $(BUILD)/sweep/sweep.gds
 $(BUILD)/sweep/sweep.gds: checks/primitive_sweep.py $(LIB)
-	@klayout -zz -r checks/primitive_sweep.py -rd out=$(BUILD)/sweep
+	@checks/timed.sh primitives klayout -zz -r checks/primitive_sweep.py -rd out=$(BUILD)/sweep
 
 # Every library cell from its symbolic source (a cell that cannot be routed
 # stops the build with the router's report, and no GDS is left for it).
@@ -48,7 +48,7 @@ $(CELLS_STAMP): $(wildcard cells/*/*.sym) template/row.tmpl $(OTADIA)
 # Cells between TAPs, the abutment array, and the LVS wrappers.
 arrays: cells $(ARRAYS_STAMP)
 $(ARRAYS_STAMP): $(CELLS_STAMP) checks/cell_arrays.py $(wildcard cells/*/*.cdl)
-	@klayout -zz -r checks/cell_arrays.py -rd cells=$(BUILD)/cells -rd out=$(BUILD)/arrays
+	@checks/timed.sh arrays klayout -zz -r checks/cell_arrays.py -rd cells=$(BUILD)/cells -rd out=$(BUILD)/arrays
 	@touch $@
 
 # Magic extraction of every cell with devices, and of the kit's inverter for
@@ -76,8 +76,8 @@ $(BV)/.stamp: $(PEX_STAMP) $(OTADIA) sim/characterize.py sim/views.py sim/twopas
 	@mkdir -p $(BV)
 	@$(OTADIA) lef -o $(BV)/otadia.lef $(SYMS) 2>&1 | grep -v INFO || true
 	@test -f $(BV)/otadia.lef
-	@python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner tt --out $(BV)
-	@python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ss --out $(BV)
+	@checks/timed.sh liberty_tt python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner tt --out $(BV)
+	@checks/timed.sh liberty_ss python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ss --out $(BV)
 	@python3 sim/views.py --lib-typ $(BV)/$(LIB_TT) --lib-slow $(BV)/$(LIB_SS) --cells $(BUILD)/cells \
 	  --verilog $(BV)/otadia.v --datasheets $(BV)/datasheets --img $(BV)/img
 	@touch $@
@@ -97,7 +97,7 @@ RCX := $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
 block: $(BB)/.stamp
 $(BB)/.stamp: $(BV)/.stamp flow/block.v flow/block.tcl flow/merge.py flow/block_spice.py $(wildcard cells/*/*.cdl)
 	@mkdir -p $(BB)
-	@OTADIA_TECH_LEF=$(TECH_LEF) OTADIA_LEF=$(BV)/otadia.lef OTADIA_LIB=$(BV)/$(LIB_TT) OTADIA_VERILOG=flow/block.v \
+	@checks/timed.sh openroad env OTADIA_TECH_LEF=$(TECH_LEF) OTADIA_LEF=$(BV)/otadia.lef OTADIA_LIB=$(BV)/$(LIB_TT) OTADIA_VERILOG=flow/block.v \
 	  OTADIA_RCX=$(RCX) OTADIA_OUT=$(BB) openroad -exit -no_init flow/block.tcl > $(BB)/openroad.log 2>&1 \
 	  || { tail -20 $(BB)/openroad.log; echo "block: OpenROAD failed (log: $(BB)/openroad.log)"; exit 1; }
 	@grep "^otadia_block" $(BB)/openroad.log | sort -u
@@ -245,7 +245,7 @@ check-block_sta: block
 	@$(RUN) block_sta bash -c 'OTADIA_LIB=$(BV)/$(LIB_TT) OTADIA_NETLIST=$(BB)/otadia_block.v OTADIA_SPEF=$(BB)/otadia_block.spef \
 	  sta -no_init -exit flow/sta.tcl > $(BB)/sta.rpt 2>&1; cat $(BB)/sta.rpt; grep -q "slack (MET)" $(BB)/sta.rpt && \
 	  ! grep -qiE "^(warning|error)" $(BB)/sta.rpt && grep -q "Found 0 partially unannotated" $(BB)/sta.rpt && \
-	  mkdir -p $(BUILD)/reports && grep -m1 -B0 "data arrival time" $(BB)/sta.rpt | sed "s/^ */block_sta: longest path arrival /" > $(BUILD)/reports/block_sta.txt'
+	  mkdir -p $(BUILD)/reports && awk "/data arrival time/ {print \"block_sta: longest path (typical Liberty, SPEF): \" \$$1 \" ns\"; exit}" $(BB)/sta.rpt > $(BUILD)/reports/block_sta.txt'
 
 BLOCK_SIM = iverilog -gspecify -o $(1)/tb.vvp flow/block_tb.v $(2) views/otadia.v && vvp -n $(1)/tb.vvp | tee $(1)/tb.log && grep -q "all 8 vectors right" $(1)/tb.log
 check-block_sim: block

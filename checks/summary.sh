@@ -1,8 +1,22 @@
 #!/usr/bin/env bash
-# summary.sh NAME... — prints every check's line and "N passed, N failed";
-# exits non-zero if any check failed or did not run.
+# summary.sh NAME... — prints every check's line, the reports, a timing
+# summary per stage (build stages from build/timing, checks grouped by what
+# they check) and "N passed, N failed"; exits non-zero if any check failed or
+# did not run.
 set -u
 pass=0; fail=0
+declare -A stage_secs stage_n
+stage_of() {
+  case $1 in
+    unit_tests|pcell_wrapper) echo "engine and PCells" ;;
+    fault_*) echo "planted faults" ;;
+    sweep_*|cells_drc_*|lvs_*|area_table|kit_xor) echo "cell DRC/LVS" ;;
+    chain_*|nand2_*|fmax|energy) echo "2PASCL simulation" ;;
+    views_equal|lef_*|liberty_*|resim_*|logic_*) echo "views" ;;
+    block_*) echo "block" ;;
+    *) echo "other" ;;
+  esac
+}
 echo "---- make test: results ----"
 for name in "$@"; do
   if [ -f "build/results/$name" ]; then
@@ -12,9 +26,22 @@ for name in "$@"; do
   fi
   echo "$line"
   case $line in PASS*) pass=$((pass + 1)) ;; *) fail=$((fail + 1)) ;; esac
+  secs=$(echo "$line" | awk '{print $2}' | tr -d s)
+  if [ "$secs" != "-" ]; then
+    st=$(stage_of "$name")
+    stage_secs[$st]=$(echo "${stage_secs[$st]:-0} + $secs" | bc)
+    stage_n[$st]=$(( ${stage_n[$st]:-0} + 1 ))
+  fi
 done
 for report in build/reports/*.txt; do
   [ -f "$report" ] && { echo "---- $(basename "$report" .txt) ----"; cat "$report"; }
+done
+echo "---- timing per stage (build: wall seconds of the last run; checks: summed, they run in parallel) ----"
+for f in engine primitives arrays liberty_tt liberty_ss openroad; do
+  [ -f "build/timing/$f" ] && printf '  build %-22s %7.1f s\n' "$f" "$(cat "build/timing/$f")"
+done
+for st in "engine and PCells" "cell DRC/LVS" "2PASCL simulation" "views" "block" "planted faults" "other"; do
+  [ -n "${stage_secs[$st]:-}" ] && printf '  checks %-21s %7.1f s in %d checks\n' "$st" "${stage_secs[$st]}" "${stage_n[$st]}"
 done
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]
