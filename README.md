@@ -30,6 +30,7 @@ which `make` runs first. Everything generated goes to `build/` (ignored).
 | `cells/<name>/` | one cell: `<name>.sym` (symbolic source, sizes as `set` lines, the design reasoning in comments) and `<name>.cdl` (the hand-written reference netlist) |
 | `sim/` | Magic extraction (`pex.py`, with `checks/pex.tcl`) and the 2PASCL ngspice benches (`twopascl.py`: chain, NAND2, fmax, energy) |
 | `views/` | committed generated views: `otadia.lef` (engine), `otadia_tt_1p20V_25C.lib` / `otadia_ss_1p20V_125C.lib` (our ngspice characterization), `otadia.v` (models with specify), `datasheets/<CELL>.md` |
+| `flow/` | the OpenROAD block: `block.v` (structural Verilog), `block.tcl` (the flow), `merge.py` (DEF + cell GDS in KLayout), `block_spice.py` (LVS reference from Verilog + CDLs), `sta.tcl`, `block_tb.v` (Icarus) |
 | `reports/` | short generated reports (`make reports`): energy per cycle beside the kit's inverter, fmax per corner |
 | `checks/` | kit DRC/LVS glue, the primitive sweep, cell contexts and abutment array, planted faults, the `make test` runner |
 | `tests/cases/` | inputs the project writes itself (malformed symbolic files and templates with expected messages) |
@@ -152,6 +153,66 @@ landing regenerates and compares them. After a deliberate change,
 | `resim_<cell>` | one arc re-simulated at 0.2 ns / 0.005 pF lands within 10 % of the Liberty (INV_X1, NAND2_X1, BUF_X1; TIE/TAP/FILL have no arcs) |
 | `fault_lib_delay_halved` | INV_X1's delays halved in a copy: the re-simulation must fail |
 | `logic_tt`, `logic_ss` | ngspice on the extracted netlists (clocks at evaluation levels) gives the Verilog model's output for every input vector |
+
+## The block (`flow/`)
+
+`otadia_block` (flow/block.v) uses every logic cell: a 4 x INV_X1 chain,
+NAND2_X1s (one with an input tied by TIEHI, one by TIELO), an INV_X1 after a
+NAND2, a BUF_X1. `flow/block.tcl` (plain OpenROAD Tcl, no ORFS platform):
+
+- floorplan on `otadia_core`, 4 rows (R0/MX), 96 sites; tracks on the cells'
+  grid (x 0.48, y 0.42 µm);
+- TAP cells placed by the script in straight columns at the template's pitch
+  (72 sites) and at the right edge, FIRM;
+- PDN (pdngen): a Metal3/Metal4 core ring carrying all four supplies; VPHI and
+  VPHIB as Metal1 followpins extended to the ring (their via stacks sit
+  outside the rows, where no VDD Metal2 lies over VPHI); VSS as Metal1
+  stripes on track 2 of every row (0.84 µm in R0 rows, 3.78 µm in MX rows);
+  VDD as Metal2 straps over the TAP columns, plus the VDD Metal2 rails drawn
+  as special wires over every VPHI edge (pdngen draws no horizontal Metal2);
+- global and detailed placement, fillers (FILL4/2/1), global and detailed
+  routing on Metal1–Metal4; `check_power_grid` for each supply; parasitics
+  with ORFS's `ihp-sg13g2/rcx_patterns.rules` (read where it lies).
+
+`flow/merge.py` merges the routed DEF with the cells' own GDS through the
+kit's layer map, and adds two things the DEF does not carry: DEF pin shapes
+drawn on the metal, and **minimum-area patches** on Metal2/Metal3 where the
+detailed router left a lone via pad (0.21 x 0.29 µm, under M2.d/M3.d; it
+does not honour the tech LEF's AREA at stacked vias). The kit DRC judges
+the result. For LVS a copy without the library cells' own text labels is
+used: flat extraction otherwise names each block net after the cell pins on
+it too (`A|a`) and the kit's strict port check finds no port `a`; geometry is
+identical.
+
+| check | what it shows |
+|---|---|
+| `block_drc` | kit `run_drc.py --no_density` on the merged GDS: zero |
+| `block_lvs` | kit `run_lvs.py`: match against `flow/block_spice.py`'s netlist (Verilog + hand CDLs) |
+| `block_power` | `check_power_grid` connected for VPHI, VPHIB, VSS and VDD |
+| `block_sta` | OpenSTA on the routed netlist with the typical Liberty and the SPEF: paths reported, no warning |
+| `block_sim` | Icarus on the routed netlist with `views/otadia.v`: all 8 input vectors right |
+| `kit_xor` | Activ, GatPoly, Metal1 of every cell XORed against every kit cell in 4 orientations: none equal |
+
+**Planted faults** (each prints `caught` or `MISSED`; MISSED fails CI):
+
+| fault | caught by |
+|---|---|
+| `fault_drc_narrow` | a Metal1 column narrowed (primitive sweep): kit DRC |
+| `fault_m1_space` | a Metal1 spacing cut to 0.12 µm in INV_X1: kit DRC reports M1.b |
+| `fault_lvs_nocont` | a gate contact removed (primitive sweep): kit LVS |
+| `fault_inv_diode_lvs` | INV_X1's D1 gate contact removed: kit LVS |
+| `fault_chain_vphib_open` | an inner path cut (D2 no longer on VPHIB): the chain's logic |
+| `fault_nand2_swap_lvs`, `fault_nand2_swap_resim` | NAND2_X1's A and B swapped against its CDL: kit LVS (its strict port check; the device comparison alone maps A to B) and the re-simulated A arc (21 % off its Liberty value) |
+| `fault_lef_pin_moved` | a LEF pin moved off its shape: `lef_vs_layout` |
+| `fault_lib_delay_halved` | INV_X1's Liberty delays halved: re-simulation |
+| `fault_kit_copy` | a kit cell copied in at test time (R0 and R180): `kit_xor` |
+| `fault_block_lvs` | the block's reference with one connection moved: block LVS |
+| `fault_block_sim` | the routed netlist with one connection moved: the Icarus test |
+
+The D1 contact fault is caught by LVS but not by the chain: D1 only returns
+charge in the hold phase, so the logic at the evaluation peaks stays right.
+
+`make test` ends with a timing summary per stage.
 
 ## Simulation after extraction (`sim/`)
 
