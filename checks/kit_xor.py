@@ -57,12 +57,13 @@ def aligned(box, regs, t):
 
 t0 = time.time()
 cells_dir = globals().get("cells", "build/cells")
-kit = globals().get("kit")
-if not kit:
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        fail("no -rd kit=... given and PDK_ROOT is not set")
-    kit = os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "sim"))
+from kit_cells import kit_gds  # noqa: E402
+
+try:
+    kit = globals().get("kit") or kit_gds()
+except RuntimeError as e:
+    fail(f"no -rd kit=... given and {e}")
 if not os.path.isfile(kit):
     fail(f"kit GDS not found: {kit}")
 

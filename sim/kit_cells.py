@@ -17,3 +17,11 @@ def kit_sizes():
         if size:
             sizes[m.group(1)] = (float(size.group(1)), float(size.group(2)))
     return sizes
+
+
+def kit_gds():
+    """The kit's standard-cell GDS (read where it lies)."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("PDK_ROOT is not set")
+    return os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
