@@ -95,11 +95,12 @@ BB := $(BUILD)/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 RCX := $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
 block: $(BB)/.stamp
-$(BB)/.stamp: $(BV)/.stamp flow/block.v flow/block.tcl flow/merge.py flow/block_spice.py $(wildcard cells/*/*.cdl)
-	@mkdir -p $(BB)
+$(BB)/.stamp: $(BV)/.stamp template/row.tmpl flow/block.v flow/block.tcl flow/merge.py flow/block_spice.py $(wildcard cells/*/*.cdl)
+	@mkdir -p $(BB) && rm -f $(BB)/otadia_block.* $(BB)/openroad.log
 	@checks/timed.sh openroad env OTADIA_TECH_LEF=$(TECH_LEF) OTADIA_LEF=$(BV)/otadia.lef OTADIA_LIB=$(BV)/$(LIB_TT) OTADIA_VERILOG=flow/block.v \
 	  OTADIA_RCX=$(RCX) OTADIA_OUT=$(BB) openroad -exit -no_init flow/block.tcl > $(BB)/openroad.log 2>&1 \
 	  || { tail -20 $(BB)/openroad.log; echo "block: OpenROAD failed (log: $(BB)/openroad.log)"; exit 1; }
+	@grep -q "^otadia_block: done" $(BB)/openroad.log || { tail -20 $(BB)/openroad.log; echo "block: OpenROAD stopped early (a Tcl error exits 0)"; exit 1; }
 	@grep "^otadia_block" $(BB)/openroad.log | sort -u
 	@klayout -zz -r flow/merge.py -rd def=$(BB)/otadia_block.def -rd lef=$(BV)/otadia.lef -rd cells=$(BUILD)/cells \
 	  -rd out=$(BB)/otadia_block.gds -rd lvs_out=$(BB)/otadia_block_lvs.gds
@@ -123,7 +124,7 @@ CHECKS := unit_tests pcell_wrapper sweep_drc sweep_lvs fault_drc_narrow fault_lv
   views_equal lef_vs_layout fault_lef_pin_moved lef_openroad liberty_sta \
   $(addprefix resim_,$(TIMED_CELLS)) fault_lib_delay_halved logic_tt logic_ss \
   block_drc block_lvs block_power block_sta block_sim kit_xor \
-  fault_kit_copy fault_block_lvs fault_block_sim fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim
+  fault_kit_copy fault_block_lvs fault_block_sim fault_block_power fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim
 RUN := checks/run_check.sh
 
 test: engine
@@ -273,6 +274,13 @@ check-fault_block_sim: block
 	  sed "/u_inv5/,/;/s/.A(y_nand)/.A(a)/" $(BB)/otadia_block.v > $(FK)/block_sim/otadia_block.v && \
 	  ! cmp -s $(BB)/otadia_block.v $(FK)/block_sim/otadia_block.v && \
 	  checks/expect_fail.sh bash -c "$(call BLOCK_SIM,$(FK)/block_sim,$(FK)/block_sim/otadia_block.v) && exit 0 || exit 1"'
+
+# The routed block without its VSS Metal1 stripes: check_power_grid must fail
+# (openroad exits 0 on a Tcl error, so the verdict is read from its log).
+check-fault_block_power: block
+	@$(RUN) fault_block_power bash -c 'OTADIA_TECH_LEF=$(TECH_LEF) OTADIA_LEF=$(BV)/otadia.lef OTADIA_DEF=$(BB)/otadia_block.def \
+	  openroad -exit -no_init flow/power_fault.tcl > $(FK)/power_fault.log 2>&1; tail -3 $(FK)/power_fault.log; \
+	  if grep -q "Check connectivity failed on VSS" $(FK)/power_fault.log; then echo caught; else echo MISSED; exit 1; fi'
 
 # A Metal1 spacing cut below M1.b in a copy of INV_X1: the kit DRC must report M1.b.
 check-fault_m1_space: cells

@@ -11,11 +11,25 @@ read_liberty $env(OTADIA_LIB)
 read_verilog $env(OTADIA_VERILOG)
 link_design otadia_block
 
-# ---- floorplan: the row template's numbers (template/row.tmpl) ------------
-set site 0.48
-set row_h 4.62
-set tap_pitch_sites 72      ;# tap_pitch_sites in template/row.tmpl
-set tap_sites 2             ;# TAP width
+# ---- floorplan: the row template's numbers, read from template/row.tmpl --
+proc template_value {name} {
+  set f [open [file join [file dirname [info script]] .. template row.tmpl]]
+  set text [read $f]
+  close $f
+  foreach line [split $text "\n"] {
+    if {[lindex $line 0] eq $name} { return [lindex $line 1] }
+  }
+  error "template/row.tmpl has no $name"
+}
+set site [template_value site_width]
+set row_h [template_value row_height]
+set track [template_value track_pitch]
+set tap_pitch_sites [template_value tap_pitch_sites]
+set vss_y [expr {[template_value vss_track] * $track}]
+set vss_w [template_value vss_width]
+set rail_w [template_value rail_width]
+set vdd_w [template_value vdd_width]
+set tap_sites 2             ;# the TAP cell's width (cells/tap)
 set rows 4
 set core_sites 96
 # Room for the core ring; the core origin sits on the site grid in x and on
@@ -28,7 +42,7 @@ initialize_floorplan -site otadia_core \
   -die_area [list 0 0 [expr {$core_w + 2 * $margin_x}] [expr {$core_h + 2 * $margin_y}]] \
   -core_area [list $margin_x $margin_y [expr {$margin_x + $core_w}] [expr {$margin_y + $core_h}]]
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-  make_tracks $layer -x_offset 0 -x_pitch $site -y_offset 0 -y_pitch 0.42
+  make_tracks $layer -x_offset 0 -x_pitch $site -y_offset 0 -y_pitch $track
 }
 
 # ---- TAP columns: every row at the same x (straight columns), FIRM --------
@@ -66,11 +80,11 @@ add_pdn_ring -grid grid -layers {Metal3 Metal4} -widths 1.0 -spacings 0.6 -core_
   -nets {VPHI VPHIB VSS VDD}
 # VPHI and VPHIB: the row-edge Metal1 rails; they reach the ring outside the
 # rows, where no Metal2 (VDD) lies over them.
-add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins -extend_to_core_ring
-# VSS: the Metal1 rail on track 2 of every row, at 0.84 um in R0 rows and
-# 4.62 - 0.84 = 3.78 um in MX rows (rows alternate from R0 at the bottom).
-add_pdn_stripe -grid grid -layer Metal1 -width 0.26 -pitch [expr {2 * $row_h}] -offset 0.84 -nets VSS -extend_to_core_ring
-add_pdn_stripe -grid grid -layer Metal1 -width 0.26 -pitch [expr {2 * $row_h}] -offset [expr {$row_h + $row_h - 0.84}] -nets VSS -extend_to_core_ring
+add_pdn_stripe -grid grid -layer Metal1 -width $rail_w -followpins -extend_to_core_ring
+# VSS: the Metal1 rail on the template's vss_track of every row, at vss_y in R0
+# rows and row_height - vss_y in MX rows (rows alternate from R0 at the bottom).
+add_pdn_stripe -grid grid -layer Metal1 -width $vss_w -pitch [expr {2 * $row_h}] -offset $vss_y -nets VSS -extend_to_core_ring
+add_pdn_stripe -grid grid -layer Metal1 -width $vss_w -pitch [expr {2 * $row_h}] -offset [expr {$row_h + $row_h - $vss_y}] -nets VSS -extend_to_core_ring
 # VDD: Metal2 straps over the TAP columns (the only cells with no Metal2 but
 # the VDD rail), to the ring.
 add_pdn_stripe -grid grid -layer Metal2 -width 0.2 -pitch [expr {$tap_pitch_sites * $site}] \
@@ -89,7 +103,7 @@ set m2 [$m2 findLayer Metal2]
 set swire [odb::dbSWire_create $vdd ROUTED]
 set x0 [ord::microns_to_dbu $margin_x]
 set x1 [ord::microns_to_dbu [expr {$margin_x + $core_w}]]
-set half [ord::microns_to_dbu 0.14]
+set half [ord::microns_to_dbu [expr {$vdd_w / 2}]]
 foreach row [$block getRows] {
   set y [lindex [$row getOrigin] 1]
   set yv [expr {[$row getOrient] eq "R0" ? $y + [ord::microns_to_dbu $row_h] : $y}]
