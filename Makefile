@@ -124,7 +124,7 @@ CHECKS := unit_tests pcell_wrapper sweep_drc sweep_lvs fault_drc_narrow fault_lv
   views_equal lef_vs_layout fault_lef_pin_moved lef_openroad liberty_sta \
   $(addprefix resim_,$(TIMED_CELLS)) fault_lib_delay_halved logic_tt logic_ss \
   block_drc block_lvs block_power block_sta block_sim kit_xor \
-  fault_kit_copy fault_block_lvs fault_block_sim fault_block_power fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim
+  fault_kit_copy fault_block_lvs fault_block_sim fault_block_power fault_verilog_function fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim
 RUN := checks/run_check.sh
 
 test: engine
@@ -281,6 +281,13 @@ check-fault_block_power: block
 	@$(RUN) fault_block_power bash -c 'OTADIA_TECH_LEF=$(TECH_LEF) OTADIA_LEF=$(BV)/otadia.lef OTADIA_DEF=$(BB)/otadia_block.def \
 	  openroad -exit -no_init flow/power_fault.tcl > $(FK)/power_fault.log 2>&1; tail -3 $(FK)/power_fault.log; \
 	  if grep -q "Check connectivity failed on VSS" $(FK)/power_fault.log; then echo caught; else echo MISSED; exit 1; fi'
+
+# INV_X1's Verilog model made a buffer: the Verilog-vs-ngspice check must fail.
+check-fault_verilog_function: pex
+	@$(RUN) fault_verilog_function bash -c 'mkdir -p $(FK)/verilog && \
+	  sed "/^module INV_X1/,/^endmodule/s/assign Y = ~A;/assign Y = A;/" views/otadia.v > $(FK)/verilog/otadia.v && \
+	  ! cmp -s views/otadia.v $(FK)/verilog/otadia.v && \
+	  checks/expect_fail.sh python3 sim/logic_check.py --verilog $(FK)/verilog/otadia.v --pex $(PEX) --cells $(BUILD)/cells --corner tt'
 
 # A Metal1 spacing cut below M1.b in a copy of INV_X1: the kit DRC must report M1.b.
 check-fault_m1_space: cells

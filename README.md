@@ -208,6 +208,7 @@ identical.
 | `fault_kit_copy` | a kit cell copied in at test time (R0 and R180): `kit_xor` |
 | `fault_block_lvs` | the block's reference with one connection moved: block LVS |
 | `fault_block_sim` | the routed netlist with one connection moved: the Icarus test |
+| `fault_verilog_function` | INV_X1's Verilog model turned into a buffer: the Verilog-vs-ngspice check |
 | `fault_block_power` | the routed block without its VSS Metal1 stripes: `check_power_grid -net VSS` |
 
 The D1 contact fault is caught by LVS but not by the chain: D1 only returns
