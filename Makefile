@@ -124,7 +124,7 @@ CHECKS := unit_tests pcell_wrapper sweep_drc sweep_lvs fault_drc_narrow fault_lv
   views_equal lef_vs_layout fault_lef_pin_moved lef_openroad liberty_sta \
   $(addprefix resim_,$(TIMED_CELLS)) fault_lib_delay_halved logic_tt logic_ss \
   block_drc block_lvs block_power block_sta block_sim kit_xor \
-  fault_kit_copy fault_block_lvs fault_block_sim fault_block_power fault_verilog_function fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim
+  fault_kit_copy fault_block_lvs fault_block_sim fault_block_power fault_verilog_function fault_block_spef fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim
 RUN := checks/run_check.sh
 
 test: engine
@@ -242,11 +242,17 @@ check-block_lvs: block
 check-block_power: block
 	@$(RUN) block_power bash -c 'for n in VPHI VPHIB VSS VDD; do grep -F "All shapes on net $$n are connected" $(BB)/openroad.log || exit 1; done'
 
+STA_BLOCK = OTADIA_LIB=$(BV)/$(LIB_TT) OTADIA_NETLIST=$(BB)/otadia_block.v OTADIA_SPEF=$(1) sta -no_init -exit flow/sta.tcl > $(2) 2>&1
 check-block_sta: block
-	@$(RUN) block_sta bash -c 'OTADIA_LIB=$(BV)/$(LIB_TT) OTADIA_NETLIST=$(BB)/otadia_block.v OTADIA_SPEF=$(BB)/otadia_block.spef \
-	  sta -no_init -exit flow/sta.tcl > $(BB)/sta.rpt 2>&1; cat $(BB)/sta.rpt; grep -q "slack (MET)" $(BB)/sta.rpt && \
-	  ! grep -qiE "^(warning|error)" $(BB)/sta.rpt && grep -q "Found 0 partially unannotated" $(BB)/sta.rpt && \
+	@$(RUN) block_sta bash -c '$(call STA_BLOCK,$(BB)/otadia_block.spef,$(BB)/sta.rpt); cat $(BB)/sta.rpt; flow/sta_verdict.sh $(BB)/sta.rpt && \
 	  mkdir -p $(BUILD)/reports && awk "/data arrival time/ {print \"block_sta: longest path (typical Liberty, SPEF): \" \$$1 \" ns\"; exit}" $(BB)/sta.rpt > $(BUILD)/reports/block_sta.txt'
+
+# The block's SPEF without one net's parasitics: the STA verdict must fail.
+check-fault_block_spef: block
+	@$(RUN) fault_block_spef bash -c 'mkdir -p $(FK)/spef && \
+	  awk "BEGIN{d=0} /^\*D_NET/ && !done {d=1} d && /^\*END/ {d=0; done=1; next} !d" $(BB)/otadia_block.spef > $(FK)/spef/otadia_block.spef && \
+	  ! cmp -s $(BB)/otadia_block.spef $(FK)/spef/otadia_block.spef && \
+	  { $(call STA_BLOCK,$(FK)/spef/otadia_block.spef,$(FK)/spef/sta.rpt); true; } && checks/expect_fail.sh flow/sta_verdict.sh $(FK)/spef/sta.rpt'
 
 BLOCK_SIM = iverilog -gspecify -o $(1)/tb.vvp flow/block_tb.v $(2) views/otadia.v && vvp -n $(1)/tb.vvp | tee $(1)/tb.log && grep -q "all 8 vectors right" $(1)/tb.log
 check-block_sim: block

@@ -189,7 +189,7 @@ identical.
 | `block_drc` | kit `run_drc.py --no_density` on the merged GDS: zero |
 | `block_lvs` | kit `run_lvs.py`: match against `flow/block_spice.py`'s netlist (Verilog + hand CDLs) |
 | `block_power` | `check_power_grid` connected for VPHI, VPHIB, VSS and VDD |
-| `block_sta` | OpenSTA on the routed netlist with the typical Liberty and the SPEF: paths reported, no warning |
+| `block_sta` | OpenSTA on the routed netlist with the typical Liberty and the SPEF: no warning, every path met, every signal net annotated (`flow/sta_verdict.sh`) |
 | `block_sim` | Icarus on the routed netlist with `views/otadia.v`: all 8 input vectors right |
 | `kit_xor` | Activ, GatPoly, Metal1 of every cell XORed against every kit cell in 4 orientations: none equal |
 
@@ -209,6 +209,7 @@ identical.
 | `fault_block_lvs` | the block's reference with one connection moved: block LVS |
 | `fault_block_sim` | the routed netlist with one connection moved: the Icarus test |
 | `fault_verilog_function` | INV_X1's Verilog model turned into a buffer: the Verilog-vs-ngspice check |
+| `fault_block_spef` | the block's SPEF without one net's parasitics: the STA verdict (`flow/sta_verdict.sh`) |
 | `fault_block_power` | the routed block without its VSS Metal1 stripes: `check_power_grid -net VSS` |
 
 The D1 contact fault is caught by LVS but not by the chain: D1 only returns
