@@ -124,7 +124,7 @@ CHECKS := unit_tests pcell_wrapper sweep_drc sweep_lvs fault_drc_narrow fault_lv
   views_equal lef_vs_layout fault_lef_pin_moved lef_openroad liberty_sta \
   $(addprefix resim_,$(TIMED_CELLS)) fault_lib_delay_halved logic_tt logic_ss \
   block_drc block_lvs block_power block_sta block_sim kit_xor \
-  fault_kit_copy fault_block_lvs fault_block_sim fault_block_power fault_verilog_function fault_block_spef fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim
+  fault_kit_copy fault_block_lvs fault_block_sim fault_block_power fault_verilog_function fault_block_spef fault_views_edited fault_liberty_warning fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim
 RUN := checks/run_check.sh
 
 test: engine
@@ -202,8 +202,19 @@ check-energy: pex engine
 # ---- views (issue 5): the committed views/ against fresh ones, and each view
 # against the layout or a new simulation.
 check-views_equal: views
-	@$(RUN) views_equal bash -c 'for f in otadia.lef $(LIB_TT) $(LIB_SS) otadia.v; do diff -q views/$$f $(BV)/$$f || exit 1; done && \
-	  diff -r -q views/datasheets $(BV)/datasheets && echo "views/ equals a fresh generation"'
+	@$(RUN) views_equal checks/views_equal.sh views $(BV)
+
+# A committed view edited by hand (its first delay value changed): views_equal must fail.
+check-fault_views_edited: views
+	@$(RUN) fault_views_edited bash -c 'rm -rf $(FK)/views && mkdir -p $(FK) && cp -r views $(FK)/views && \
+	  sed -i "0,/values (\"0\./s//values (\"9./" $(FK)/views/$(LIB_TT) && \
+	  ! cmp -s views/$(LIB_TT) $(FK)/views/$(LIB_TT) && checks/expect_fail.sh checks/views_equal.sh $(FK)/views $(BV)'
+
+# A Liberty whose functions name a pin that does not exist: liberty_sta must fail.
+check-fault_liberty_warning:
+	@$(RUN) fault_liberty_warning bash -c 'mkdir -p $(FK)/lib_warn && \
+	  sed "s/function : \"!A\";/function : \"!Q\";/" views/$(LIB_TT) > $(FK)/lib_warn/$(LIB_TT) && \
+	  ! cmp -s views/$(LIB_TT) $(FK)/lib_warn/$(LIB_TT) && checks/expect_fail.sh checks/liberty_sta.sh $(FK)/lib_warn/$(LIB_TT)'
 
 check-lef_vs_layout: cells
 	@$(RUN) lef_vs_layout klayout -zz -r checks/lef_vs_layout.py -rd lef=views/otadia.lef -rd cells=$(BUILD)/cells
@@ -217,8 +228,7 @@ check-lef_openroad:
 
 # OpenSTA must read both Liberty files without a single warning.
 check-liberty_sta:
-	@$(RUN) liberty_sta bash -c 'out=$$(OTADIA_LIBS="views/$(LIB_TT) views/$(LIB_SS)" sta -no_init -exit checks/sta_read_liberty.tcl 2>&1); \
-	  echo "$$out"; ! grep -qiE "warning|error" <<<"$$out"'
+	@$(RUN) liberty_sta checks/liberty_sta.sh views/$(LIB_TT) views/$(LIB_SS)
 
 check-resim_%: pex
 	@$(RUN) resim_$* python3 sim/resim.py --lib views/$(LIB_TT) --pex $(PEX) --cells $(BUILD)/cells --cell $*

@@ -210,6 +210,8 @@ identical.
 | `fault_block_sim` | the routed netlist with one connection moved: the Icarus test |
 | `fault_verilog_function` | INV_X1's Verilog model turned into a buffer: the Verilog-vs-ngspice check |
 | `fault_block_spef` | the block's SPEF without one net's parasitics: the STA verdict (`flow/sta_verdict.sh`) |
+| `fault_views_edited` | a committed Liberty value edited: `views_equal` |
+| `fault_liberty_warning` | a Liberty function naming a missing pin: `liberty_sta` (OpenSTA warns) |
 | `fault_block_power` | the routed block without its VSS Metal1 stripes: `check_power_grid -net VSS` |
 
 The D1 contact fault is caught by LVS but not by the chain: D1 only returns
