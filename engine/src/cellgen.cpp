@@ -195,7 +195,10 @@ GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Te
                                 format_um(prow ? f.p_top_max - f.p_bottom : f.n_top - f.n_bottom_min) + "u; use nf)");
       const Coord half_col = (cont + 2 * tech.rule("Cnt.c")) / 2;
       const Coord grow_x = it.tight ? shift : 0;  // a tight device's contacts move outwards
-      Coord ax0 = p.col_slots.front() * f.px - half_col - grow_x, ax1 = p.col_slots.back() * f.px + half_col + grow_x;
+      // At a node the Activ of the two devices meets half way between their
+      // gates (one rectangle: a node joins devices of one width).
+      Coord ax0 = p.node_left ? p.gate_slots.front() * f.px - f.px / 2 : p.col_slots.front() * f.px - half_col - grow_x;
+      Coord ax1 = p.node_right ? p.gate_slots.back() * f.px + f.px / 2 : p.col_slots.back() * f.px + half_col + grow_x;
       // Beside a tight neighbour that shares a column, this device's Activ
       // stops Gat.d short of the neighbour's gate (its poly end cap runs
       // past a narrower device); the neighbour's own Activ covers the column.
@@ -220,7 +223,7 @@ GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Te
           else
             cy0 = std::max(cy0, f.n_top - w2);
         }
-        const std::string net = ci % 2 == 0 ? it.left : it.right;
+        const std::string net = (ci + (p.node_left ? 1 : 0)) % 2 == 0 ? it.left : it.right;
         const Coord x = p.col_slots[ci] * f.px;
         // A tight device's contacts sit tight_shift() outwards of its columns
         // (the column metal stays on the track for the Via1 landings).
@@ -235,6 +238,18 @@ GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Te
         // pad track cross it (a salicided diffusion carries a diode's uA).
         // Only a diffusion that reaches that low drops into the rail; a short
         // one at the top of the row is wired to the rail by the router.
+        // 'pcontacts high': the contacts stay above the track below the p row
+        // (a salicided diffusion carries the current down to the channel), so
+        // that track runs under the column; only where one contact fits.
+        const Coord p_high_lo = (f.j_mpad + 1) * f.py + f.node_half + tech.rule("M1.b");
+        bool p_high = false;
+        if (prow && sym.pcontacts_high) {
+          const Coord c0 = p_high_lo + end - tech.rule("Cnt.c");
+          if (cy1 - c0 >= cont + 2 * tech.rule("Cnt.c")) {
+            cy0 = std::max(cy0, c0);
+            p_high = true;
+          }
+        }
         bool drop_to_rail = false;
         if (!prow && net == "VPHIB") {
           const Coord cap = (f.j_mpad - 3) * f.py - f.node_half - tech.rule("M1.b") - end + tech.rule("Cnt.c");
@@ -256,7 +271,7 @@ GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Te
         // that a Via1 lands inside it (the router's and the block router's).
         // A VPHIB column needs none: it merges into its rail below.
         if (!drop_to_rail) {
-          const Coord lo = prow ? f.p_bottom + (tech.rule("Cnt.c") - end) : f.n_col_min;
+          const Coord lo = prow ? (p_high ? p_high_lo : f.p_bottom + (tech.rule("Cnt.c") - end)) : f.n_col_min;
           const Coord hi = prow ? f.p_col_max : f.n_top - (tech.rule("Cnt.c") - end);
           const Coord half = snap_up(tech.rule("V1.a") + 2 * tech.rule("V1.c"), tech.grid()) / 2;
           Coord best = -1;
@@ -318,7 +333,10 @@ GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Te
     GateAt p = pgate.count(s) ? pgate[s] : GateAt{};
     if (n.present && p.present && n.net == p.net && n.l == p.l) {
       c.add(kPoly, x - n.l / 2, n.act_y0 - gate_ext, x + n.l / 2, p.act_y1 + gate_ext);
-      pad(x, f.j_mpad, n.net, "gate pad (" + n.net + ")", true);
+      // Gates on neighbouring slots (a node between them) leave no room for
+      // a wide pad (M1.b): the pad is tall there.
+      const bool crowded = ngate.count(s - 2) || ngate.count(s + 2) || pgate.count(s - 2) || pgate.count(s + 2);
+      pad(x, f.j_mpad, n.net, "gate pad (" + n.net + ")", !crowded);
       continue;
     }
     // A p gate on VPHI (a D1 diode) is contacted under the VPHI rail, its pad

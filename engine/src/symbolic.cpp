@@ -84,6 +84,7 @@ class Parser {
         fail(3, "pin '" + p.name + "' is not connected to any device", p.line);
     for (const auto& kv : net_lines_)
       if (!used.count(kv.first)) fail(51, "net '" + kv.first + "' is declared but no device uses it", kv.second);
+    check_nodes();
     bool supply = false;
     for (const SymPin& p : cell_.pins) supply = supply || p.dir == PinDir::Power || p.dir == PinDir::Ground;
     if (!supply) fail(53, "cell '" + cell_.name + "' has no supply pins (pin NAME power|ground)", 0);
@@ -158,6 +159,17 @@ class Parser {
         cell_.nets.push_back(f[i]);
         net_lines_.emplace_back(f[i], line_);
       }
+    } else if (kw == "node") {
+      if (f.size() < 2) fail(57, "expected: node NAME [NAME ...]");
+      for (std::size_t i = 1; i < f.size(); ++i) {
+        declare(f[i]);
+        cell_.nodes.insert(f[i]);
+        net_lines_.emplace_back(f[i], line_);
+      }
+    } else if (kw == "pcontacts") {
+      arity(f, 2, "pcontacts high|full");
+      if (f[1] != "high" && f[1] != "full") fail(58, "pcontacts '" + f[1] + "' is not high or full");
+      cell_.pcontacts_high = f[1] == "high";
     } else if (kw == "nmos" || kw == "pmos") {
       if (f.size() < 5) fail(11, "expected: " + kw + " NAME GATE LEFT RIGHT [w=..] [l=..] [nf=..]");
       SymItem it = device(f, kw == "nmos" ? MosType::N : MosType::P, ItemKind::Mos);
@@ -219,6 +231,37 @@ class Parser {
     }
   }
 
+  // A node is the diffusion between two gates on neighbouring slots: exactly
+  // two devices touch it, one after the other in one row, facing each other,
+  // each one finger, not tight, of one width (one Activ rectangle), and it is
+  // no gate.
+  void check_nodes() {
+    for (const std::string& n : cell_.nodes) {
+      int line = 0;
+      for (const auto& kv : net_lines_)
+        if (kv.first == n) line = kv.second;
+      std::vector<std::pair<const std::vector<SymItem>*, std::size_t>> at;
+      for (const auto* r : {&cell_.prow, &cell_.nrow})
+        for (std::size_t k = 0; k < r->size(); ++k) {
+          const SymItem& it = (*r)[k];
+          if (it.gate == n) fail(59, "node '" + n + "' is the gate of '" + it.name + "' (a node is a diffusion between two gates)", it.line);
+          if (it.left == n || it.right == n) at.push_back({r, k});
+        }
+      const bool pair = at.size() == 2 && at[0].first == at[1].first && at[1].second == at[0].second + 1;
+      if (!pair) fail(60, "node '" + n + "' must join two devices written one after the other in one row", line);
+      const SymItem& a = (*at[0].first)[at[0].second];
+      const SymItem& b = (*at[1].first)[at[1].second];
+      if (a.right_end() != n || b.left_end() != n)
+        fail(60, "node '" + n + "' must be the right diffusion of '" + a.name + "' and the left one of '" + b.name + "'", b.line);
+      for (const SymItem* d : {&a, &b})
+        if (d->kind != ItemKind::Mos || d->fingers != 1 || d->tight)
+          fail(61, "node '" + n + "': '" + d->name + "' must be a one-finger transistor, not tight", d->line);
+      if (a.w != b.w)
+        fail(62, "node '" + n + "' joins '" + a.name + "' (w = " + format_um(a.w) + "u) and '" + b.name + "' (w = " + format_um(b.w) +
+                     "u): a node joins devices of one width", b.line);
+    }
+  }
+
   void arity(const std::vector<std::string>& f, std::size_t n, const std::string& form) {
     if (f.size() != n) fail(15, "expected: " + form);
   }
@@ -229,7 +272,7 @@ class Parser {
   }
 
   std::string net(const std::string& n) {
-    if (!declared_.count(n)) fail(18, "unknown net '" + n + "' (declare it with 'pin' or 'net')");
+    if (!declared_.count(n)) fail(18, "unknown net '" + n + "' (declare it with 'pin', 'net' or 'node')");
     return n;
   }
 
@@ -395,8 +438,17 @@ Placement place(const SymCell& cell, const RowTemplate& tpl, const Tech& tech, L
                                 "u must be a multiple of " + format_um(2 * tech.grid()) + "u to centre the gate on its track");
       bool share = prev && prev->item->right_end() == it.left_end();
       int col = share ? last : (last == 0 ? 1 : last + 2);
-      p.shares_left = share;
-      p.col_slots.push_back(col);
+      if (share && cell.nodes.count(it.left_end())) {
+        // A node: no column between the two gates; this gate takes the slot
+        // the shared column would have had.
+        out.back().col_slots.pop_back();
+        out.back().node_right = true;
+        p.node_left = true;
+        col = last - 1;
+      } else {
+        p.shares_left = share;
+        p.col_slots.push_back(col);
+      }
       if (it.tight) {
         // Columns one slot apart, the gate half a slot from each: their
         // contacts move tight_shift() outwards to keep Cnt.f, so the gates

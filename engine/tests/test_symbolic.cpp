@@ -65,6 +65,22 @@ int main() {
   // nf=2 ends on its left net (Y), so M2 (left Y) shares it.
   Placement pf = place(load_symbolic(repo_path("tests/cases/sym_good_fingers.sym"), tech, log), tpl, tech, log);
   CHECK(pf.nrow.size() == 2 && pf.nrow[1].shares_left && pf.nrow[1].col_slots.front() == 5);
+  // Nodes: a series stack's gates on neighbouring slots, no column between
+  // them (the outer two columns only), so the stack is two slots narrower per
+  // node than with contacted internal diffusions.
+  {
+    Placement pn = place(load_symbolic(repo_path("tests/cases/sym_good_node.sym"), tech, log), tpl, tech, log);
+    for (const auto* row : {&pn.nrow, &pn.prow}) {
+      CHECK(row->size() == 3);
+      if (row->size() != 3) continue;
+      const PlacedItem &a = (*row)[0], &b = (*row)[1], &c = (*row)[2];
+      CHECK(a.col_slots.size() == 1 && b.col_slots.empty() && c.col_slots.size() == 1);
+      CHECK(a.node_right && b.node_left && b.node_right && c.node_left && !a.node_left && !c.node_right);
+      CHECK(b.gate_slots[0] == a.gate_slots[0] + 1 && c.gate_slots[0] == b.gate_slots[0] + 1);
+      CHECK(c.col_slots[0] == c.gate_slots[0] + 1 && a.col_slots[0] == a.gate_slots[0] - 1);
+    }
+    CHECK(pn.width_sites == 6);
+  }
   // Taps keep two slots between each other.
   Placement pt = place(load_symbolic(repo_path("tests/cases/sym_good_taps.sym"), tech, log), tpl, tech, log);
   CHECK(pt.prow.size() == 2 && pt.prow[1].col_slots[0] - pt.prow[0].col_slots[0] == 2);

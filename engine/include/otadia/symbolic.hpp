@@ -3,6 +3,7 @@
 // "file:line: message" (SYM errors) and never crashes.
 #pragma once
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -57,6 +58,14 @@ struct SymCell {
   std::string file;
   std::vector<SymPin> pins;
   std::vector<std::string> nets;  // internal nets
+  // 'node': internal nets that are an uncontacted diffusion between the gates
+  // of two neighbouring one-finger devices (a series stack): the two gates sit
+  // on neighbouring slots, with no column and no metal between them.
+  std::set<std::string> nodes;
+  // 'pcontacts high': p-row columns are contacted only above the track below
+  // the p row (pad_track + 1), so that track runs under them as a free Metal1
+  // track (for a cell whose wiring needs one more track across it).
+  bool pcontacts_high = false;
   std::vector<SymItem> prow, nrow;
   int min_sites = 0;  // 'sites N': the cell is at least N sites wide (fillers)
   bool has_net(const std::string& n) const;
@@ -93,6 +102,8 @@ struct PlacedItem {
   std::vector<int> col_slots;   // contacted columns, left to right (tap: its one slot)
   std::vector<int> gate_slots;  // one per finger; a tight device's gate lies half a slot right of its slot
   bool shares_left = false;     // first column shared with the previous device
+  bool node_left = false;       // joined to the previous device by a 'node' (no left column)
+  bool node_right = false;      // joined to the next device by a 'node' (no right column)
 };
 
 struct Placement {
