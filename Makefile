@@ -68,7 +68,7 @@ TIMED_CELLS := $(shell python3 sim/cells.py list --timed)
 ifeq ($(strip $(SIM_CELLS)),)
 $(error sim/cells.py could not read the cell declarations (run: python3 sim/cells.py list --pex))
 endif
-CELL_DECLS := $(wildcard cells/*/*.toml) sim/cells.py
+CELL_DECLS := $(wildcard cells/*/*.toml) $(wildcard cells/*/*.kit.sp) sim/cells.py
 pex: cells $(PEX_STAMP)
 $(PEX_STAMP): $(CELLS_STAMP) sim/pex.py checks/pex.tcl $(CELL_DECLS)
 	@checks/timed.sh pex bash -c 'set -e; for c in $(SIM_CELLS); do python3 sim/pex.py $(BUILD)/cells/$$c.gds $$(echo $$c | tr a-z A-Z) $(PEX)/$$(echo $$c | tr a-z A-Z).spice; done; \

@@ -17,7 +17,22 @@
 #   one (every figure within 1 % or 0.02 fJ, same verdicts and kit cell).
 # - fault_cell_energy_edited: that row's sum edited in a copy of the report:
 #   cell_energy_row's comparison must fail.
-CELL_REPORT_CHECKS := $(addprefix logic_depth_,$(SIM_CORNERS)) fault_logic_depth_d2_cut cell_energy_row fault_cell_energy_edited
+# - kit_synth: every composite kit counterpart (a toml's kit_netlist, e.g.
+#   cells/ha_x1/ha_x1.kit.sp) holds the kit cells yosys/abc map the cell's
+#   function to on the kit Liberty (sim/kit_cells.py synth).
+# - fault_kit_synth_other_cell: HA_X1's sg13g2_and2_1 replaced by
+#   sg13g2_nand2_1 in a copy of the cell folders: kit_synth must fail.
+# - cell_energy_composite: HA_X1 at 10 MHz re-run beside its composite kit
+#   counterpart (sg13g2_xor2_1 + sg13g2_and2_1); its row must equal the
+#   committed one (figures, both logic verdicts, the kit cells named).
+# - fault_kit_netlist_swapped: HA_X1's kit_netlist with S and CO swapped on
+#   the kit cells' outputs in a copy of the cell folders: the kit side's logic
+#   is WRONG, cell_energy_composite's comparison must fail.
+# - fault_kit_netlist_unknown_cell: a kit cell name that is not in the kit
+#   (sg13g2_and2_9): the energy report must stop with an error naming the
+#   file and line of the X card.
+CELL_REPORT_CHECKS := $(addprefix logic_depth_,$(SIM_CORNERS)) fault_logic_depth_d2_cut cell_energy_row fault_cell_energy_edited \
+  kit_synth fault_kit_synth_other_cell cell_energy_composite fault_kit_netlist_swapped fault_kit_netlist_unknown_cell
 CHECKS += $(CELL_REPORT_CHECKS)
 .PHONY: cell-reports kit-pex
 CREP := python3 sim/cell_reports.py
@@ -59,3 +74,31 @@ check-fault_cell_energy_edited: pex kit-pex
 	  sed -E "/^\| INV_X1 \| 10 \|/s/\*\* +([0-9])/** 9\1/" reports/cell_energy.md > $(FK)/cell_energy/cell_energy.md && \
 	  ! cmp -s reports/cell_energy.md $(FK)/cell_energy/cell_energy.md && \
 	  checks/expect_fail.sh $(CREP) energy --pex $(PEX) --kit-pex $(KIT_PEX) --cells INV_X1 --freqs 10e6 --check $(FK)/cell_energy/cell_energy.md'
+
+# A copy of the cell folders (declarations only, text) with HA_X1's
+# kit_netlist damaged by the sed expression $(2), into $(FK)/kitnet/$(1).
+kitnet_copy = rm -rf $(FK)/kitnet/$(1) && mkdir -p $(FK)/kitnet/$(1) && cp -r cells $(FK)/kitnet/$(1)/cells && \
+  sed -E $(2) cells/ha_x1/ha_x1.kit.sp > $(FK)/kitnet/$(1)/cells/ha_x1/ha_x1.kit.sp && \
+  ! cmp -s cells/ha_x1/ha_x1.kit.sp $(FK)/kitnet/$(1)/cells/ha_x1/ha_x1.kit.sp && \
+  diff cells/ha_x1/ha_x1.kit.sp $(FK)/kitnet/$(1)/cells/ha_x1/ha_x1.kit.sp;
+
+check-kit_synth:
+	@$(RUN) kit_synth python3 sim/kit_cells.py synth
+
+check-fault_kit_synth_other_cell:
+	@$(RUN) fault_kit_synth_other_cell bash -c '$(call kitnet_copy,synth,"s/ sg13g2_and2_1$$/ sg13g2_nand2_1/") \
+	  checks/expect_fail.sh python3 sim/kit_cells.py synth --sym $(FK)/kitnet/synth/cells'
+
+check-cell_energy_composite: pex kit-pex
+	@$(RUN) cell_energy_composite $(CREP) energy --pex $(PEX) --kit-pex $(KIT_PEX) --cells HA_X1 --freqs 10e6 --check reports/cell_energy.md
+
+check-fault_kit_netlist_swapped: pex kit-pex
+	@$(RUN) fault_kit_netlist_swapped bash -c '$(call kitnet_copy,swap,"s/^(Xs) S /\1 CO /; s/^(Xco) CO /\1 S /") \
+	  checks/expect_fail.sh $(CREP) energy --sym $(FK)/kitnet/swap/cells --pex $(PEX) --kit-pex $(KIT_PEX) --cells HA_X1 \
+	    --freqs 10e6 --check reports/cell_energy.md'
+
+check-fault_kit_netlist_unknown_cell:
+	@$(RUN) fault_kit_netlist_unknown_cell bash -c '$(call kitnet_copy,unknown,"s/ sg13g2_and2_1$$/ sg13g2_and2_9/") \
+	  python3 sim/cells.py list --kit --sym $(FK)/kitnet/unknown/cells 2>&1 | tee $(FK)/kitnet/unknown/err.txt; \
+	  if grep -q "^cells: $(FK)/kitnet/unknown/cells/ha_x1/ha_x1.kit.sp:[0-9]*: Xco names .sg13g2_and2_9., not a cell of the kit" \
+	    $(FK)/kitnet/unknown/err.txt; then echo caught; else echo MISSED; exit 1; fi'

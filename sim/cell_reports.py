@@ -20,7 +20,9 @@ the circuit is in the same state at both ends of that window) divided by
 4^n: the mean energy of one power-clock period (one evaluation) over every
 input transition, each equally often. The input stages' supplies and the
 input sources are listed apart ("input fJ"). Beside it, the kit cell named by
-`kit` (extracted from the kit GDS by sim/pex.py into --kit-pex), at 1.2 V DC,
+`kit` (extracted from the kit GDS by sim/pex.py into --kit-pex), or the
+composite of kit cells of `kit_netlist` (sim/kit_cells.py composite_spice:
+the cell folder's subcircuit with every kit cell extracted), at 1.2 V DC,
 the same input order, its inputs through the kit counterparts of the input
 stages (sg13g2_inv_1 for INV_X1, ...), on its own VDD/VSS sources. Both are
 read by the logic criterion of sim/twopascl.py (twopascl.truth_rows) at the
@@ -44,6 +46,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import cells as cdecl  # noqa: E402
 import energy_report  # noqa: E402
+import kit_cells  # noqa: E402
 import twopascl as tp  # noqa: E402
 
 CORNER, TEMP = "mos_tt", 27
@@ -85,16 +88,18 @@ def need(path):
 def kit_of(name, by_name):
     c = by_name.get(name)
     if not c or not c["kit"]:
-        raise RuntimeError(f"{name}: no kit counterpart declared (its toml `kit`)")
+        raise RuntimeError(f"{name}: no single kit cell declared (its toml `kit`; an input stage cannot be a kit_netlist)")
     return c["kit"]
 
 
-def kit_cell(cell, kit_pex):
-    """The kit cell as a bench cell (its own port names) and {our output: kit port}."""
-    ports = tp.subckt_ports(kit_pex, cell["kit"])
+def kit_cell(cell, kit_pex, kit_name=None):
+    """The kit cell (or a composite's subcircuit, kit_name) as a bench cell
+    (its own port names) and {our output: kit port}."""
+    kit_name = kit_name or cell["kit"]
+    ports = tp.subckt_ports(kit_pex, kit_name)
     missing = [p for p in cell["inputs"] if p not in ports]
     if missing:
-        raise RuntimeError(f"{cell['kit']}: no input port {', '.join(missing)} (ports {' '.join(ports)})")
+        raise RuntimeError(f"{kit_name}: no input port {', '.join(missing)} (ports {' '.join(ports)})")
     outs = [p for p in ports if p not in KIT_SUPPLIES and p not in cell["inputs"]]
     m = {}
     for o in cell["outputs"]:
@@ -105,11 +110,11 @@ def kit_cell(cell, kit_pex):
         elif len(outs) == 1 and len(cell["outputs"]) == 1:
             m[o] = outs[0]
         else:
-            raise RuntimeError(f"{cell['name']}: output {o} has no port of {cell['kit']} ({' '.join(outs)}); "
+            raise RuntimeError(f"{cell['name']}: output {o} has no port of {kit_name} ({' '.join(outs)}); "
                                "declare kit_pins in its toml")
         if m[o] not in outs:
-            raise RuntimeError(f"{cell['name']}: kit_pins {o} = {m[o]!r} is not an output port of {cell['kit']}")
-    kc = dict(cell, name=cell["kit"], outputs=[m[o] for o in cell["outputs"]], load_inv=False)
+            raise RuntimeError(f"{cell['name']}: kit_pins {o} = {m[o]!r} is not an output port of {kit_name}")
+    kc = dict(cell, name=kit_name, outputs=[m[o] for o in cell["outputs"]], load_inv=False)
     return kc, m
 
 
@@ -166,8 +171,11 @@ def energy_point(args):
     else:
         stages = [(need(os.path.join(a.kit_pex, k + ".spice")), k)
                   for k in (kit_of(s, by_name) for s in cell["input_stages"])]
-        pex_cell = need(os.path.join(a.kit_pex, cell["kit"] + ".spice"))
-        bench, out_port = kit_cell(cell, pex_cell)
+        if cell["kit_netlist"]:  # a composite: its subcircuit of extracted kit cells
+            pex_cell, kit_name = kit_cells.composite_spice(cell, a.kit_pex)
+        else:
+            pex_cell, kit_name = need(os.path.join(a.kit_pex, cell["kit"] + ".spice")), cell["kit"]
+        bench, out_port = kit_cell(cell, pex_cell, kit_name)
         dut = DUT_KIT
     deck, vecs, order, stop = tp.truth_table_deck(bench, pex_cell, stages[0][0], CORNER, TEMP, f, LOAD, stages,
                                                   reltol=RELTOL, dut_supplies=dut, load_inv=False)
@@ -194,11 +202,11 @@ def energy_row(cell, f, ours, kit):
     row = (f"| {cell['name']} | {f / 1e6:g} | {g('VPHI')} | {g('VPHIB')} | {g('VSS')} | {g('VDD')} | "
            f"**{fj(sums(e))}** | {fj(ein)} | {'right' if ok else 'WRONG'} | ")
     if kit is None:
-        return row + f"{cell['kit'] or '—'} | — | — | — | — |"
+        return row + f"{cell['kit_label'] or '—'} | — | — | — | — |"
     ek, eink, okk, _ = kit
     sk = sums(ek)
     saving = f"{100 * (1 - sums(e) / sk):6.1f}" if ok and okk and sk > 0 else "     —"
-    return row + f"{cell['kit']} | **{fj(sk)}** | {fj(eink)} | {'right' if okk else 'WRONG'} | {saving} |"
+    return row + f"{cell['kit_label']} | **{fj(sk)}** | {fj(eink)} | {'right' if okk else 'WRONG'} | {saving} |"
 
 
 ENERGY_HEAD = ("| cell | f / MHz | VPHI fJ | VPHIB fJ | VSS fJ | VDD fJ | sum fJ | input fJ | logic | kit cell | "
@@ -225,7 +233,7 @@ def transistors_cdl(path, subckt):
 
 
 def kit_cdl():
-    return os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
+    return cdecl.kit_cdl()
 
 
 def parse_row(line):
@@ -240,7 +248,7 @@ def cmd_energy(a):
     t2 = [c for c in cs if c["table2"]]
     pts = [(c, f) for c in cs for f in freqs]
     pts += [(c, f) for c in t2 for f in TABLE2_FREQS if f not in freqs]
-    jobs = [("ours", c, f, a, by_name) for c, f in pts] + [("kit", c, f, a, by_name) for c, f in pts if c["kit"]]
+    jobs = [("ours", c, f, a, by_name) for c, f in pts] + [("kit", c, f, a, by_name) for c, f in pts if c["kit_cells"]]
     print(f"cell energy: {len(cs)} cells, {len(jobs)} ngspice runs, {a.jobs} at a time", flush=True)
     with ThreadPoolExecutor(a.jobs) as ex:
         res = dict(zip([(j[0], j[1]["name"], j[2]) for j in jobs], ex.map(energy_point, jobs)))
@@ -267,14 +275,18 @@ def cmd_energy(a):
              "period (one evaluation) over every input transition. The sum is over every supply (VPHI, VPHIB, "
              "VSS, VDD; VPHIB returns charge, so its term is negative). \"input fJ\" is the energy of the input "
              "stages' supplies and the input sources per cycle, listed apart, not in the sum. The kit cell "
-             "(the toml's `kit`) runs at 1.2 V DC with the same input order, its inputs through the kit "
+             "(the toml's `kit`; where the kit has no cell of the function, the toml's `kit_netlist`: a "
+             "subcircuit in the cell's folder of the kit cells that yosys/abc map the function to on the kit "
+             "Liberty, `sim/kit_cells.py synth` checks that, e.g. `sg13g2_xor2_1 + sg13g2_and2_1` for HA_X1, "
+             "each kit cell extracted from the kit GDS, all on the same VDD/VSS sources, its energy the sum over "
+             "them) runs at 1.2 V DC with the same input order, its inputs through the kit "
              "counterparts of the input stages (the `kit` of each stage cell), on its own VDD/VSS. Logic: the "
              f"criterion of sim/twopascl.py (high >= {tp.V_HIGH_MIN} V, low <= {tp.V_LOW_MAX} V at each "
              "evaluation peak, every vector) for both, at the same instants; a saving is printed only where "
              "both are right (— otherwise). `make check-cell_energy_row` re-runs one row.", "",
              ENERGY_HEAD] + rows
     if t2:
-        kits = list(dict.fromkeys(c["kit"] for c in t2 if c["kit"]))
+        kits = list(dict.fromkeys(c["kit_label"] for c in t2 if c["kit_cells"]))
         lines += ["", "## XOR2 cells side by side (the second reference document's Table 2)", "",
                   "Cells whose toml has `table2` (default: a cell whose one output is the XOR2 of its two inputs), "
                   "and their kit cell. Transistors: the M cards of the cell's hand CDL (cells/<dir>/<dir>.cdl; "
@@ -289,8 +301,8 @@ def cmd_energy(a):
         entries = [(c["name"], "ours", c, transistors_cdl(os.path.join(REPO_CELLS(a), c["dir"], c["dir"] + ".cdl"),
                                                           c["name"])) for c in t2]
         for k in kits:
-            c = next(x for x in t2 if x["kit"] == k)
-            entries.append((k + " (kit, 1.2 V)", "kit", c, transistors_cdl(kit_cdl(), k)))
+            c = next(x for x in t2 if x["kit_label"] == k)
+            entries.append((k + " (kit, 1.2 V)", "kit", c, sum(transistors_cdl(kit_cdl(), x) for x in c["kit_cells"])))
         for label, side, c, n in entries:
             r = [res[(side, c["name"], f)] for f in TABLE2_FREQS]
             lines.append(f"| {label} | {n} | " + " | ".join(f"{fj(sums(x[0]))} | {'right' if x[2] else 'WRONG'}"

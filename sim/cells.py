@@ -5,6 +5,11 @@ beside its `.sym` (pins and their directions come from the `.sym`).
 
     function = { Y = "!(A&B)" }     # per output, Liberty syntax: ! & | ^ ( ) 0 1
     kit = "sg13g2_nand2_1"          # the kit cell of the same function
+    kit_netlist = "ha_x1.kit.sp"    # or, where the kit has no cell of the
+                                    # same function: the kit cells a
+                                    # synthesis tool maps it to, as a SPICE
+                                    # subcircuit in the cell's folder (see
+                                    # read_kit_netlist); not with `kit`
     load_inv = true                 # truth-table bench: each output also drives
                                     # a further INV_X1 that must be right too
     resim_arc = "B->Y"              # the arc re-simulated by resim_<CELL>
@@ -47,7 +52,7 @@ function is extracted (pex), characterized, modelled in Verilog, checked
 vector by vector (logic_check), and, when it has inputs, gets a truth-table
 check per corner (tt_<dir>_<corner>) and a re-simulated arc (resim_<CELL>).
 
-    python3 sim/cells.py list --pex | --logic | --timed | --kit | --ff     (for the Makefile)
+    python3 sim/cells.py list --pex | --logic | --timed | --kit | --ff [--sym DIR]    (for the Makefile)
     python3 sim/cells.py ff-pins DIR     (a flip-flop's "clock next_state q" pins, for the Makefile)
 
 Function strings must parenthesize mixed operators (A&B|C is refused): the
@@ -60,7 +65,7 @@ import sys
 import tomllib
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KEYS = {"function", "ff", "kit", "load_inv", "resim_arc", "input_stages", "kit_pins", "table2"}
+KEYS = {"function", "ff", "kit", "kit_netlist", "load_inv", "resim_arc", "input_stages", "kit_pins", "table2"}
 FF_KEYS = {"clock", "edge", "next_state", "q", "qn"}
 FF_EDGES = ("falling", "rising")
 DEFAULT_INPUT_STAGES = ["INV_X1", "INV_X1"]
@@ -165,8 +170,119 @@ def is_xor2(funcs, inputs):
     return all(evaluate(fn, {a: x, b: y}) == (x != y) for x in (False, True) for y in (False, True))
 
 
+def kit_cdl():
+    """The kit's standard-cell CDL (read where it lies)."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise CellError("PDK_ROOT is not set (the kit's cells are read from its CDL)")
+    return os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
+
+
+_KIT_PORTS = {}
+
+
+def kit_ports():
+    """{kit cell: [ports in the kit CDL's order]}."""
+    path = kit_cdl()
+    if path not in _KIT_PORTS:
+        ports = {}
+        for line in open(path):
+            f = line.split()
+            if len(f) > 1 and f[0].upper() == ".SUBCKT":
+                ports[f[1]] = f[2:]
+        _KIT_PORTS[path] = ports
+    return _KIT_PORTS[path]
+
+
+KIT_SUPPLY_PORTS = ("VDD", "VSS")
+
+
+def read_kit_netlist(path, inputs, outputs):
+    """A composite kit counterpart (`kit_netlist`): one .SUBCKT whose ports are
+    the cell's inputs and outputs (its own names) and the kit's VDD VSS, in any
+    order, holding only X cards of kit cells, each written in the port order of
+    the kit CDL (`.SUBCKT sg13g2_xor2_1 X A B VDD VSS`); `*` comments, `+`
+    continuations. Returns {path, subckt, ports, instances: [(line, name, kit
+    cell, {kit port: net})], cells: [kit cell per instance]}; anything else is
+    an error naming the file and line. Without PDK_ROOT (the Makefile reads the
+    declarations before checks/ensure_tools.sh has named what is missing) the
+    kit cells are not looked up: `checked` is False, and every user of the
+    kit cells (sim/kit_cells.py) reads the file again with the kit."""
+    kp = kit_ports() if os.environ.get("PDK_ROOT") else None
+    lines, subckt, ends, inst = [], None, False, []
+    for no, raw in enumerate(open(path), start=1):
+        text = raw.split("$")[0].rstrip()
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        if text.lstrip().startswith("+"):
+            if not lines:
+                raise CellError(f"{path}:{no}: a continuation line with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text.lstrip()[1:])
+            continue
+        lines.append((no, text))
+    for no, text in lines:
+        f = text.split()
+        where = f"{path}:{no}"
+        if f[0].upper() == ".SUBCKT":
+            if subckt:
+                raise CellError(f"{where}: a second .SUBCKT (one subcircuit per kit_netlist)")
+            if len(f) < 2:
+                raise CellError(f"{where}: .SUBCKT without a name")
+            want = set(inputs) | set(outputs) | set(KIT_SUPPLY_PORTS)
+            if len(set(f[2:])) != len(f[2:]) or set(f[2:]) != want:
+                raise CellError(f"{where}: .SUBCKT {f[1]} ports {' '.join(f[2:])}: they must be the cell's inputs "
+                                f"and outputs and {' '.join(KIT_SUPPLY_PORTS)}, each once "
+                                f"({' '.join(inputs + outputs + list(KIT_SUPPLY_PORTS))})")
+            subckt, ports = f[1], f[2:]
+        elif f[0].upper() == ".ENDS":
+            if not subckt or ends:
+                raise CellError(f"{where}: .ENDS without its .SUBCKT")
+            ends = True
+        elif f[0][0] in "Xx":
+            if not subckt or ends:
+                raise CellError(f"{where}: {f[0]} outside the .SUBCKT")
+            nodes = [t for t in f[1:] if "=" not in t]
+            if len(nodes) != len(f) - 1:
+                raise CellError(f"{where}: {f[0]}: parameters are not allowed on a kit cell's card")
+            if len(nodes) < 2:
+                raise CellError(f"{where}: {f[0]}: no kit cell named")
+            kc, nets = nodes[-1], nodes[:-1]
+            if kp is None:
+                inst.append((no, f[0], kc, dict(enumerate(nets))))
+                continue
+            if kc not in kp:
+                raise CellError(f"{where}: {f[0]} names {kc!r}, not a cell of the kit (no .SUBCKT {kc} in {kit_cdl()})")
+            if len(nets) != len(kp[kc]):
+                raise CellError(f"{where}: {f[0]}: {kc} has {len(kp[kc])} ports ({' '.join(kp[kc])}, the kit CDL's "
+                                f"order), the card connects {len(nets)}")
+            if any(i[1] == f[0] for i in inst):
+                raise CellError(f"{where}: instance {f[0]} twice")
+            inst.append((no, f[0], kc, dict(zip(kp[kc], nets))))
+        else:
+            raise CellError(f"{where}: {f[0]!r}: a kit_netlist holds one .SUBCKT of X cards of kit cells only")
+    if not subckt or not ends:
+        raise CellError(f"{path}: no complete .SUBCKT ... .ENDS")
+    if not inst:
+        raise CellError(f"{path}: .SUBCKT {subckt} instantiates no kit cell")
+    return dict(path=path, subckt=subckt, ports=ports, instances=inst, cells=[i[2] for i in inst],
+                checked=kp is not None, inputs=list(inputs), outputs=list(outputs))
+
+
+def kit_label(kit_cells):
+    """'sg13g2_xor2_1 + sg13g2_and2_1', with a count where a cell repeats
+    ('2x sg13g2_xor2_1 + ...')."""
+    n = {}
+    for k in kit_cells:
+        n[k] = n.get(k, 0) + 1
+    return " + ".join((f"{c}x {k}" if c > 1 else k) for k, c in n.items())
+
+
 def load(sym_dir=None):
-    """Every cell folder: [{dir, name, pins, inputs, outputs, functions, kit, load_inv, resim_arc}]."""
+    """Every cell folder: [{dir, name, pins, inputs, outputs, functions, kit,
+    kit_netlist, kit_cells, kit_label, load_inv, resim_arc, ...}]. kit: the one
+    kit cell of the same function, or None; kit_netlist: a composite
+    (read_kit_netlist) or None; kit_cells: the kit cells of either (one per
+    instance); kit_label: their names for a report ('a + b'), or None."""
     sym_dir = sym_dir or os.path.join(REPO, "cells")
     cells = []
     for d in sorted(os.listdir(sym_dir)):
@@ -210,11 +326,25 @@ def load(sym_dir=None):
         if not isinstance(kit_pins, dict) or not set(kit_pins) <= set(outs) or \
                 not all(isinstance(v, str) for v in kit_pins.values()):
             raise CellError(f"{decl_path}: kit_pins must map outputs of this cell ({', '.join(outs)}) to kit port names")
+        kit, kit_net = decl.get("kit"), None
+        if kit is not None and not isinstance(kit, str):
+            raise CellError(f"{decl_path}: kit must be the name of one kit cell (a composite: kit_netlist)")
+        if "kit_netlist" in decl:
+            if kit is not None:
+                raise CellError(f"{decl_path}: kit and kit_netlist both given (one kit counterpart)")
+            kn = decl["kit_netlist"]
+            if not isinstance(kn, str) or "/" in kn or not os.path.isfile(os.path.join(sym_dir, d, kn)):
+                raise CellError(f"{decl_path}: kit_netlist {kn!r} is not a file in {os.path.join(sym_dir, d)}")
+            if kit_pins:
+                raise CellError(f"{decl_path}: kit_pins with kit_netlist (the subcircuit takes the cell's own pin names)")
+            kit_net = read_kit_netlist(os.path.join(sym_dir, d, kn), ins, outs)
+        kit_cells = kit_net["cells"] if kit_net else [kit] if kit else []
         table2 = decl.get("table2", is_xor2(funcs, ins))
         if not isinstance(table2, bool):
             raise CellError(f"{decl_path}: table2 must be true or false")
         cells.append(dict(dir=d, name=name, pins=pins, inputs=ins, outputs=outs, input_stages=stages,
-                          functions={y: funcs[y] for y in outs if y in funcs}, kit=decl.get("kit"),
+                          functions={y: funcs[y] for y in outs if y in funcs}, kit=kit,
+                          kit_netlist=kit_net, kit_cells=kit_cells, kit_label=kit_label(kit_cells) or None,
                           load_inv=bool(decl.get("load_inv", False)), resim_arc=arc,
                           kit_pins=kit_pins, table2=table2, ff=ff))
     return cells
@@ -257,11 +387,13 @@ def main():
     g.add_argument("--timed", action="store_true", help="names of the cells with a function and inputs")
     g.add_argument("--ff", action="store_true", help="folders of the sequential cells (ff)")
     g.add_argument("--kit", action="store_true",
-                   help="the kit cells named by the cells with a function and inputs (the energy report)")
+                   help="the kit cells named by the cells with a function and inputs, `kit` or every cell of a "
+                        "`kit_netlist` (the energy report)")
+    ap.add_argument("--sym", default=None, help="cell folders (default cells/)")
     a = ap.parse_args()
     if a.what == "ff-pins":
         try:
-            c = next((c for c in load() if c["dir"] == a.dir and c["ff"]), None)
+            c = next((c for c in load(a.sym) if c["dir"] == a.dir and c["ff"]), None)
         except CellError as e:
             print(f"cells: {e}", file=sys.stderr)
             sys.exit(2)
@@ -273,7 +405,7 @@ def main():
     if not (a.pex or a.logic or a.timed or a.kit or a.ff):
         ap.error("list needs one of --pex --logic --timed --kit --ff")
     try:
-        cells = [c for c in load() if c["functions"] or c["ff"]]
+        cells = [c for c in load(a.sym) if c["functions"] or c["ff"]]
     except CellError as e:
         print(f"cells: {e}", file=sys.stderr)
         sys.exit(2)
@@ -284,7 +416,7 @@ def main():
     if a.timed:  # a re-simulated arc: combinational, or clock-to-Q
         cells = [c for c in cells if c["inputs"]]
     if a.kit:
-        print(" ".join(sorted({c["kit"] for c in cells if c["kit"]})))
+        print(" ".join(sorted({k for c in cells for k in c["kit_cells"]})))
         return
     print(" ".join(c["name"] if a.timed else c["dir"] for c in cells))
 

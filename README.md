@@ -39,11 +39,11 @@ Everything generated goes to `build/` (ignored).
 | `python/` | the KLayout wrapper: `otadia/` (ctypes binding, PCells), `pymacros/` (autorun) |
 | `template/row.tmpl` | the row template: site, tracks, rails, wells, tap pitch, each value with its reason |
 | `docs/symbolic-format.md` | the symbolic layout format |
-| `cells/<name>/` | one cell: `<name>.sym` (symbolic source, sizes as `set` lines, the design reasoning in comments), `<name>.cdl` (the hand-written reference netlist) and `<name>.toml` (its declaration: the function of each output, or `ff` for a flip-flop, the kit cell of the same function, bench options; see `sim/cells.py`). Every bench, the characterization, the Verilog model, the datasheet and the per-cell checks derive from these three files: adding a cell means adding its folder |
+| `cells/<name>/` | one cell: `<name>.sym` (symbolic source, sizes as `set` lines, the design reasoning in comments), `<name>.cdl` (the hand-written reference netlist) and `<name>.toml` (its declaration: the function of each output, or `ff` for a flip-flop, the kit cell of the same function (`kit`), or, where the kit has none, `kit_netlist`: a SPICE subcircuit in the folder, e.g. `ha_x1.kit.sp`, of the kit cells that yosys/abc map the function to, X cards in the kit CDL's port order; bench options; see `sim/cells.py`). Every bench, the characterization, the Verilog model, the datasheet and the per-cell checks derive from these files: adding a cell means adding its folder |
 | `sim/` | the cell declarations (`cells.py`), Magic extraction (`pex.py`, with `checks/pex.tcl`) and the 2PASCL ngspice benches (`twopascl.py`: chain, truth (any combinational cell), fmax, energy; `dff_test.py`: the flip-flops' shift register; `ff_char.py`: their setup, hold and clock-to-Q) |
 | `views/` | committed generated views: `otadia.lef` (engine), `otadia_tt_1p20V_25C.lib` / `otadia_ss_1p20V_125C.lib` (our ngspice characterization), `otadia.v` (models with specify), `datasheets/<CELL>.md` |
 | `flow/` | the OpenROAD flow for any design: `design.tcl` (OpenROAD), `design.sh` (`make design`: synthesis to verdicts), `netlist.py` (Verilog/SPEF readers), `block.v` (structural Verilog), `block_kit.v` (the same from kit cells), `merge.py` (DEF + cell GDS in KLayout), `block_spice.py` (LVS reference from Verilog + CDLs), `sta.tcl`, `block_tb.v` (Icarus) |
-| `reports/` | short generated reports (`make reports`): energy per cycle beside the kit's inverter, fmax per corner; `make cell-reports` (part of `make reports`, `sim/cell_reports.py`, `sim/cell_reports.mk`): `cell_energy.md` (every combinational cell beside its toml's kit cell at 1, 10, 50, 100 MHz, and the XOR2 cells as the second document's Table 2) and `logic_depth.md` (stages a signal ripples through per evaluation phase, per corner) |
+| `reports/` | short generated reports (`make reports`): energy per cycle beside the kit's inverter, fmax per corner; `make cell-reports` (part of `make reports`, `sim/cell_reports.py`, `sim/cell_reports.mk`): `cell_energy.md` (every combinational cell beside its toml's kit cell at 1, 10, 50, 100 MHz; HA_X1 beside `sg13g2_xor2_1 + sg13g2_and2_1`, its `kit_netlist`, all kit cells extracted and on one VDD/VSS at 1.2 V DC, energy summed over them, and the XOR2 cells as the second document's Table 2) and `logic_depth.md` (stages a signal ripples through per evaluation phase, per corner) |
 | `checks/` | kit DRC/LVS glue, the primitive sweep, cell contexts and abutment array, planted faults, the `make test` runner |
 | `tests/cases/` | inputs the project writes itself (malformed symbolic files and templates with expected messages) |
 
@@ -176,7 +176,7 @@ contact (Cnt.a + 2·Cnt.c), not the kit's 0.15 µm Act.a.
 | `cells_drc_array` | kit DRC, zero: every cell beside every cell in R0 and MY, rows stacked R0/MX, TAP columns (a pair wider than the 70 sites between two TAP columns cannot abut in a placed row and is left out; the count and the pairs are printed: INV_X4 with most cells, and DFF_X1 (40 sites) beside itself (80), INV_X2, INV_X4 and HEADER_X4) |
 | `lvs_<cell>` | kit LVS PASS: TAP, cell, TAP against the hand CDL (cells without devices: INV_X1, cell, TAP) |
 | `fault_inv_diode_lvs` | the INV with D1's gate contact removed must fail LVS |
-| `area_table` | cell, sites, area, kit cell of the same function, its area, ratio (printed at the end) |
+| `area_table` | cell, sites, area, kit cell of the same function, its area, ratio (printed at the end); a `kit_netlist` counterpart's area is the sum of its kit cells' LEF areas (abutted, no wiring) |
 | `chain_tt27`, `chain_ss125`, `chain_ss27` | 4 x extracted INV_X1, 0.01 pF, 50 MHz: right logic at every stage and every evaluation peak (mos_tt 27 C, mos_ss 125 C, mos_ss 27 C) |
 | `tt_<cell>_tt27`, `tt_<cell>_ss125`, `tt_<cell>_ss27` | every combinational cell (a function and inputs in its `.toml`), extracted, each input through two extracted INV_X1 (or the `.toml`'s `input_stages`: INV_X4 is driven by INV_X1, INV_X2), 0.01 pF on each output (with `load_inv = true`, each output also into a further INV_X1, the next stage, that must be right too), 50 MHz: the full truth table over a de Bruijn order of the input vectors (every vector-to-vector transition, every vector held), right by the logic criterion at every evaluation peak after two input periods |
 | `drive_x4_tt27`, `drive_x4_ss125`, `drive_x4_ss27` | INV_X1, INV_X1, INV_X2, INV_X4 (extracted), 50 MHz, the load on the INV_X4: every stage right at every evaluation peak at 0.1, 0.2 and 0.5 pF (mos_tt 27 C, mos_ss 125 C) and at 0.1 pF (mos_ss 27 C; 0.2 and 0.5 pF are not reached there, see `cells/inv_x4/inv_x4.sym`) |
@@ -184,6 +184,8 @@ contact (Cnt.a + 2·Cnt.c), not the kit's 0.15 µm Act.a.
 | `fmax` | highest transition frequency (5 MHz steps) with the right logic, per corner (printed at the end) |
 | `logic_depth_tt27`, `logic_depth_ss125`, `logic_depth_ss27` | INV_X1 and NAND2_X1 (via A and via B, the other input on a TIEHI) chains at 50 MHz, 10 fF and a gate on every node: the depth must be >= 1 and equal `reports/logic_depth.md` (tt27 also re-run 4x finer, reltol 1e-5: same depth) |
 | `cell_energy_row` | the INV_X1 10 MHz row of `reports/cell_energy.md` re-run: every figure within 1 % or 0.02 fJ, same verdicts |
+| `kit_synth` | every `kit_netlist` holds the kit cells (which, how many) that yosys/abc map the cell's toml function to on the kit Liberty `sg13g2_stdcell_typ_1p20V_25C.lib` (`sim/kit_cells.py synth`); `fault_kit_synth_other_cell` (HA_X1's and2_1 replaced by nand2_1) must fail it |
+| `cell_energy_composite` | the HA_X1 10 MHz row of `reports/cell_energy.md` re-run beside its composite kit counterpart: figures within 1 % or 0.02 fJ, same verdicts; `fault_kit_netlist_swapped` (S and CO swapped on the kit cells' outputs: kit logic WRONG) must fail it; `fault_kit_netlist_unknown_cell` (`sg13g2_and2_9`): the declaration is refused with the file and line of its X card |
 | `energy` | the energy tables and equation (3) (written to `build/reports/energy.md`; the committed copy is `reports/energy.md`) |
 
 ## Views (`views/`)

@@ -74,6 +74,12 @@ pads without a Via1 landing. **Too wide for a block** in any case: the n row
 holds 21 logic gates and 16 D2 fingers, about 76 sites or more (estimate: 37 gate slots x 2), over the 70
 sites between two TAP columns; 10, 12 and 14 D2 fingers fail the schematic
 bench at mos_ss 27 C. No layout, so no LVS, DRC or extracted bench yet.
+Its kit counterpart is declared already (`fa_x1.toml` `kit_netlist =
+"fa_x1.kit.sp"`: sg13g2_inv_1 + sg13g2_nand2_1 + 2x sg13g2_xnor2_1 +
+sg13g2_o21ai_1, what yosys/abc map the toml's function to on the kit
+Liberty); it lands with the folder (`fa_x1.kit.sp` goes to `cells/fa_x1/`
+too), and the energy report, the kit extraction list and the area table pick
+it up from there.
 XOR2_15T_X1 and HA_X1 have landed in `cells/`.
 
 ## Issue 11: HA_X1: landed
