@@ -8,6 +8,8 @@ kit's sg13g2_stdcell.cdl), never from the layout. Supplies are ports of the
 block and reach every instance by name; an instance with no connection
 (TAP, FILL, the kit's fill cells: physical-only) does not appear. Nets joined
 by an assign become one net, named after a block port when one is among them.
+A cell pin the instance leaves out (an unused output such as the kit
+flip-flop's Q_N) is a net of its own, as it is in the layout; each is printed.
 
 --gated VPHI=VVPHI,VPHIB=VVPHIB: a power-gated domain. Every instance whose
 cell is not a switch (a switch is a cell with a port named after one of the
@@ -77,7 +79,7 @@ def main():
     def net_name(n):
         return spice_name(name.get(nl.find(n), nl.find(n)))
     lines = [f"* {nl.top}: LVS reference from {a.verilog} and the cells' CDLs (flow/block_spice.py)"]
-    used, insts = [], []
+    used, insts, opens = [], [], []
     for cell, inst, pins in nl.instances:
         if not pins:
             continue  # physical-only (TAP, FILL)
@@ -93,8 +95,9 @@ def main():
                 nets.append(p)
             elif p in pins:
                 nets.append(net_name(pins[p]))
-            else:
-                fail(f"{a.verilog}: instance {inst}: pin {p} of {cell} is not connected")
+            else:  # left out of the instance (e.g. an unused Q_N): a net of its own, as in the layout
+                nets.append(spice_name(f"{inst}.{p}.open"))
+                opens.append(f"{inst}.{p}")
         insts.append(f"X{spice_name(inst)} {' '.join(nets)} {cell}")
         if cell not in used:
             used.append(cell)
@@ -113,6 +116,8 @@ def main():
     nsw = sum(1 for c in used if any(v in cdl[c][0] for v in gated.values()))
     print(f"block_spice: {nl.top}: {len(insts)} instances of {len(used)} cells -> {a.out}"
           + (f" (gated: {', '.join(f'{t}->{v}' for t, v in gated.items())}; {nsw} switch cell type(s))" if gated else ""))
+    if opens:
+        print(f"block_spice: {len(opens)} cell pin(s) left open, each a net of its own: {', '.join(opens)}")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,8 @@
         --pex DIR [--gds DIR_OR_FILE --well VPHI] --style 2pascl|cmos
         --corner mos_tt --temp 27 [--freq 50e6] [--vectors all|N] [--load 10e-15]
         [--move INST.PIN=NET] [--json OUT.json] --work DIR
+        [--clock PIN:falling|rising] [--cycles K] [--hold PIN=0|1,...]
+        [--gated VPHI=VVPHI,VPHIB=VVPHIB] [--rshunt 1e12] [--vectors FILE]
     sim/block_tran.py report --json A.json --json B.json --out reports/block_energy.md
 
 The deck is built from
@@ -34,6 +36,24 @@ is held while settling, so the first read follows a change). Every output
 pin carries --load to ground. Expected outputs come from Icarus on the same
 routed netlist with the cells' Verilog models (--models), never typed here.
 
+A sequential, power-gated block (the multiplier, flow/mult.mk):
+  --gated TRUE=VIRTUAL,...: as flow/block_spice.py --gated, every cell but
+    the switches (a cell with a port named after a virtual rail) has its
+    TRUE supply pins on the node VIRTUAL, which only the switches' extracted
+    devices join to the true supply;
+  --hold PIN=0|1: inputs held (a switch's control), out of the vectors;
+  --clock PIN:EDGE: the flip-flops' clock, sim/dff_test.py's clk_source (its
+    active EDGE at every evaluation peak); the outputs are read one clock
+    after the capture at the last peak of each vector, and Icarus pulses the
+    clock once per vector (the inactive edge, then the active one);
+  --cycles K: each vector is held for K clocks (a multicycle capture): vector
+    j's edges at (S + j K - 1/4) Tc, read at (S + (j + 1) K - 1 + 1/4) Tc, one
+    clock later with --clock; its energy is over its K clocks. K = 1 without
+    --clock is the combinational bench above;
+  --rshunt R: R from every node to ground (ngspice's rshunt option), for an
+    operating point that does not converge without it (latch loops).
+The clock's and the held pins' energy are listed apart, as the inputs'.
+
 Logic criterion (never relaxed): a 1 is >= 1.0 V and a 0 <= 0.5 V at the
 read time, for every output bit of every vector.
 
@@ -57,6 +77,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "flow"))
 import twopascl as tp  # noqa: E402
+from dff_test import clk_source  # noqa: E402
 from netlist import Netlist, Spef, NetlistError  # noqa: E402
 
 SETTLE_CLOCKS = 4
@@ -68,6 +89,7 @@ STYLES = {
              "sources": {"VVSS": "vss", "VVDD": "vdd"}},
 }
 MAX_EXHAUSTIVE_BITS = 10
+MISSES_LISTED = 3  # per run in the report
 
 
 class BenchError(RuntimeError):
@@ -132,15 +154,40 @@ def vlog_id(n):
     return n if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", n) else "\\" + n + " "
 
 
-def vectors_for(nl, spec, seed=13):
-    ins = [p for p in nl.inputs()]
+def vectors_for(nl, ins, spec, seed=13):
+    """The input vectors over the bits ins (the block's inputs but the clock
+    and the held pins): 'all' (exhaustive), a count (random, fixed seed), or
+    a file of one vector a line, 'PORT=VALUE ...' for every input port or bus
+    (a bus value an unsigned integer, its first bit the most significant;
+    '#' starts a comment)."""
     n = len(ins)
     if spec == "all":
         if n > MAX_EXHAUSTIVE_BITS:
             raise BenchError(f"{n} input bits: 'all' vectors are too many (give a count)")
         return [[(v >> (n - 1 - i)) & 1 for i in range(n)] for v in range(1 << n)]
-    rng = random.Random(seed)
-    return [[rng.randint(0, 1) for _ in range(n)] for _ in range(int(spec))]
+    if re.fullmatch(r"\d+", spec):
+        rng = random.Random(seed)
+        return [[rng.randint(0, 1) for _ in range(n)] for _ in range(int(spec))]
+    groups = {name: bits or [name] for name, bits in port_groups(nl, "input")}
+    out = []
+    for k, line in enumerate(open(spec), start=1):
+        f = line.split("#")[0].split()
+        if not f:
+            continue
+        bit = {}
+        for item in f:
+            name, _, val = item.partition("=")
+            if name not in groups or not re.fullmatch(r"\d+", val) or int(val) >= 1 << len(groups[name]):
+                raise BenchError(f"{spec}:{k}: {item!r} is not PORT=VALUE of an input port")
+            for i, b in enumerate(groups[name]):
+                bit[b] = (int(val) >> (len(groups[name]) - 1 - i)) & 1
+        missing = [b for b in ins if b not in bit]
+        if missing:
+            raise BenchError(f"{spec}:{k}: no value for {', '.join(missing)}")
+        out.append([bit[b] for b in ins])
+    if not out:
+        raise BenchError(f"{spec}: no vectors")
+    return out
 
 
 def port_groups(nl, kind):
@@ -159,8 +206,12 @@ def port_groups(nl, kind):
     return out
 
 
-def icarus_expected(nl, models, vectors, work):
-    ins, outs = nl.inputs(), nl.outputs()
+def icarus_expected(nl, models, ins, vectors, work, hold=None, clock=None):
+    """The outputs for each vector from Icarus on the netlist. hold: {pin:
+    0/1} set once; clock (pin, 'falling'|'rising'): a sequential block, each
+    vector followed by one clock pulse (the inactive edge, then the active
+    one) and the outputs read after it."""
+    outs = nl.outputs()
     lines = ["`timescale 1ns/1ps", "module block_tran_tb;"]
     conns = []
     for kind, decl in (("input", "reg"), ("output", "wire")):
@@ -180,10 +231,18 @@ def icarus_expected(nl, models, vectors, work):
         if m and m.group(1) in nl.buses:
             return f"{vlog_id(m.group(1))}[{m.group(2)}]"
         return vlog_id(bit)
+    for bit, v in (hold or {}).items():
+        lines.append(f"    {ref(bit)} = 1'b{v};")
+    if clock:
+        pre, post = (1, 0) if clock[1] == "falling" else (0, 1)
+        lines.append(f"    {ref(clock[0])} = 1'b{post};")
     for j, vec in enumerate(vectors):
         for bit, v in zip(ins, vec):
             lines.append(f"    {ref(bit)} = 1'b{v};")
-        lines.append("    #50;")
+        if clock:
+            lines += [f"    #20 {ref(clock[0])} = 1'b{pre};", f"    #20 {ref(clock[0])} = 1'b{post};", "    #20;"]
+        else:
+            lines.append("    #50;")
         lines.append(f'    $display("V {j} %b", {{{", ".join(ref(o) for o in outs)}}});')
     lines += ["    $finish;", "  end", "endmodule"]
     tb = os.path.join(work, "expected_tb.v")
@@ -211,10 +270,12 @@ def icarus_expected(nl, models, vectors, work):
 
 # ---- the deck ---------------------------------------------------------------------
 
-def build_deck(a, nl, spef, vectors, work):
+def build_deck(a, nl, spef, ins, vectors, work):
     style = STYLES[a.style]
     supplies = style["supplies"]
-    node = Nodes(set(supplies.values()) | {"0"})
+    gated = {t: v.lower() for t, v in a.gated.items()}  # true rail -> the virtual rail's node
+    node = Nodes(set(supplies.values()) | set(gated.values()) | {"0"})
+    k_clk = a.cycles
     tc = 0.5 / a.freq
     cards, includes = [], {}
     pins_of_net = {}
@@ -311,13 +372,21 @@ def build_deck(a, nl, spef, vectors, work):
         pin_term[(m.group(1), m.group(2))] = target
     # the instances
     floating = 0
+    virtual = {v.upper(): v for v in gated.values()}
+    switches = []
     for master, inst, pins, path in insts:
         terms = []
-        for port in subckt_ports(path, master):
+        ports = subckt_ports(path, master)
+        switch = any(p in virtual for p in ports)  # a power switch: a port named after a virtual rail
+        if switch:
+            switches.append(inst)
+        for port in ports:
             if port in pins:
                 terms.append(pin_term[(inst, port)])
+            elif switch and port in virtual:
+                terms.append(virtual[port])
             elif port in supplies:
-                terms.append(supplies[port])
+                terms.append(supplies[port] if switch else gated.get(port, supplies[port]))
             else:
                 n = node(f"nc:{inst}:{port}")
                 cards.append(f"Rnc{floating} {n} 0 1e12")
@@ -330,32 +399,81 @@ def build_deck(a, nl, spef, vectors, work):
         src.append(tp.clock_sources(a.freq).rstrip())
     else:
         src += ["VVSS vss 0 0", "VVDD vdd 0 1.2"]
-    ins, outs = nl.inputs(), nl.outputs()
-    in_sources = {}
+    outs = nl.outputs()
+    in_sources, ctl_sources = {}, {}
     n = len(vectors)
     for i, p in enumerate(ins):
         seq = [vectors[-1][i]] + [v[i] for v in vectors]
         pts = [(0.0, 1.2 * seq[0])]
         for j in range(1, len(seq)):
             if seq[j] != seq[j - 1]:
-                t0 = (SETTLE_CLOCKS + j - 2 + 0.75) * tc
+                t0 = vector_start(j - 1, k_clk, tc)
                 pts += [(t0, 1.2 * seq[j - 1]), (t0 + EDGE, 1.2 * seq[j])]
         name = f"VIN{i}"
         in_sources[name] = port_node[p]
         src.append(f"{name} {port_node[p]} 0 PWL(" + " ".join(f"{t:.6g} {v:g}" for t, v in pts) + ")")
+    for i, (p, v) in enumerate(a.hold.items()):
+        ctl_sources[f"VHOLD{i}"] = port_node[p]
+        src.append(f"VHOLD{i} {port_node[p]} 0 {1.2 * v:g}")
+    if a.clock:
+        ctl_sources["VCLK"] = port_node[a.clock[0]]
+        src.append(clk_source(tc, a.clock[1], port_node[a.clock[0]]).rstrip())
     for p in outs:
         cards.append(f"CLOAD_{port_node[p]} {port_node[p]} 0 {a.load:.4g}")
-    stop = (SETTLE_CLOCKS + n) * tc
-    meters, mvecs = tp.energy_meters({**style["sources"], **in_sources})
+    stop = (SETTLE_CLOCKS + n * k_clk + bool(a.clock)) * tc
+    meters, mvecs = tp.energy_meters({**style["sources"], **in_sources, **ctl_sources})
     deck = (tp.header(a.corner, a.temp, list(includes.values()), 1e-4)
+            + (f".option rshunt={a.rshunt:g}\n" if a.rshunt else "")
             + "\n".join(src) + "\n" + "\n".join(cards) + "\n" + meters
             + f".tran {tc / tp.STEP_PER_CLOCK:.4g} {stop:.6g} 0 {tc / tp.TMAX_PER_CLOCK:.4g}\n")
     info = {"instances": len(insts), "skipped": skipped, "resistors": n_r, "capacitors": n_c, "coupling": n_cc,
-            "spef_nets": len(spef_net), "wire_c": wire_c, "ideal_nets": ideal, "floating_pins": floating}
-    return deck, [f"v({port_node[p]})" for p in outs] + mvecs, port_node, in_sources, tc, info
+            "spef_nets": len(spef_net), "wire_c": wire_c, "ideal_nets": ideal, "floating_pins": floating,
+            "switches": switches}
+    return deck, [f"v({port_node[p]})" for p in outs] + mvecs, port_node, in_sources, ctl_sources, tc, info
+
+
+def vector_start(j, k_clk, tc):
+    """Vector j's input edges: where the evaluation phase of clock S + j K begins."""
+    return (SETTLE_CLOCKS + j * k_clk - 0.25) * tc
+
+
+def read_time(j, k_clk, tc, clocked):
+    """Vector j is read at the last evaluation peak of its K clocks, or, through
+    the flip-flops (clocked), one clock later: the flop captures at that last
+    peak and its Q shows the bit from the next peak on (the first of vector
+    j + 1)."""
+    return (SETTLE_CLOCKS + (j + 1) * k_clk - 1 + clocked + 0.25) * tc
 
 
 # ---- commands ----------------------------------------------------------------------
+
+def parse_controls(a, nl):
+    """--clock PIN[:falling|rising], --hold PIN=0|1,..., --gated TRUE=VIRTUAL,...
+    into a.clock (pin, edge) or None, a.hold {pin: 0/1}, a.gated {TRUE: VIRTUAL}."""
+    ins = nl.inputs()
+    if a.clock:
+        pin, _, edge = a.clock.partition(":")
+        edge = edge or "falling"
+        if pin not in ins or edge not in ("falling", "rising"):
+            raise BenchError(f"--clock {a.clock}: give an input pin of {nl.top} and falling or rising")
+        a.clock = (pin, edge)
+    hold = {}
+    for item in filter(None, (a.hold or "").split(",")):
+        pin, _, v = item.partition("=")
+        if pin not in ins or v not in ("0", "1"):
+            raise BenchError(f"--hold {item}: give an input pin of {nl.top} = 0 or 1")
+        hold[pin] = int(v)
+    a.hold = hold
+    gated = {}
+    for item in filter(None, (a.gated or "").split(",")):
+        t, _, v = item.partition("=")
+        if t not in STYLES[a.style]["supplies"] or not v or v in STYLES[a.style]["supplies"]:
+            raise BenchError(f"--gated {item}: give TRUE=VIRTUAL, TRUE a supply of the {a.style} style, VIRTUAL a new net")
+        gated[t] = v
+    a.gated = gated
+    if a.cycles < 1:
+        raise BenchError("--cycles must be at least 1")
+
 
 def cmd_run(a):
     work = os.path.abspath(a.work)
@@ -364,15 +482,26 @@ def cmd_run(a):
     spef = Spef(a.spef)
     if spef.design and spef.design != nl.top:
         raise BenchError(f"{a.spef} is for {spef.design}, the netlist for {nl.top}")
-    vectors = vectors_for(nl, a.vectors)
+    parse_controls(a, nl)
+    ins = [p for p in nl.inputs() if p not in a.hold and p != (a.clock or ("",))[0]]
+    vectors = vectors_for(nl, ins, a.vectors)
     models = [m for m in a.models.split(",") if m]
-    expected = icarus_expected(nl, models, vectors, work)
-    deck, vecs, port_node, in_sources, tc, info = build_deck(a, nl, spef, vectors, work)
+    expected = icarus_expected(nl, models, ins, vectors, work, a.hold, a.clock)
+    deck, vecs, port_node, in_sources, ctl_sources, tc, info = build_deck(a, nl, spef, ins, vectors, work)
     open(os.path.join(work, "deck.sp"), "w").write(deck)
-    ins, outs = nl.inputs(), nl.outputs()
+    outs = nl.outputs()
+    clocked = bool(a.clock)
     say(f"block_tran: {nl.top} ({a.style}), {a.corner} {a.temp:g} C, f = {a.freq / 1e6:g} MHz transition "
-        f"(clock {2 * a.freq / 1e6:g} MHz, one vector per Tc = {tc * 1e9:g} ns), {len(vectors)} vectors, "
-        f"{a.load * 1e15:g} fF on each output")
+        f"(clock {2 * a.freq / 1e6:g} MHz, Tc = {tc * 1e9:g} ns), {len(vectors)} vectors, each held for "
+        f"{a.cycles} clock(s), {a.load * 1e15:g} fF on each output")
+    if clocked or a.hold:
+        ck = (f"flip-flop clock {a.clock[0]} ({a.clock[1]} edge at every evaluation peak; outputs read one clock "
+              "after the capture at the last peak of each vector)") if clocked else "no clock"
+        say(f"block_tran: {ck}; held: {', '.join(f'{p}={v}' for p, v in a.hold.items()) or 'none'}")
+    if a.gated:
+        say(f"block_tran: gated domain: every cell but the switches ({', '.join(info['switches']) or 'NONE'}) on "
+            + ", ".join(f"{t} -> {v}" for t, v in a.gated.items())
+            + " (the virtual rails are nodes fed only through the switches' extracted devices)")
     say(f"block_tran: {info['instances']} extracted cell instances; left out (no connection, no devices): "
         + (", ".join(f"{k} x{v}" for k, v in sorted(info["skipped"].items())) or "none"))
     say(f"block_tran: SPEF {a.spef}: {info['spef_nets']} nets as distributed RC ({info['resistors']} R, "
@@ -384,7 +513,7 @@ def cmd_run(a):
     say("  vec  inputs" + " " * max(0, len(ins) - 6) + "  expected" + " " * max(0, len(outs) - 8)
         + "  levels at the read time (V)")
     for j, vec in enumerate(vectors):
-        t = (SETTLE_CLOCKS + j + 0.25) * tc
+        t = read_time(j, a.cycles, tc, clocked)
         lv = [tp.at(w, port_node[o], t) for o in outs]
         ok = [tp.level_ok(v, e == 1) for v, e in zip(lv, expected[j])]
         bad += not all(ok)
@@ -392,24 +521,30 @@ def cmd_run(a):
         say(f"  {j:3d}  {''.join(map(str, vec)):6}  {''.join(map(str, expected[j])):8}  "
             + " ".join(f"{v:5.3f}{'' if k else '!'}" for v, k in zip(lv, ok)) + ("  ok" if all(ok) else "  WRONG"))
     say("  outputs: " + " ".join(outs) + f"   (1: >= {tp.V_HIGH_MIN} V, 0: <= {tp.V_LOW_MAX} V; ! marks a miss)")
-    t0, t1 = (SETTLE_CLOCKS - 0.25) * tc, (SETTLE_CLOCKS + len(vectors) - 0.25) * tc
+    t0, t1 = vector_start(0, a.cycles, tc), vector_start(len(vectors), a.cycles, tc)
     srcs = STYLES[a.style]["sources"]
-    e = tp.metered_energies(w, t0, t1, {**srcs, **in_sources})
+    e = tp.metered_energies(w, t0, t1, {**srcs, **in_sources, **ctl_sources})
     per = {k: e[k] / len(vectors) for k in srcs}
     total = sum(per.values())
     inputs = sum(e[k] for k in in_sources) / len(vectors)
-    say(f"block_tran: energy per vector period ({t0 * 1e9:g}..{t1 * 1e9:g} ns / {len(vectors)}): "
+    clock_e = e["VCLK"] / len(vectors) if clocked else 0.0
+    held_e = sum(e[k] for k in ctl_sources if k != "VCLK") / len(vectors)
+    say(f"block_tran: energy per vector ({a.cycles} clock(s); {t0 * 1e9:g}..{t1 * 1e9:g} ns / {len(vectors)}): "
         + ", ".join(f"{k} {v * 1e15:.3f} fJ" for k, v in per.items())
-        + f"; sum of supplies {total * 1e15:.3f} fJ (inputs {inputs * 1e15:.3f} fJ, not in the sum)")
+        + f"; sum of supplies {total * 1e15:.3f} fJ (not in the sum: inputs {inputs * 1e15:.3f} fJ"
+        + (f", clock {clock_e * 1e15:.3f} fJ" if clocked else "")
+        + (f", held pins {held_e * 1e15:.3f} fJ" if a.hold else "") + ")")
     verdict = "right" if bad == 0 else "WRONG"
-    say(f"block_tran: {nl.top} {a.style} {a.corner} {a.temp:g}C: {len(vectors) - bad} of {len(vectors)} vectors right: "
-        f"{verdict} logic")
+    say(f"block_tran: {nl.top} {a.style} {a.corner} {a.temp:g}C {a.freq / 1e6:g} MHz, {a.cycles} clock(s) per vector: "
+        f"{len(vectors) - bad} of {len(vectors)} vectors right: {verdict} logic")
     if a.json:
         res = {"top": nl.top, "style": a.style, "corner": a.corner, "temp": a.temp, "freq": a.freq,
                "vectors": len(vectors), "wrong": bad, "misses": misses, "per_supply": per, "total": total, "inputs": inputs,
                "cells": sorted({m for m, _, p in nl.instances if p}),
                "instances": info["instances"], "resistors": info["resistors"], "capacitors": info["capacitors"], "wire_c": info["wire_c"],
-               "load": a.load, "netlist": a.netlist, "spef": a.spef}
+               "load": a.load, "netlist": a.netlist, "spef": a.spef, "cycles": a.cycles, "clocked": clocked,
+               "clock_energy": clock_e, "held_energy": held_e, "gated": a.gated,
+               "vector_set": a.vectors}
         os.makedirs(os.path.dirname(os.path.abspath(a.json)), exist_ok=True)
         with open(a.json + ".tmp", "w") as f:
             json.dump(res, f, indent=1)
@@ -417,11 +552,38 @@ def cmd_run(a):
     return 0 if bad == 0 else 1
 
 
+def less(x, y):
+    """'N % less' (or 'N % more') of x against y."""
+    d = 100 * (1 - x / y)
+    return f"{d:.1f} % less" if d >= 0 else f"{-d:.1f} % more"
+
+
+def multicycle_summary(rs):
+    """Per frequency, the smallest clocks per vector at which every 2PASCL
+    run (every corner reported) is right, from the runs themselves."""
+    out = []
+    runs = [r for r in rs if r["style"] == "2pascl"]
+    corners = sorted({(r["corner"], r["temp"]) for r in runs})
+    for f in sorted({r["freq"] for r in runs}, reverse=True):
+        at_f = [r for r in runs if r["freq"] == f]
+        ks = sorted({r.get("cycles", 1) for r in at_f})
+        good = [k for k in ks if all(any(r.get("cycles", 1) == k and (r["corner"], r["temp"]) == c and r["wrong"] == 0
+                                         for r in at_f) for c in corners)]
+        where = ", ".join(f"{c} {t:g} C" for c, t in corners)
+        if good:
+            out.append(f"At {f / 1e6:g} MHz the smallest multicycle capture with every product right at {where}: "
+                       f"K = {good[0]} clocks per vector (tried K = {', '.join(map(str, ks))}).")
+        else:
+            out.append(f"At {f / 1e6:g} MHz no K tried ({', '.join(map(str, ks))}) gives every product right at {where}.")
+    return out
+
+
 def cmd_report(a):
     rs = [json.load(open(p)) for p in a.json]
-    lines = ["# The block after extraction: 2PASCL against CMOS",
+    seq = any(r.get("clocked") or r.get("cycles", 1) != 1 for r in rs)
+    lines = [f"# {a.title}",
              "",
-             "Generated by `make block-report` (sim/block_tran.py report); every figure below was",
+             f"Generated by `{a.target}` (sim/block_tran.py report); every figure below was",
              "printed by sim/block_tran.py run on the routed block: Magic-extracted cells, the SPEF's",
              "distributed RC of every signal net, the same input vectors and read times, "
              f"{rs[0]['load'] * 1e15:g} fF on each output.",
@@ -432,28 +594,51 @@ def cmd_report(a):
              "the routed wiring the deck carries (each block routed by flow/design.tcl on its own core; the",
              "2PASCL row is 4.62 um high with TAP columns, the kit's 3.78 um).",
              "",
-             "| block | style | cells | wire C (fF) | corner | f (transition) | vectors | logic | per supply (fJ) | energy per vector (fJ) | inputs (fJ) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             ]
+    if seq:
+        lines += ["Sequential blocks: the products are read at the flip-flops' outputs one clock after the",
+                  "capture at the last evaluation peak of each vector; each vector is held for the clocks",
+                  "given (a multicycle capture), and its energy is over those clocks. The clock input's energy",
+                  "(0/1.2 V at the flip-flops' clock pins) is listed apart, as the data inputs' are; held",
+                  "controls (a switch's sleep pins) are in the inputs column.", ""]
+    lines += ["| block | style | cells | wire C (fF) | corner | f (transition) | vectors | "
+              + ("clocks per vector | " if seq else "") + "logic | per supply (fJ) | energy per vector (fJ) | inputs (fJ) |"
+              + (" clock (fJ) |" if seq else ""),
+              "|---|---|---|---|---|---|---|---|---|---|---|" + ("---|---|" if seq else "")]
     for r in rs:
         lines.append(f"| {r['top']} | {r['style']} | {', '.join(r['cells'])} | {r['wire_c'] * 1e15:.2f} | {r['corner']} {r['temp']:g} C | "
                      f"{r['freq'] / 1e6:g} MHz | {r['vectors']} | "
-                     f"{'right' if r['wrong'] == 0 else 'WRONG (%d)' % r['wrong']} | "
+                     + (f"{r.get('cycles', 1)} | " if seq else "")
+                     + f"{'right' if r['wrong'] == 0 else 'WRONG (%d)' % r['wrong']} | "
                      + ", ".join(f"{k} {v * 1e15 + 0.0:.2f}".replace("-0.00", "0.00") for k, v in r["per_supply"].items())
-                     + f" | {r['total'] * 1e15:.3f} | {r['inputs'] * 1e15:.3f} |")
+                     + f" | {r['total'] * 1e15:.3f} | {(r['inputs'] + r.get('held_energy', 0.0)) * 1e15:.3f} |"
+                     + (f" {r.get('clock_energy', 0.0) * 1e15:.3f} |" if seq else ""))
     for r in rs:
-        for j, o, v, e in r.get("misses", []):
-            lines.append(f"- {r['top']} {r['corner']} {r['temp']:g} C {r['freq'] / 1e6:g} MHz: vector {j}, {o} = {v:.3f} V "
-                         f"where a {e} ({'>= 1.0 V' if e else '<= 0.5 V'}) is expected")
+        misses = r.get("misses", [])
+        for j, o, v, e in misses[:MISSES_LISTED]:
+            lines.append(f"- {r['top']} {r['corner']} {r['temp']:g} C {r['freq'] / 1e6:g} MHz"
+                         + (f", {r.get('cycles', 1)} clock(s) per vector" if seq else "")
+                         + f": vector {j}, {o} = {v:.3f} V where a {e} ({'>= 1.0 V' if e else '<= 0.5 V'}) is expected")
+        if len(misses) > MISSES_LISTED:
+            lines.append(f"  (and {len(misses) - MISSES_LISTED} more wrong output bits in {r['wrong']} wrong vectors)")
     pairs = [(x, y) for x in rs for y in rs if x["style"] == "2pascl" and y["style"] == "cmos"
-             and (x["corner"], x["temp"], x["freq"], x["vectors"]) == (y["corner"], y["temp"], y["freq"], y["vectors"])]
+             and (x["corner"], x["temp"], x["freq"], x["vectors"]) == (y["corner"], y["temp"], y["freq"], y["vectors"])
+             and x["wrong"] == 0]
     lines.append("")
     for x, y in pairs:
         if x["wrong"] == 0 and y["wrong"] == 0:
+            k = (f" ({x.get('cycles', 1)} against {y.get('cycles', 1)} clock(s) per vector)" if seq else "")
             lines.append(f"2PASCL {x['top']} against CMOS {y['top']} at {x['corner']} {x['temp']:g} C, "
-                         f"{x['freq'] / 1e6:g} MHz: {x['total'] * 1e15:.3f} fJ against {y['total'] * 1e15:.3f} fJ "
-                         f"per vector, {100 * (1 - x['total'] / y['total']):.1f} % less energy.")
+                         f"{x['freq'] / 1e6:g} MHz{k}: {x['total'] * 1e15:.3f} fJ against {y['total'] * 1e15:.3f} fJ "
+                         f"per vector, {less(x['total'], y['total'])} energy"
+                         + (f"; with the clock input's energy, {(x['total'] + x['clock_energy']) * 1e15:.3f} fJ against "
+                            f"{(y['total'] + y['clock_energy']) * 1e15:.3f} fJ, "
+                            f"{less(x['total'] + x['clock_energy'], y['total'] + y['clock_energy'])}"
+                            if x.get("clocked") and y.get("clocked") else "") + ".")
         else:
             lines.append(f"{x['top']} against {y['top']}: no saving printed (a logic verdict is WRONG).")
+    if seq:
+        lines += [""] + multicycle_summary(rs)
     text = "\n".join(lines) + "\n"
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(a.out + ".tmp", "w") as f:
@@ -477,7 +662,13 @@ def main():
     p.add_argument("--corner", default="mos_tt", choices=["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"])
     p.add_argument("--temp", type=float, default=27)
     p.add_argument("--freq", type=float, default=50e6)
-    p.add_argument("--vectors", default="all")
+    p.add_argument("--vectors", default="all", help="all, a count (random), or a file of PORT=VALUE lines")
+    p.add_argument("--cycles", type=int, default=1, help="clocks each vector is held (a multicycle capture)")
+    p.add_argument("--clock", help="PIN[:falling|rising]: the flip-flops' clock (a sequential block)")
+    p.add_argument("--hold", help="PIN=0|1,...: inputs held constant (e.g. a switch's control)")
+    p.add_argument("--rshunt", type=float, help="a resistor from every node to ground (ngspice rshunt), e.g. 1e12: "
+                   "the operating point of a block with flip-flops")
+    p.add_argument("--gated", help="TRUE=VIRTUAL,...: a power-gated domain (as flow/block_spice.py --gated)")
     p.add_argument("--load", type=float, default=10e-15)
     p.add_argument("--move", help="planted fault: INST.PIN=NET")
     p.add_argument("--json")
@@ -485,6 +676,8 @@ def main():
     p = sub.add_parser("report")
     p.add_argument("--json", action="append", required=True)
     p.add_argument("--out", required=True)
+    p.add_argument("--title", default="The block after extraction: 2PASCL against CMOS")
+    p.add_argument("--target", default="make block-report")
     a = ap.parse_args()
     try:
         sys.exit(cmd_run(a) if a.cmd == "run" else cmd_report(a))

@@ -49,13 +49,13 @@ def prbs(n, seed=SEED):
     return [int(b) for b in np.random.default_rng(seed).integers(0, 2, n)]
 
 
-def clk_source(tc, edge="falling"):
+def clk_source(tc, edge="falling", node="clk"):
     """CLK: its active edge at every peak (k + 1/4) Tc, the other at every
     evaluation start (k - 1/4) Tc; a falling-edge flop's CLK is high during
     the evaluation phases (from the first full one on), a rising-edge one's
     low."""
     lo, hi = (0, 1.2) if edge == "falling" else (1.2, 0)
-    return (f"VCLK clk 0 PULSE({lo} {hi} {0.75 * tc - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} "
+    return (f"VCLK {node} 0 PULSE({lo} {hi} {0.75 * tc - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} "
             f"{0.5 * tc - EDGE:.6g} {tc:.6g})\n")
 
 

@@ -544,6 +544,67 @@ reference with the gated cells' VPHI/VPHIB on the virtual nets.
 | `fault_mult_lvs`, `fault_mult_sim` | u_r5's A moved from s3_2 to s3_1: LVS, Icarus |
 | `fault_mult_power` | VVPHI's Metal3 (strap to the header's pin) removed: `check_power_grid -net VVPHI` (PSM-0039 names `u_header/VVPHI`) |
 
+**The multiplier after extraction, at transistor level** (issue 13 item 3;
+`sim/block_tran.py` with the options below, `flow/mult.mk`). The routed
+multiplier's deck is built as the block's (above: extracted cells, the
+SPEF's RC of every signal net), plus:
+- **the gated domain** (`--gated VPHI=VVPHI,VPHIB=VVPHIB`, the rule of
+  `flow/block_spice.py --gated`): every cell but the switches has its VPHI
+  and VPHIB on the nodes `vvphi`/`vvphib`, which only the extracted
+  HEADER_X4 and FOOTER_X4 devices join to the true clocks; `sleep` = 0 and
+  `sleepb` = 1 are held (`--hold`). The virtual rails' own wiring (the PDN,
+  not in the SPEF) is not in the deck: only the cells' extracted rails;
+- **sequential capture** (`--clock clk:falling`): `clk` is `sim/dff_test.py`'s
+  flip-flop clock (0/1.2 V, the falling edge at every evaluation peak, DFF_X1
+  captures on it); the product is read at the ports `q` one clock after the
+  capture at the last evaluation peak of its vector (Q shows the captured bit
+  from the next peak on); the Icarus testbench that gives the expected
+  products pulses `clk` once per vector;
+- **a multicycle capture** (`--cycles K`): each vector is held for K clocks
+  before that capture. The array's carry path (AND, then up to seven adders,
+  each two stages) is far deeper than what one evaluation phase ripples
+  through at 50 MHz (`reports/logic_depth.md`); a 2PASCL low stays low through
+  the hold phase, so a held vector settles over several clocks. The smallest
+  K that is right at mos_tt 27 °C and mos_ss 27 °C is searched by `make
+  mult-report` and printed at the end of `reports/mult_energy.md` (the runs
+  with smaller K are rows there, with their wrong bits); `MULT_K` in
+  `flow/mult.mk` is set to it;
+- `--rshunt 1e12` (ngspice `rshunt`, 1 TΩ from every node to ground): without
+  it the operating point of the eight flip-flops' latch loops ends in NaN
+  ("timestep too small" at the initial time point); the current it adds is
+  picoamperes;
+- `--vectors FILE`: one vector a line (`a=15 b=15`), `tests/cases/mult/carry20.vec`
+  (0·0 → 15·15, the longest carry path, and back, and the final row's ripples).
+
+The CMOS comparison is `flow/mult4_kit.v`: the same array, instance for
+instance, from the kit's `sg13g2_and2_1`, half adder = `sg13g2_xor2_1` +
+`sg13g2_and2_1`, full adder = two `sg13g2_xor2_1` + `sg13g2_and2_1` +
+`sg13g2_a21o_1` (the kit has no adders; this is the synthesis yosys/abc gives
+for `{CO, S} = A + B + CI`, see docs/pending/fa_x1/fa_x1.toml, written by hand
+here), `sg13g2_dfrbp_1` (RESET_B on a `sg13g2_tiehi`, Q_N left open: the
+LVS reference gives an open pin a net of its own, `flow/sta.tcl` lists it so
+that `flow/sta_verdict.sh` does not count it as a net without parasitics).
+It goes through `flow/design.sh LIBRARY=kit` (kit DRC 0, LVS, power grid,
+STA with `clk` as the clock, `flow/mult4_kit_tb.v` in Icarus: all 256
+products) and the same bench at 1.2 V DC with `clk`'s rising edge at the
+same instants and the same K.
+
+| check | what it shows |
+|---|---|
+| `mult_tran_tt27`, `mult_tran_ss27` | the routed 2PASCL multiplier, `carry20.vec`, `MULT_K` clocks per vector, 50 MHz, mos_tt 27 °C / mos_ss 27 °C: every product right at q |
+| `cmos_mult_flow` | `flow/mult4_kit.v` through `flow/design.sh LIBRARY=kit` (0.5 utilization): DRC 0, LVS, power grid, STA, Icarus 256 products |
+| `cmos_mult_tran_tt27` | the CMOS multiplier, the same bench at 1.2 V DC: right |
+| `fault_mult_header_cut` | planted: u_header's SLEEP moved from `sleep` onto `sleepb` (1.2 V, the header's off level) in the SPEF-annotated deck (`--move`), `tests/cases/mult/cut4.vec`: the products must come out wrong (HEADER_X4's Verilog model has no function and `check_power_grid` sees wiring, not the switch's gate, so the transistor-level test is the one that catches it) |
+
+`make signoff` runs the full sets CI leaves out: all 256 products at mos_tt
+27 °C and mos_ss 27 °C (`mult_tran_all_tt27`, `mult_tran_all_ss27`) and the
+CMOS block (`cmos_mult_tran_all_tt27`). `make mult-report` writes
+`reports/mult_energy.md` (`sim/mult_report.sh`): the K search at both corners
+(and, if no K up to 8 works at 50 MHz, the same at 25 and 10 MHz), then the
+CMOS multiplier at the K found, the energy per product of each (all supplies,
+the block's convention; the clock input's energy beside it) and the saving
+against the second document's claim of about 55 % less power than CMOS.
+
 FA_X1 is not a library cell yet (docs/pending/README.md: its schematic is
 right at all three corners, its layout does not route on the 11 tracks):
 until it has a folder in `cells/`, these checks stay out of `CHECKS` (`make
