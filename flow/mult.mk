@@ -97,12 +97,17 @@ check-fault_mult_power: $(MULT_OUT)/.stamp
 # the smallest that gives the right products at mos_tt 27 C and mos_ss 27 C
 # (reports/mult_energy.md prints the runs that find it). --rshunt 1e12: the
 # flip-flops' latch loops leave ngspice's operating point at NaN without it.
-# CI: tests/cases/mult/carry20.vec (20 vectors: 0*0 -> 15*15 and back, the
-# final row's ripples); `make signoff`: all 256 products at both corners and
-# the CMOS block.
+# Vectors: tests/cases/mult/carry16.vec (16: 0*0 -> 15*15 and back, the
+# final row's ripples) finds MULT_K (`make mult-report`); CI runs the stated
+# subset tests/cases/mult/ci7.vec (7 of them: the longest carry path both
+# ways and the two transitions that settle last) at both corners, and `make
+# signoff` the 16 and all 256 products at both corners and the CMOS block
+# (each clock of the whole multiplier is seconds of ngspice: the 16 at both
+# corners do not fit the CI budget, see the README).
 MULT_K ?= 4
 MULT_FREQ ?= 50e6
-MULT_VEC := tests/cases/mult/carry20.vec
+MULT_VEC := tests/cases/mult/carry16.vec
+MULT_VEC_CI := tests/cases/mult/ci7.vec
 MT := $(BUILD)/mult_tran
 MULT_TRAN = python3 sim/block_tran.py run --netlist $(MR).v --spef $(MR).spef --models $(MULT_MODELS) \
   --pex $(PEX) --gds $(MULT_GDS) --well VPHI --style 2pascl --gated VPHI=VVPHI,VPHIB=VVPHIB \
@@ -127,20 +132,22 @@ check-cmos_mult_flow: $(MKIT)/.stamp
 	@$(RUN) cmos_mult_flow bash -c 'grep -v "warning: Timing checks\|sorry: ifnone" $(MKIT)/design.log; test "$$(cat $(MKIT)/design.rc)" = 0'
 
 check-mult_tran_tt27: $(MULT_OUT)/.stamp pex
-	@$(RUN) mult_tran_tt27 $(MULT_TRAN) --cycles $(MULT_K) --vectors $(MULT_VEC) --corner mos_tt --temp 27 --work $(MT)/tt27 --json $(MT)/tt27.json
+	@$(RUN) mult_tran_tt27 $(MULT_TRAN) --cycles $(MULT_K) --vectors $(MULT_VEC_CI) --corner mos_tt --temp 27 --work $(MT)/tt27 --json $(MT)/tt27.json
 check-mult_tran_ss27: $(MULT_OUT)/.stamp pex
-	@$(RUN) mult_tran_ss27 $(MULT_TRAN) --cycles $(MULT_K) --vectors $(MULT_VEC) --corner mos_ss --temp 27 --work $(MT)/ss27 --json $(MT)/ss27.json
+	@$(RUN) mult_tran_ss27 $(MULT_TRAN) --cycles $(MULT_K) --vectors $(MULT_VEC_CI) --corner mos_ss --temp 27 --work $(MT)/ss27 --json $(MT)/ss27.json
+# The CMOS block in CI at one clock per vector (it needs no multicycle; the
+# report and `make signoff` also run it at MULT_K, the 2PASCL block's bench).
 check-cmos_mult_tran_tt27: $(MKIT)/.stamp pex
-	@$(RUN) cmos_mult_tran_tt27 $(CMOS_MULT_TRAN) --cycles $(MULT_K) --vectors $(MULT_VEC) --corner mos_tt --temp 27 --work $(MT)/cmos_tt27 --json $(MT)/cmos_tt27.json
+	@$(RUN) cmos_mult_tran_tt27 $(CMOS_MULT_TRAN) --cycles 1 --vectors $(MULT_VEC_CI) --corner mos_tt --temp 27 --work $(MT)/cmos_tt27 --json $(MT)/cmos_tt27.json
 
 # Planted (issue 13 item 6): the header's control cut: u_header's SLEEP moved
 # from the pin sleep onto sleepb (1.2 V, the header's off level) in the
 # SPEF-annotated deck: the domain loses VPHI and the products read at q must
-# come out wrong. (The Verilog model of HEADER_X4 has no function, so Icarus
+# come out wrong (one clock per vector: without power no K helps). (The Verilog model of HEADER_X4 has no function, so Icarus
 # cannot see it, and check_power_grid checks the rails' wiring, not the
 # switch's gate: the transistor-level test is the one that catches it.)
 check-fault_mult_header_cut: $(MULT_OUT)/.stamp pex
-	@$(RUN) fault_mult_header_cut checks/expect_fail.sh $(MULT_TRAN) --cycles $(MULT_K) --vectors tests/cases/mult/cut4.vec \
+	@$(RUN) fault_mult_header_cut checks/expect_fail.sh $(MULT_TRAN) --cycles 1 --vectors tests/cases/mult/cut2.vec \
 	  --corner mos_tt --temp 27 --move u_header.SLEEP=sleepb --work $(FK)/mult_header_cut
 
 MULT_CHECKS := mult_drc mult_lvs mult_power mult_sta mult_sim fault_mult_lvs fault_mult_sim fault_mult_power \
@@ -150,9 +157,15 @@ CHECKS += $(MULT_CHECKS)
 endif
 
 # ---- make signoff: the full sets that CI leaves out ---------------------------------
-# All 256 products at mos_tt 27 C and mos_ss 27 C, and the CMOS block at mos_tt 27 C
-# (each 256 x MULT_K clocks of the whole multiplier in ngspice: too long for CI).
-SIGNOFF_CHECKS := mult_tran_all_tt27 mult_tran_all_ss27 cmos_mult_tran_all_tt27
+# carry16.vec and all 256 products at mos_tt 27 C and mos_ss 27 C, and the
+# CMOS block at mos_tt 27 C (256 x MULT_K clocks of the whole multiplier in
+# ngspice: hours, not CI).
+SIGNOFF_CHECKS := mult_tran_16_tt27 mult_tran_16_ss27 cmos_mult_tran_16_tt27 \
+  mult_tran_all_tt27 mult_tran_all_ss27 cmos_mult_tran_all_tt27
+check-mult_tran_16_%: $(MULT_OUT)/.stamp pex
+	@$(RUN) mult_tran_16_$* $(MULT_TRAN) --cycles $(MULT_K) --vectors $(MULT_VEC) $(call corner_args,$*) --work $(MT)/16_$* --json $(MT)/16_$*.json
+check-cmos_mult_tran_16_tt27: $(MKIT)/.stamp pex
+	@$(RUN) cmos_mult_tran_16_tt27 $(CMOS_MULT_TRAN) --cycles $(MULT_K) --vectors $(MULT_VEC) --corner mos_tt --temp 27 --work $(MT)/cmos_16_tt27 --json $(MT)/cmos_16_tt27.json
 check-mult_tran_all_tt27: $(MULT_OUT)/.stamp pex
 	@$(RUN) mult_tran_all_tt27 $(MULT_TRAN) --cycles $(MULT_K) --vectors all --corner mos_tt --temp 27 --work $(MT)/all_tt27 --json $(MT)/all_tt27.json
 check-mult_tran_all_ss27: $(MULT_OUT)/.stamp pex

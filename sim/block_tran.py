@@ -422,10 +422,10 @@ def build_deck(a, nl, spef, ins, vectors, work):
         cards.append(f"CLOAD_{port_node[p]} {port_node[p]} 0 {a.load:.4g}")
     stop = (SETTLE_CLOCKS + n * k_clk + bool(a.clock)) * tc
     meters, mvecs = tp.energy_meters({**style["sources"], **in_sources, **ctl_sources})
-    deck = (tp.header(a.corner, a.temp, list(includes.values()), 1e-4)
+    deck = (tp.header(a.corner, a.temp, list(includes.values()), a.reltol)
             + (f".option rshunt={a.rshunt:g}\n" if a.rshunt else "")
             + "\n".join(src) + "\n" + "\n".join(cards) + "\n" + meters
-            + f".tran {tc / tp.STEP_PER_CLOCK:.4g} {stop:.6g} 0 {tc / tp.TMAX_PER_CLOCK:.4g}\n")
+            + f".tran {tc / tp.STEP_PER_CLOCK:.4g} {stop:.6g} 0 {tc / float(os.environ.get('BT_TMAX', tp.TMAX_PER_CLOCK)):.4g}\n")
     info = {"instances": len(insts), "skipped": skipped, "resistors": n_r, "capacitors": n_c, "coupling": n_cc,
             "spef_nets": len(spef_net), "wire_c": wire_c, "ideal_nets": ideal, "floating_pins": floating,
             "switches": switches}
@@ -639,6 +639,8 @@ def cmd_report(a):
             lines.append(f"{x['top']} against {y['top']}: no saving printed (a logic verdict is WRONG).")
     if seq:
         lines += [""] + multicycle_summary(rs)
+    if a.note:
+        lines += [""] + a.note
     text = "\n".join(lines) + "\n"
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(a.out + ".tmp", "w") as f:
@@ -666,6 +668,7 @@ def main():
     p.add_argument("--cycles", type=int, default=1, help="clocks each vector is held (a multicycle capture)")
     p.add_argument("--clock", help="PIN[:falling|rising]: the flip-flops' clock (a sequential block)")
     p.add_argument("--hold", help="PIN=0|1,...: inputs held constant (e.g. a switch's control)")
+    p.add_argument("--reltol", type=float, default=1e-4, help="ngspice reltol (default 1e-4, the energy benches')")
     p.add_argument("--rshunt", type=float, help="a resistor from every node to ground (ngspice rshunt), e.g. 1e12: "
                    "the operating point of a block with flip-flops")
     p.add_argument("--gated", help="TRUE=VIRTUAL,...: a power-gated domain (as flow/block_spice.py --gated)")
@@ -678,6 +681,7 @@ def main():
     p.add_argument("--out", required=True)
     p.add_argument("--title", default="The block after extraction: 2PASCL against CMOS")
     p.add_argument("--target", default="make block-report")
+    p.add_argument("--note", action="append", default=[], help="a line of text after the figures (a claim quoted, not a result)")
     a = ap.parse_args()
     try:
         sys.exit(cmd_run(a) if a.cmd == "run" else cmd_report(a))

@@ -573,8 +573,18 @@ SPEF's RC of every signal net), plus:
   it the operating point of the eight flip-flops' latch loops ends in NaN
   ("timestep too small" at the initial time point); the current it adds is
   picoamperes;
-- `--vectors FILE`: one vector a line (`a=15 b=15`), `tests/cases/mult/carry20.vec`
-  (0·0 → 15·15, the longest carry path, and back, and the final row's ripples).
+- `--vectors FILE`: one vector a line (`a=15 b=15`): `tests/cases/mult/carry16.vec`
+  (16 vectors: 0·0 → 15·15, the longest carry path, and back, and the final
+  row's ripples) finds K; CI runs the stated subset `tests/cases/mult/ci7.vec`
+  (7 of them: 0·0 → 15·15 → 0·0 and the two transitions that settle last in
+  carry16, each with the vector before it); `make signoff` runs carry16 and
+  all 256 products.
+
+**K = 4 at 50 MHz** (`MULT_K` in `flow/mult.mk`): with 2 clocks per vector
+two products of carry16 are wrong at mos_tt 27 °C, with 3 two are wrong at
+mos_ss 27 °C, with 4 all are right at both (the runs and their wrong bits are
+the rows of `reports/mult_energy.md`, whose last lines print the K found). No
+lower frequency is needed.
 
 The CMOS comparison is `flow/mult4_kit.v`: the same array, instance for
 instance, from the kit's `sg13g2_and2_1`, half adder = `sg13g2_xor2_1` +
@@ -591,17 +601,20 @@ same instants and the same K.
 
 | check | what it shows |
 |---|---|
-| `mult_tran_tt27`, `mult_tran_ss27` | the routed 2PASCL multiplier, `carry20.vec`, `MULT_K` clocks per vector, 50 MHz, mos_tt 27 °C / mos_ss 27 °C: every product right at q |
+| `mult_tran_tt27`, `mult_tran_ss27` | the routed 2PASCL multiplier, `ci7.vec`, `MULT_K` clocks per vector, 50 MHz, mos_tt 27 °C / mos_ss 27 °C: every product right at q |
 | `cmos_mult_flow` | `flow/mult4_kit.v` through `flow/design.sh LIBRARY=kit` (0.5 utilization): DRC 0, LVS, power grid, STA, Icarus 256 products |
-| `cmos_mult_tran_tt27` | the CMOS multiplier, the same bench at 1.2 V DC: right |
-| `fault_mult_header_cut` | planted: u_header's SLEEP moved from `sleep` onto `sleepb` (1.2 V, the header's off level) in the SPEF-annotated deck (`--move`), `tests/cases/mult/cut4.vec`: the products must come out wrong (HEADER_X4's Verilog model has no function and `check_power_grid` sees wiring, not the switch's gate, so the transistor-level test is the one that catches it) |
+| `cmos_mult_tran_tt27` | the CMOS multiplier, the same bench at 1.2 V DC, `ci7.vec` at one clock per vector (CMOS needs no multicycle; at `MULT_K` in the report and `make signoff`): right |
+| `fault_mult_header_cut` | planted: u_header's SLEEP moved from `sleep` onto `sleepb` (1.2 V, the header's off level) in the SPEF-annotated deck (`--move`), `tests/cases/mult/cut2.vec`, one clock per vector: the products must come out wrong (HEADER_X4's Verilog model has no function and `check_power_grid` sees wiring, not the switch's gate, so the transistor-level test is the one that catches it) |
 
-`make signoff` runs the full sets CI leaves out: all 256 products at mos_tt
-27 °C and mos_ss 27 °C (`mult_tran_all_tt27`, `mult_tran_all_ss27`) and the
-CMOS block (`cmos_mult_tran_all_tt27`). `make mult-report` writes
+`make signoff` runs the full sets CI leaves out: carry16 and all 256 products
+at mos_tt 27 °C and mos_ss 27 °C (`mult_tran_16_tt27`, `mult_tran_16_ss27`,
+`mult_tran_all_tt27`, `mult_tran_all_ss27`) and the CMOS block
+(`cmos_mult_tran_16_tt27`, `cmos_mult_tran_all_tt27`); a clock of the whole
+multiplier is seconds of ngspice on one core, so all 256 at K = 4 are hours.
+`make mult-report` writes
 `reports/mult_energy.md` (`sim/mult_report.sh`): the K search at both corners
 (and, if no K up to 8 works at 50 MHz, the same at 25 and 10 MHz), then the
-CMOS multiplier at the K found, the energy per product of each (all supplies,
+CMOS multiplier at the K found and at K = 1 (CMOS needs no multicycle), the energy per product of each (all supplies,
 the block's convention; the clock input's energy beside it) and the saving
 against the second document's claim of about 55 % less power than CMOS.
 
