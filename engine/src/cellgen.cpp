@@ -428,9 +428,10 @@ GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Te
   for (const SymPin& sp : sym.pins)
     if (is_metal_pin(sp))
       for (Terminal& t : pb.terminals)
-        if (t.net == sp.name && !pinned.count(sp.name) && t.what.find("rail") == std::string::npos &&
+        if (t.net == sp.name && t.what.find("rail") == std::string::npos &&
             std::any_of(t.access.begin(), t.access.end(), [](const Access& a) { return a.inside; })) {
-          t.keep_accessible = true;
+          t.pin_landing = true;
+          if (!pinned.count(sp.name)) t.keep_accessible = true;
           pinned.insert(sp.name);
         }
   std::stable_sort(pb.terminals.begin(), pb.terminals.end(), [](const Terminal& a, const Terminal& b) {
@@ -449,22 +450,39 @@ GeneratedCell generate_cell(const SymCell& sym, const RowTemplate& tpl, const Te
   // and reroute), from the original order.
   // Full effort rips up and reroutes within an attempt, so it needs fewer
   // attempts (each is dear on a large cell that cannot be routed).
+  // If that fails too, negotiated congestion (every net rerouted in every
+  // round; one attempt: the order matters little there). It comes last so
+  // that every cell that rip-up wires keeps its wiring (and its
+  // characterized views); when it fails as well, the report is rip-up's,
+  // whose failures name the nets that found no way.
   constexpr int kRouteAttempts = 12, kFullEffortAttempts = 3;
   const std::vector<Terminal> first_order = pb.terminals;
   RouteResult rr;
-  for (bool full : {false, true}) {
-    pb.full_effort = full;
+  enum class Stage { Plain, RipUp, Negotiated };
+  const char* const stage_name[] = {"plain effort", "full effort (rip-up and reroute)", "full effort (negotiated congestion)"};
+  for (Stage stage : {Stage::Plain, Stage::RipUp, Stage::Negotiated}) {
+    pb.full_effort = stage != Stage::Plain;
+    pb.negotiate = stage == Stage::Negotiated;
+    pb.tight = pb.negotiate && sym.wiring_tight;
     pb.terminals = first_order;
-    const int attempts = full ? kFullEffortAttempts : kRouteAttempts;
-    rr = router.route(pb, false);
-    for (int attempt = 1; !rr.ok() && attempt < attempts; ++attempt) {
+    const int attempts = stage == Stage::Plain ? kRouteAttempts : stage == Stage::RipUp ? kFullEffortAttempts : 1;
+    RouteResult r = router.route(pb, false);
+    for (int attempt = 1; !r.ok() && attempt < attempts; ++attempt) {
       std::set<std::string> failed;
-      for (const RouteFailure& fl : rr.failures) failed.insert(fl.net);
+      for (const RouteFailure& fl : r.failures) failed.insert(fl.net);
       std::stable_partition(pb.terminals.begin(), pb.terminals.end(), [&](const Terminal& t) { return failed.count(t.net) > 0; });
-      rr = router.route(pb, full && attempt + 1 == attempts);
+      r = router.route(pb, false);
     }
-    if (rr.ok()) break;
+    if (r.ok()) {
+      // Which stage wired the cell: a full-effort cell's wiring may change
+      // with the router, a plain one's must not (its views are characterized).
+      log.info("CEL", 8, sym.name + ": routed at " + stage_name[static_cast<int>(stage)]);
+      rr = r;
+      break;
+    }
+    if (stage != Stage::Negotiated) rr = r;  // the report: the last attempt of rip-up
   }
+  router.report(rr);
   g.failures = rr.failures;
   g.wiring = rr.net_shapes;
   for (std::size_t k = 0; k < pieces.terms.size(); ++k)

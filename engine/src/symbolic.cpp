@@ -170,6 +170,10 @@ class Parser {
       arity(f, 2, "pcontacts high|full");
       if (f[1] != "high" && f[1] != "full") fail(58, "pcontacts '" + f[1] + "' is not high or full");
       cell_.pcontacts_high = f[1] == "high";
+    } else if (kw == "wiring") {
+      arity(f, 2, "wiring tight|full");
+      if (f[1] != "tight" && f[1] != "full") fail(63, "wiring '" + f[1] + "' is not tight or full");
+      cell_.wiring_tight = f[1] == "tight";
     } else if (kw == "nmos" || kw == "pmos") {
       if (f.size() < 5) fail(11, "expected: " + kw + " NAME GATE LEFT RIGHT [w=..] [l=..] [nf=..]");
       SymItem it = device(f, kw == "nmos" ? MosType::N : MosType::P, ItemKind::Mos);

@@ -47,13 +47,14 @@ int main() {
       continue;
     }
     CHECK_MSG(g.ok(), stem + ": " + route_report(g));
-    // Never off the grid: Metal2 centred on a vertical track, Metal1 on a
-    // horizontal one (or, for a stub to a rail, on a vertical one), vias at
-    // crossings.
+    // Never off the grid: Metal2 centred on a vertical track (or, for a step
+    // along a horizontal track at full effort, a piece wider than tall centred
+    // on that track), Metal1 on a horizontal one (or, for a stub to a rail or a
+    // jog, on a vertical one), vias at crossings.
     for (const auto& [net, r] : g.wiring) {
       const Coord cx2 = r.x0 + r.x1, cy2 = r.y0 + r.y1;  // twice the centre
       if (r.layer == "Metal2.drawing")
-        CHECK_MSG(cx2 % (2 * px) == 0, stem + ": Metal2 of " + net + " off its track");
+        CHECK_MSG(cx2 % (2 * px) == 0 || (cy2 % (2 * py) == 0 && r.width() > r.height()), stem + ": Metal2 of " + net + " off its track");
       else
         CHECK_MSG(cy2 % (2 * py) == 0 || cx2 % (2 * px) == 0, stem + ": Metal1 of " + net + " off the tracks");
     }
@@ -87,6 +88,13 @@ int main() {
     }
     if (stem == "route_multi_pin") CHECK(count_net(g, "Y", "Metal1.drawing") + count_net(g, "Y", "Metal2.drawing") >= 2);
     if (stem == "route_rail_vss") CHECK(count_net(g, "VDD", "Metal2.drawing") >= 1);
+    // Plain effort and rip-up and reroute both fail on it: only negotiation wires it.
+    if (stem == "route_negotiated" || stem == "route_tight") {
+      const std::string want = (stem == "route_tight" ? "R_TIGHT" : "R_NEG") + std::string(": routed at full effort (negotiated congestion)");
+      CHECK_MSG(std::any_of(log.messages().begin(), log.messages().end(),
+                            [&](const Message& m) { return m.module == "CEL" && m.id == 8 && m.text == want; }),
+                stem + ": not wired by negotiation");
+    }
   }
   CHECK(cases >= 8);
 

@@ -43,6 +43,10 @@ struct Terminal {
   std::string what;  // "column of MN1", "gate pad of MP", "VPHIB rail"
   std::vector<Access> access;
   bool keep_accessible = false;  // a cell pin: one Via1 landing stays free for the block router
+  // A terminal of a cell pin's net that could hold that landing (the one
+  // with keep_accessible among them; negotiated routing picks the landing
+  // where it costs least).
+  bool pin_landing = false;
 };
 
 struct RouteProblem {
@@ -57,6 +61,14 @@ struct RouteProblem {
   // cell that does not route without it, so that a cell that did keeps its
   // wiring (and its characterized views).
   bool full_effort = false;
+  // With full_effort: negotiated congestion (every net rerouted each round,
+  // sharing priced up round by round) instead of rip-up and reroute.
+  bool negotiate = false;
+  // With negotiate: tight wire (Metal2 and the steps across the tracks as
+  // wide as the wire, Via1's Metal2 landing with its endcaps across the
+  // column), so that Metal2 carries a wire on every track instead of every
+  // other one. The symbolic file asks for it ('wiring tight').
+  bool tight = false;
 };
 
 struct RouteFailure {
@@ -80,6 +92,8 @@ class Router {
   // report_failures: log each unrouted net (off for an attempt that the
   // caller retries in another net order).
   RouteResult route(const RouteProblem& problem, bool report_failures = true) const;
+  // Logs each unrouted net of a result (RTR-0001), as route() does.
+  void report(const RouteResult& result) const;
 
   // Geometry of a wire piece (public for the cell generator and the tests).
   Rect node_rect(const GridNode& n, Coord px, Coord py) const;

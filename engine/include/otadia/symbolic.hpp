@@ -66,6 +66,10 @@ struct SymCell {
   // the p row (pad_track + 1), so that track runs under them as a free Metal1
   // track (for a cell whose wiring needs one more track across it).
   bool pcontacts_high = false;
+  // 'wiring tight': negotiated routing draws Metal2 and the steps across the
+  // tracks as wide as the wire, so that Metal2 can run on every track (for a
+  // cell that routes with neither plain effort nor rip-up and reroute).
+  bool wiring_tight = false;
   std::vector<SymItem> prow, nrow;
   int min_sites = 0;  // 'sites N': the cell is at least N sites wide (fillers)
   bool has_net(const std::string& n) const;

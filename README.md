@@ -30,6 +30,7 @@ Everything generated goes to `build/` (ignored).
 | `OTADIA_LIB` | the `libotadia.so` the KLayout wrapper loads (default `build/engine/libotadia.so` of its checkout) |
 | `OTADIA_ROUTER_TRACE` | debugging: for a net that cannot be routed, the router prints every grid node it reached and the targets |
 | `OTADIA_KEEP_UNROUTED` | debugging: a cell that cannot be routed is also written as `OUT.unrouted.gds` (never under the real name) |
+| `OTADIA_ROUTER_CUTS` | debugging: before negotiated routing, for every cut between two slots, the nets that must cross it and the free horizontal steps per track on Metal1 and Metal2 (at most every other Metal2 track can carry one: a cut that needs more than the free Metal1 tracks plus those cannot be wired by any router on these tracks) |
 
 ## Layout
 
@@ -97,7 +98,21 @@ build/engine/otadia --version
   way is wired through other nets' wiring at a cost per net crossed, those nets are ripped up and
   queued again, and every grid node where nets fought costs more afterwards (negotiated
   congestion, as in PathFinder), so that two nets do not swap the same tracks forever; the
-  number of rip-ups is bounded. A cell that routes plainly keeps its wiring byte for byte.
+  number of rip-ups is bounded. A cell that this does not route either is routed by
+  **negotiated congestion** (PathFinder proper): every net is wired again in every round (at most
+  150), through the others' wiring where that is cheaper, a step costing (length + history) ×
+  (1 + present × nets crossed), `present` growing by 1.1 per round, history growing on every
+  grid node still shared at the end of a round; a run ends at the first round without a
+  conflict, and up to three runs are made (nets in order, in reverse order, history twice as
+  fast). A pin's free Via1 landing may move there to another terminal of its net (the first
+  terminal in order may sit where every track is needed). A cell that says `wiring tight` is
+  wired there with tight wire (Metal2 on every track, see the symbolic format): the full adder
+  (48 devices) routes only so. Negotiation comes last, so every cell that rip-up wires keeps its
+  wiring; if it fails too, the report is rip-up's. A cell that routes plainly keeps its wiring
+  byte for byte. Every space check looks only at the shapes near the piece (bucketed by slot),
+  and a piece's clearance of the fixed shapes is remembered: a 48-device cell goes through all
+  stages in about 20 to 80 s (`[INFO CEL-0008]` names the stage that wired a cell,
+  `RTR-0002`/`RTR-0003` the negotiation's outcome).
 - Scale: a cell holds at most **64 devices** (`SYM-0050` at the 65th, before any placement or
   routing; the library's cells have a few dozen at most and the router's time grows fast beyond
   that), a row at most 2,500 slots, a symbolic file at most 1 MiB with lines of at most 1,000
@@ -639,6 +654,9 @@ changed or left behind, 0 untagged or not naming their file`. Run it alone:
 The router's own tests (in `unit_tests`) read `tests/cases/route_*.sym`: a
 straight two-pin net, a net that needs Metal2, shared diffusion, a multi-pin
 net, pins that must stay accessible, rail and VDD access, diodes, a column that
-reaches its rail only at full effort (`route_full_effort`), and one cell that
+reaches its rail only at full effort (`route_full_effort`), one at capacity that
+only negotiated congestion wires (`route_negotiated`: four nets across every
+column of its middle, rip-up leaves two unrouted), the cell below with
+`wiring tight`, which negotiation then wires (`route_tight`), and one cell that
 cannot be routed even with rip-up (six gates whose n and p diffusion chains
 cross each other), whose report is asserted.

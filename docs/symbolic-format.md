@@ -14,6 +14,7 @@ the n row (bottom half), each read left to right in the order the lines appear.
 | `net NAME ...` | internal nets; every net a device uses must be a pin or a net |
 | `node NAME ...` | internal nets that are an **uncontacted diffusion** between two gates: each joins two one-finger, non-tight transistors of one width written one after the other in one row (its RIGHT and the next one's LEFT) and is no gate; the two gates sit on neighbouring slots with no column, contact or metal between them (a series stack two slots narrower per node, its gate pads tall: `SYM-0057`..`0062`) |
 | `pcontacts high\|full` | `high`: every p-row column is contacted only above the track below the p row (`pad_track` + 1), where one contact fits, so that track runs under the columns as a free Metal1 track (a cell whose wiring needs one more track across it); `full` (default): contacts over the whole diffusion |
+| `wiring tight\|full` | `tight`: when neither plain effort nor rip-up and reroute wires the cell, negotiated routing draws Metal2 and the Metal1 steps across the tracks only as wide as the wire (0.21 µm, no Via1 endcaps along them) and each Via1's Metal2 landing with its endcaps across the column, so that Metal2 can run on every track instead of every other one (a cell at capacity, such as the full adder); `full` (default): the wire geometry of the other stages; any other word is `SYM-0063` |
 | `nmos NAME GATE LEFT RIGHT [w=] [l=] [nf=]` | a transistor in the n row; LEFT/RIGHT are its diffusion nets |
 | `pmos NAME GATE LEFT RIGHT [w=] [l=] [nf=]` | the same in the p row |
 | `nmos`/`pmos NAME GATE LEFT RIGHT tight [w=]` | a *tight* transistor: one finger at l = Gat.a, its two columns one slot apart and its gate half a slot from each; its contacts move 15 nm outwards (Cnt.f), so a gate beyond them is at most 0.55 µm long (`PLC-0004`), and two tight devices do not share a column |
