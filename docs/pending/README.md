@@ -54,33 +54,32 @@ who owns the engine and the template):
 
 ## Issue 11: FA_X1 (`fa_x1/`)
 
-A depth-2 adder re-laid as **unshared series stacks** (48 devices: three
-input inverters AN, BN, CN; CO = maj(A, B, CI) as three 2-nMOS stacks on
-{AN,BN} {AN,CN} {BN,CN} and three 2-pMOS stacks on the same sets; S as four
-3-nMOS stacks on the even-parity minterms and four 3-pMOS stacks on the odd
-ones, whose gate sets are the same four sets; five D1, one D2 of 16 x
-2.35/0.58 um; the reasoning is in `fa_x1.sym`). Each row is one diffusion
-chain with the same gate on every slot, so no internal node needs wiring
-(the shared tree of the git history needed M1..M4/Q1..Q4 wired and left
-11-12 nets unrouted). Its hand CDL, as X cards at pre_layout=0 with
-build/pex INV_X1, is right at mos_tt 27, mos_ss 125 and mos_ss 27 C, with
-thin margins at mos_ss 27 C (worst high 1.016 V, worst low 0.486 V), after
-narrowing the S and CO nMOS (0.35, 0.3 um) and the inverters' pMOS to one
-0.71 um finger (the pending widths per device gave 17 wrong rows: a 3-pMOS
-stack device can have only one 0.71 um finger in a shared-diffusion chain).
-**Not routed**: the best device orders leave 4 nets unrouted (40-200 s of
-full effort each; the orders tried are listed in `fa_x1.sym`), mostly gate
-pads without a Via1 landing. **Too wide for a block** in any case: the n row
-holds 21 logic gates and 16 D2 fingers, about 76 sites or more (estimate: 37 gate slots x 2), over the 70
-sites between two TAP columns; 10, 12 and 14 D2 fingers fail the schematic
-bench at mos_ss 27 C. No layout, so no LVS, DRC or extracted bench yet.
-Its kit counterpart is declared already (`fa_x1.toml` `kit_netlist =
-"fa_x1.kit.sp"`: sg13g2_inv_1 + sg13g2_nand2_1 + 2x sg13g2_xnor2_1 +
-sg13g2_o21ai_1, what yosys/abc map the toml's function to on the kit
-Liberty); it lands with the folder (`fa_x1.kit.sp` goes to `cells/fa_x1/`
-too), and the energy report, the kit extraction list and the area table pick
-it up from there.
-XOR2_15T_X1 and HA_X1 have landed in `cells/`.
+The depth-2 adder that stood here (input inverters, S as one complex gate on
+both polarities of A, B, CI) was right as a schematic with 15 mV to spare at
+mos_ss 27 C and could not be routed: its sum gate needs six literal nets
+plus X and S across every column, more than the Metal1/Metal2 tracks the row
+leaves there (the router's `OTADIA_ROUTER_CUTS=1` prints the cut). It is in
+the git history.
+
+Now: the **mirror adder** (`fa_x1.sym`, `fa_x1.cdl`; the reasoning is in the
+`.sym` header): COB = !maj(A, B, CI) from the pins, SN = !(A B CI + COB
+(A + B + CI)), output inverters, unshared stacks written with `node`, one
+shared D2. For it the engine gained `node` and `pcontacts high` (and the
+router its negotiated stage and `wiring tight`).
+- Its hand CDL as a schematic is right at mos_tt 27, mos_ss 125 and mos_ss
+  27 C with about 170 mV to spare (worst low 0.333 V at mos_ss 27 C).
+- `fa_x1.sym` (62 sites, D2 12 fingers) routes, kit DRC 0 in the TAP
+  contexts, kit LVS PASS against the CDL; but extracted it is WRONG already
+  at mos_tt 27 C (5 rows: S falls late where all three inputs flip, COB must
+  fall, then SN rise, then S fall; COB's wire and coupling add about 8 fF).
+- `fa_x1_order1403.sym` (66 sites: D2 16 fingers, the COB inverter one
+  finger, another device order found by the order search) extracted is right
+  at mos_tt 27 and mos_ss 125 C and WRONG at mos_ss 27 C (31 rows: SN rises
+  through the 3-pMOS stack {A, B, CI} of 0.71 um, the widest p finger, too
+  late). Next: that stack doubled (n and p, to keep the gates aligned), or
+  less input load; the width allows about 4 more sites.
+Until its extracted truth table is right at the three corners it stays here,
+and the multiplier's checks wait for it (`make mult_status`).
 
 ## Issue 11: HA_X1: landed
 
