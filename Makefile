@@ -89,6 +89,7 @@ $(BV)/.stamp: $(PEX_STAMP) $(OTADIA) sim/characterize.py sim/views.py sim/twopas
 	@checks/timed.sh lef bash -c '$(OTADIA) lef -o $(BV)/otadia.lef $(SYMS) 2>&1 | grep -v INFO; test $${PIPESTATUS[0]} -eq 0'
 	@checks/timed.sh liberty_tt python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner tt --out $(BV)
 	@checks/timed.sh liberty_ss python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ss --out $(BV)
+	@rm -rf $(BV)/datasheets  # a removed cell leaves no stale datasheet behind
 	@checks/timed.sh views python3 sim/views.py --lib-typ $(BV)/$(LIB_TT) --lib-slow $(BV)/$(LIB_SS) --cells $(BUILD)/cells \
 	  --verilog $(BV)/otadia.v --datasheets $(BV)/datasheets --img $(BV)/img
 	@touch $@
@@ -96,7 +97,7 @@ $(BV)/.stamp: $(PEX_STAMP) $(OTADIA) sim/characterize.py sim/views.py sim/twopas
 views-update: views
 	@mkdir -p views/datasheets
 	@cp $(BV)/otadia.lef $(BV)/$(LIB_TT) $(BV)/$(LIB_SS) $(BV)/otadia.v views/
-	@cp $(BV)/datasheets/*.md views/datasheets/
+	@rm -f views/datasheets/*.md && cp $(BV)/datasheets/*.md views/datasheets/
 	@echo "views/ updated from $(BV)"
 
 # The block (issue 6): OpenROAD from flow/block.v with the fresh views, the
