@@ -78,8 +78,23 @@ router its negotiated stage and `wiring tight`).
   through the 3-pMOS stack {A, B, CI} of 0.71 um, the widest p finger, too
   late). Next: that stack doubled (n and p, to keep the gates aligned), or
   less input load; the width allows about 4 more sites.
-Until its extracted truth table is right at the three corners it stays here,
-and the multiplier's checks wait for it (`make mult_status`).
+- The standard shared-stack mirror adder (COB driving one sum device per
+  row; 67 sites, routed with `wiring tight`) extracted: right at mos_tt 27
+  and mos_ss 125 C, WRONG at mos_ss 27 C (31 rows). With g1403's extracted
+  wire capacitance added to the hand CDL, mos_ss 27 C stays wrong with the
+  logic devices, the output inverters or D2 doubled (25-33 rows) and even
+  with the wire capacitance at a quarter (12 rows): at mos_ss 27 C three
+  stages in one evaluation phase (COB, SN, S) after the bench's two INV_X1
+  input stages do not settle (reports/logic_depth.md: two loaded INV_X1
+  stages at mos_ss 27 C).
+- The depth-2 adder now routes (unshared `node` stacks, `pcontacts high`,
+  `wiring tight`, 69 sites; the order search's orders ae864b1f, bf732ced,
+  d718ef86), but extracted it is far from right at mos_ss 27 C (40-46 rows,
+  `sim/twopascl.py truth` on `sim/pex.py` of the routed GDS).
+So no full adder found so far is right after extraction at mos_ss 27 C at
+50 MHz (the bench of issue 11, item 2); both forms are right at mos_tt 27
+and mos_ss 125 C. Until one is right at the three corners it stays here, and
+the multiplier's checks wait for it (`make mult_status`).
 
 ## Issue 11: HA_X1: landed
 
