@@ -89,11 +89,12 @@ router its negotiated stage and `wiring tight`).
   stages at mos_ss 27 C).
 - The depth-2 adder now routes (unshared `node` stacks, `pcontacts high`,
   `wiring tight`, 69 sites; the order search's orders ae864b1f, bf732ced,
-  d718ef86), but extracted it is far from right at mos_ss 27 C (40-46 rows,
+  d718ef86), but extracted it is wrong at every corner (ae864b1f: 8 rows at
+  mos_tt 27 and at mos_ss 125 C; the three orders 40-46 rows at mos_ss 27 C;
   `sim/twopascl.py truth` on `sim/pex.py` of the routed GDS).
 So no full adder found so far is right after extraction at mos_ss 27 C at
-50 MHz (the bench of issue 11, item 2); both forms are right at mos_tt 27
-and mos_ss 125 C. Until one is right at the three corners it stays here, and
+50 MHz (the bench of issue 11, item 2); the mirror adder is right at
+mos_tt 27 and mos_ss 125 C. Until one is right at the three corners it stays here, and
 the multiplier's checks wait for it (`make mult_status`).
 
 ## Issue 11: HA_X1: landed
