@@ -425,7 +425,7 @@ def build_deck(a, nl, spef, ins, vectors, work):
     deck = (tp.header(a.corner, a.temp, list(includes.values()), a.reltol)
             + (f".option rshunt={a.rshunt:g}\n" if a.rshunt else "")
             + "\n".join(src) + "\n" + "\n".join(cards) + "\n" + meters
-            + f".tran {tc / tp.STEP_PER_CLOCK:.4g} {stop:.6g} 0 {tc / float(os.environ.get('BT_TMAX', tp.TMAX_PER_CLOCK)):.4g}\n")
+            + f".tran {tc / tp.STEP_PER_CLOCK:.4g} {stop:.6g} 0 {tc / tp.TMAX_PER_CLOCK:.4g}\n")
     info = {"instances": len(insts), "skipped": skipped, "resistors": n_r, "capacitors": n_c, "coupling": n_cc,
             "spef_nets": len(spef_net), "wire_c": wire_c, "ideal_nets": ideal, "floating_pins": floating,
             "switches": switches}

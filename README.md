@@ -595,11 +595,14 @@ SPEF's RC of every signal net), plus:
   carry16, each with the vector before it); `make signoff` runs carry16 and
   all 256 products.
 
-**K = 4 at 50 MHz** (`MULT_K` in `flow/mult.mk`): with 2 clocks per vector
-two products of carry16 are wrong at mos_tt 27 °C, with 3 two are wrong at
-mos_ss 27 °C, with 4 all are right at both (the runs and their wrong bits are
-the rows of `reports/mult_energy.md`, whose last lines print the K found). No
-lower frequency is needed.
+**K = 4 at 50 MHz** (`MULT_K` in `flow/mult.mk`), measured so far only with
+the pending FA_X1 (the routed 62-site mirror adder of docs/pending/fa_x1,
+copied into cells/ of a local build, never committed): with 2 clocks per
+vector two products of carry16 are wrong at mos_tt 27 °C, with 3 two are
+wrong at mos_ss 27 °C, with 4 all are right at both; no lower frequency is
+needed. When FA_X1 lands, `make mult-report` re-runs the search and writes
+`reports/mult_energy.md` (every run a row with its wrong bits; its last
+lines print the K found), and `MULT_K` follows it.
 
 The CMOS comparison is `flow/mult4_kit.v`: the same array, instance for
 instance, from the kit's `sg13g2_and2_1`, half adder = `sg13g2_xor2_1` +
