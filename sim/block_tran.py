@@ -558,23 +558,35 @@ def less(x, y):
     return f"{d:.1f} % less" if d >= 0 else f"{-d:.1f} % more"
 
 
+def smallest_k(rs):
+    """{frequency: the smallest clocks per vector at which every 2PASCL run
+    (every corner reported) is right}, from the runs themselves."""
+    runs = [r for r in rs if r["style"] == "2pascl"]
+    corners = {(r["corner"], r["temp"]) for r in runs}
+    found = {}
+    for f in {r["freq"] for r in runs}:
+        at_f = [r for r in runs if r["freq"] == f]
+        good = [k for k in sorted({r.get("cycles", 1) for r in at_f})
+                if all(any(r.get("cycles", 1) == k and (r["corner"], r["temp"]) == c and r["wrong"] == 0 for r in at_f)
+                       for c in corners)]
+        if good:
+            found[f] = good[0]
+    return found
+
+
 def multicycle_summary(rs):
-    """Per frequency, the smallest clocks per vector at which every 2PASCL
-    run (every corner reported) is right, from the runs themselves."""
+    """One line per frequency: the smallest K (smallest_k) or none, and the K tried."""
     out = []
     runs = [r for r in rs if r["style"] == "2pascl"]
-    corners = sorted({(r["corner"], r["temp"]) for r in runs})
+    where = ", ".join(f"{c} {t:g} C" for c, t in sorted({(r["corner"], r["temp"]) for r in runs}))
+    found = smallest_k(rs)
     for f in sorted({r["freq"] for r in runs}, reverse=True):
-        at_f = [r for r in runs if r["freq"] == f]
-        ks = sorted({r.get("cycles", 1) for r in at_f})
-        good = [k for k in ks if all(any(r.get("cycles", 1) == k and (r["corner"], r["temp"]) == c and r["wrong"] == 0
-                                         for r in at_f) for c in corners)]
-        where = ", ".join(f"{c} {t:g} C" for c, t in corners)
-        if good:
+        ks = ", ".join(map(str, sorted({r.get("cycles", 1) for r in runs if r["freq"] == f})))
+        if f in found:
             out.append(f"At {f / 1e6:g} MHz the smallest multicycle capture with every product right at {where}: "
-                       f"K = {good[0]} clocks per vector (tried K = {', '.join(map(str, ks))}).")
+                       f"K = {found[f]} clocks per vector (tried K = {ks}); the comparisons above are at that K.")
         else:
-            out.append(f"At {f / 1e6:g} MHz no K tried ({', '.join(map(str, ks))}) gives every product right at {where}.")
+            out.append(f"At {f / 1e6:g} MHz no K tried ({ks}) gives every product right at {where}.")
     return out
 
 
@@ -621,9 +633,10 @@ def cmd_report(a):
                          + f": vector {j}, {o} = {v:.3f} V where a {e} ({'>= 1.0 V' if e else '<= 0.5 V'}) is expected")
         if len(misses) > MISSES_LISTED:
             lines.append(f"  (and {len(misses) - MISSES_LISTED} more wrong output bits in {r['wrong']} wrong vectors)")
+    found = smallest_k(rs) if seq else {}
     pairs = [(x, y) for x in rs for y in rs if x["style"] == "2pascl" and y["style"] == "cmos"
              and (x["corner"], x["temp"], x["freq"], x["vectors"]) == (y["corner"], y["temp"], y["freq"], y["vectors"])
-             and x["wrong"] == 0]
+             and x["wrong"] == 0 and (not seq or found.get(x["freq"]) == x.get("cycles", 1))]
     lines.append("")
     for x, y in pairs:
         if x["wrong"] == 0 and y["wrong"] == 0:
