@@ -23,6 +23,9 @@ clock at twice the transition frequency f:
     VPHI  = 0.9 + 0.3 sin(2 pi 2f t)   (0.6 -> 1.2 V)
     VPHIB = 0.3 - 0.3 sin(2 pi 2f t)   (0.6 -> 0 V)
     VSS = 0 V, VDD = 1.2 V (DC).
+At another corner supply (--vdd, set_vdd) every level scales with it:
+VPHI = 3/4 + 1/4 sin, VPHIB = 1/4 - 1/4 sin of VDD, inputs 0/VDD, and the
+logic criterion keeps its fractions (high >= 5/6 VDD, low <= 5/12 VDD).
 With Tc = 1/(2f) the clock period, evaluation phases (VPHI rising) run from
 (k - 1/4) Tc to (k + 1/4) Tc and peak at (k + 1/4) Tc. Inputs are 0/1.2 V
 pulses whose edges sit at (k + 3/4) Tc, where an evaluation phase starts, so
@@ -47,8 +50,25 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+# The supply of a corner (set_vdd): the clocks swing VDD/2..VDD (VPHI) and
+# VDD/2..0 (VPHIB), inputs 0..VDD, and the logic criterion scales with it
+# (1.0 V and 0.5 V at the nominal 1.2 V).
+VDD_NOMINAL = 1.2
+VDD = VDD_NOMINAL
 V_HIGH_MIN = 1.0
 V_LOW_MAX = 0.5
+
+
+def set_vdd(vdd):
+    """Every deck and verdict of this process at supply vdd (a corner's
+    voltage: 1.08 V slow, 1.32 V fast); the criterion keeps its fractions
+    of the supply (high >= 5/6, low <= 5/12)."""
+    global VDD, V_HIGH_MIN, V_LOW_MAX
+    if not 0.9 <= vdd <= 1.5:
+        fail(f"supply {vdd:g} V out of range (0.9..1.5 V for the 1.2 V devices)")
+    VDD = vdd
+    V_HIGH_MIN = round(1.0 / VDD_NOMINAL * vdd, 4)
+    V_LOW_MAX = round(0.5 / VDD_NOMINAL * vdd, 4)
 SETTLE_INPUT_PERIODS = 2
 CHECK_INPUT_PERIODS = 4
 CORNERS = [("mos_tt", 27), ("mos_ss", 125), ("mos_ss", 27)]
@@ -243,14 +263,15 @@ def header(corner, temp, includes, reltol=None):
 
 def clock_sources(f):
     fc = 2 * f
-    return (f"VPHI vphi 0 SIN(0.9 0.3 {fc:.6g})\n"
-            f"VPHIB vphib 0 SIN(0.3 -0.3 {fc:.6g})\n"
-            "VVSS vss 0 0\nVVDD vdd 0 1.2\n")
+    q = VDD / 4
+    return (f"VPHI vphi 0 SIN({3 * q:g} {q:g} {fc:.6g})\n"
+            f"VPHIB vphib 0 SIN({q:g} {-q:g} {fc:.6g})\n"
+            f"VVSS vss 0 0\nVVDD vdd 0 {VDD:g}\n")
 
 
 def pulse(name, node, tc, period_clocks, high_clocks, edge=100e-12):
-    """0/1.2 V pulse, first rising edge where the first evaluation starts."""
-    return (f"{name} {node} 0 PULSE(0 1.2 {0.75 * tc:.6g} {edge:.3g} {edge:.3g} "
+    """0/VDD pulse, first rising edge where the first evaluation starts."""
+    return (f"{name} {node} 0 PULSE(0 {VDD:g} {0.75 * tc:.6g} {edge:.3g} {edge:.3g} "
             f"{high_clocks * tc - edge:.6g} {period_clocks * tc:.6g})\n")
 
 
@@ -301,7 +322,7 @@ def inv_chain_deck(pex_inv, corner, temp, f, load, stages=4, step_scale=1.0, rel
 def kit_chain_deck(pex_kit, corner, temp, f, load, stages=4, step_scale=1.0, reltol=None):
     tc = 0.5 / f
     nodes = ["in"] + [f"y{i}" for i in range(1, stages + 1)]
-    d = header(corner, temp, [pex_kit], reltol) + "VVSS vss 0 0\nVVDD vdd 0 1.2\n" + pulse("VIN", "in", tc, 2, 1)
+    d = header(corner, temp, [pex_kit], reltol) + f"VVSS vss 0 0\nVVDD vdd 0 {VDD:g}\n" + pulse("VIN", "in", tc, 2, 1)
     for i in range(stages):
         d += instance(i + 1, pex_kit, "sg13g2_inv_1", {"A": nodes[i], "Y": nodes[i + 1], "VSS": "vss", "VDD": "vdd"})
     d += f"CL {nodes[-1]} 0 {load:.4g}\n"
@@ -342,14 +363,14 @@ def truth_table_order(n_inputs):
 
 
 def pwl_bits(name, node, bits, tc, edge=100e-12):
-    """0/1.2 V source holding bits[k] over clock k; edges at (k + 3/4) Tc,
+    """0/VDD source holding bits[k] over clock k; edges at (k + 3/4) Tc,
     where an evaluation phase starts."""
     pts = [(0.0, bits[0])]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             te = (k - 0.25) * tc
             pts += [(te, bits[k - 1]), (te + edge, bits[k])]
-    return f"{name} {node} 0 PWL(" + " ".join(f"{t:.6g} {1.2 * b:g}" for t, b in pts) + ")\n"
+    return f"{name} {node} 0 PWL(" + " ".join(f"{t:.6g} {VDD * b:g}" for t, b in pts) + ")\n"
 
 
 def dut_sources(f, supplies):
@@ -357,7 +378,8 @@ def dut_sources(f, supplies):
     with the waveforms of clock_sources, so that energy_meters can integrate
     the cell's own supplies apart from its input stages'."""
     fc = 2 * f
-    wave = {"VPHI": f"SIN(0.9 0.3 {fc:.6g})", "VPHIB": f"SIN(0.3 -0.3 {fc:.6g})", "VSS": "0", "VDD": "1.2"}
+    q = VDD / 4
+    wave = {"VPHI": f"SIN({3 * q:g} {q:g} {fc:.6g})", "VPHIB": f"SIN({q:g} {-q:g} {fc:.6g})", "VSS": "0", "VDD": f"{VDD:g}"}
     return "".join(f"V{p}_D {n} 0 {wave[p]}\n" for p, n in supplies.items())
 
 
@@ -428,7 +450,7 @@ def chain_verdict(w, nodes, f, stop):
     """Rows (t, input, [stage levels], ok) at each checked evaluation peak."""
     rows = []
     for tp in peaks(f, stop, 2 * SETTLE_INPUT_PERIODS):
-        x = at(w, nodes[0], tp) > 0.6
+        x = at(w, nodes[0], tp) > VDD / 2
         levels, ok = [], True
         for s, n in enumerate(nodes[1:], start=1):
             want = x if s % 2 == 0 else not x
@@ -515,7 +537,7 @@ def cmd_chain(a):
     for tp, x, lv, ok in rows:
         print(f"  {tp * 1e9:6.1f}   {int(x)}   " + "  ".join(f"{v:5.3f}" for v in lv) + ("  ok" if ok else "  WRONG"))
     good = all(r[3] for r in rows)
-    print(f"chain {a.corner} {a.temp}C {a.freq / 1e6:g} MHz: {'right logic' if good else 'WRONG logic'}")
+    print(f"chain {a.corner} {a.temp}C{vdd_tag()} {a.freq / 1e6:g} MHz: {'right logic' if good else 'WRONG logic'}")
     return 0 if good else 1
 
 
@@ -537,7 +559,7 @@ def truth_rows(w, cell, order, f, n_st, out_port=None, load_inv=None):
         ok, ins_v, outs_v = True, [], []
         for p in cell["inputs"]:
             x = p.lower()
-            if (at(w, f"{x}_0", tpk) > 0.6) != vec[p]:
+            if (at(w, f"{x}_0", tpk) > VDD / 2) != vec[p]:
                 raise SimError(f"input {p} at {tpk * 1e9:.1f} ns is not the planned vector (bench error)")
             v2 = at(w, f"{x}_{n_st}", tpk)
             ok &= level_ok(v2, vec[p])
@@ -650,12 +672,17 @@ def cmd_fmax(a):
         if not good:
             break
         best = f
-    line = (f"fmax {a.corner} {a.temp}C: {best / 1e6:g} MHz (first wrong step: "
+    line = (f"fmax {a.corner} {a.temp}C{vdd_tag()}: {best / 1e6:g} MHz (first wrong step: "
             + (f"{freqs[ok.index(False)] / 1e6:g} MHz)" if False in ok else f"none up to {a.fstop / 1e6:g} MHz)"))
     print(line)
     if a.out:
         write_atomic(a.out, line + "\n")
     return 0
+
+
+def vdd_tag():
+    """' 1.08V' at a supply other than the nominal 1.2 V (nominal lines read as before)."""
+    return "" if VDD == VDD_NOMINAL else f" {VDD:g}V"
 
 
 def write_atomic(path, text):
@@ -679,6 +706,7 @@ def main():
             p.add_argument("--sym", default=os.path.join(REPO, "cells"))
         p.add_argument("--corner", default="mos_tt", choices=["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"])
         p.add_argument("--temp", type=float, default=27)
+        p.add_argument("--vdd", type=float, default=VDD_NOMINAL, help="the corner's supply (V): clocks and inputs scale with it")
         p.add_argument("--freq", type=float, default=50e6)
         p.add_argument("--load", type=float, default=10e-15)
         p.add_argument("--fstop", type=float, default=200e6)
@@ -690,6 +718,7 @@ def main():
     a = ap.parse_args()
     if a.cmd not in ("energy", "energy-converged") and not (0 < a.freq <= 1e9 and 0 < a.load <= 1e-11):
         fail(f"frequency {a.freq:g} Hz or load {a.load:g} F out of range (0..1 GHz, 0..10 pF)")
+    set_vdd(a.vdd)
     cmd = {"chain": cmd_chain, "truth": cmd_truth, "drive": cmd_drive, "fmax": cmd_fmax, "energy": energy_report.run,
            "energy-converged": energy_report.run_converged}[a.cmd]
     try:
