@@ -718,7 +718,7 @@ def main():
     a = ap.parse_args()
     if a.cmd not in ("energy", "energy-converged") and not (0 < a.freq <= 1e9 and 0 < a.load <= 1e-11):
         fail(f"frequency {a.freq:g} Hz or load {a.load:g} F out of range (0..1 GHz, 0..10 pF)")
-    set_vdd(a.vdd)
+    set_vdd(getattr(a, "vdd", VDD_NOMINAL))  # the energy report stays at 1.2 V
     cmd = {"chain": cmd_chain, "truth": cmd_truth, "drive": cmd_drive, "fmax": cmd_fmax, "energy": energy_report.run,
            "energy-converged": energy_report.run_converged}[a.cmd]
     try:
