@@ -16,6 +16,13 @@ if {$env(OTADIA_SDC) ne ""} {
 set_input_transition $env(OTADIA_INPUT_SLEW) [all_inputs]
 set_load $env(OTADIA_LOAD_PF) [all_outputs]
 report_checks -path_delay max -fields {slew cap input_pins} -digits 4
+if {$env(OTADIA_SDC) eq ""} {
+  # The DC path from each input edge, stage by stage (the fit's input).
+  puts "clocked_edge: rise"
+  report_checks -path_delay max -rise_from [all_inputs] -digits 4
+  puts "clocked_edge: fall"
+  report_checks -path_delay max -fall_from [all_inputs] -digits 4
+}
 set path [lindex [find_timing_paths -path_delay max -group_path_count 1] 0]
 puts "clocked_period: [get_property [get_clocks eval] period]"
 puts "clocked_slack: [get_property $path slack]"

@@ -57,23 +57,26 @@ BISECT_TO = 0.02       # bisection stops when f_fail / f_ok <= 1.02
 # slow Liberty is characterized into build/ by `liberty` until the full one
 # (sim/characterize.py CORNERS, otadia_ss_1p08V_m40C) lands in views/.
 CORNERS = {
-    "tt": dict(corner="mos_tt", temp=25, vdd=1.2, lib="otadia_tt_1p20V_25C", f_start=150e6),
-    "slow": dict(corner="mos_ss", temp=-40, vdd=1.08, lib="otadia_ss_1p08V_m40C", f_start=15e6),
+    "tt": dict(corner="mos_tt", temp=25, vdd=1.2, lib="otadia_tt_1p20V_25C", stage_ns=0.35),
+    "slow": dict(corner="mos_ss", temp=-40, vdd=1.08, lib="otadia_ss_1p08V_m40C", stage_ns=4.0),
 }
 
 # Chains: name -> (stage cells, role). Every stage takes the signal on A and
-# drives Y; the INV_X1 chains train the view, the others are held out.
+# drives Y. Uniform chains of each cell train the view (its derate per cell);
+# a longer NAND2 chain and the mixed chains are held out.
 CHAINS = {f"inv{n}": (["INV_X1"] * n, "training") for n in range(1, 9)}
+for _cell, _short in (("NAND2_X1", "nand2x"), ("NOR2_X1", "nor2x"), ("AND2_X1", "and2x"), ("BUF_X1", "bufx")):
+    for _n in (2, 4):
+        CHAINS[f"{_short}{_n}"] = ([_cell] * _n, "training")
 CHAINS.update({
-    "nand2x2": (["NAND2_X1"] * 2, "held-out"),
-    "nand2x4": (["NAND2_X1"] * 4, "held-out"),
     "nand2x6": (["NAND2_X1"] * 6, "held-out"),
-    "mix5": (["INV_X1", "NAND2_X1", "NOR2_X1", "AND2_X1", "BUF_X1"], "held-out"),
     "mix4": (["NAND2_X1", "INV_X1", "NOR2_X1", "INV_X1"], "held-out"),
+    "mix5": (["INV_X1", "NAND2_X1", "NOR2_X1", "AND2_X1", "BUF_X1"], "held-out"),
+    "mix6": (["NOR2_X1", "NAND2_X1", "INV_X1", "BUF_X1", "NAND2_X1", "NOR2_X1"], "held-out"),
     "mix7": (["BUF_X1", "AND2_X1", "NOR2_X1", "NAND2_X1", "INV_X1", "AND2_X1", "INV_X1"], "held-out"),
 })
 # One held-out chain per corner re-simulated by `check` (make test).
-CHECK_CHAINS = {"tt": "mix5", "slow": "nand2x4"}
+CHECK_CHAINS = {"tt": "mix6", "slow": "mix4"}
 SIGNAL_IN, SIGNAL_OUT = "A", "Y"
 
 
@@ -214,7 +217,11 @@ def run_sta(lib, verilog, top, sdc=None):
         got["arrival"] = arrival.group(1)
     if set(got) != {"period", "slack", "arrival"}:
         raise RuntimeError(f"OpenSTA on {verilog}: no period/slack/arrival printed:\n{out}")
-    return dict({k: float(v) for k, v in got.items()}, report=out)
+    edges = []
+    for block in out.split("clocked_edge: ")[1:]:
+        edges.append([(cell, float(dl)) for dl, cell in
+                      re.findall(r"^\s+([0-9.]+)\s+[0-9.]+ [\^v] \S+/\S+ \((\S+)\)$", block, re.M)])
+    return dict({k: float(v) for k, v in got.items()}, edges=edges, report=out)
 
 
 def sta_chain(work, key, cfg_lib, names, sdc=None):
@@ -282,49 +289,94 @@ def cmd_sweep(a):
         tp.set_vdd(cfg["vdd"])  # one corner at a time: the supply is per process
         lib = lib_path(key, a.lib_dir)
         jobs, res = [], {}
+        old = json.load(open(a.out)).get(key, {}) if os.path.exists(a.out) else {}
         for name, (names, role) in CHAINS.items():
-            d = sta_chain(work, name, lib, names)["arrival"]
-            res[name] = dict(stages=names, role=role, dc_path_ns=d)
-            # Start near the window a 1.7x derate would give: a few runs fewer.
-            jobs.append((a.pex, key, name, 1.0 / (4e-9 * (1.7 * d + 0.2)) if key == "tt" else cfg["f_start"] * 4 / len(names)))
+            sta = sta_chain(work, name, lib, names)
+            res[name] = dict(stages=names, role=role, dc_path_ns=sta["arrival"], edges=sta["edges"])
+            if old.get(name, {}).get("stages") == names and "f_ok" in old[name]:
+                res[name].update({k: old[name][k] for k in ("f_ok", "f_fail", "runs")})  # measured before
+                continue
+            # Start near a rough window (stage_ns per stage): a few runs fewer.
+            jobs.append((a.pex, key, name, 1.0 / (4e-9 * (cfg["stage_ns"] * len(names) + cfg["stage_ns"]))))
         with ThreadPoolExecutor(a.jobs) as ex:
             for (_, _, name, _), r in zip(jobs, ex.map(sweep_one, jobs)):
                 res[name].update(r)
         data[key] = res
-    tp.write_atomic(a.out, json.dumps(data, indent=1) + "\n")
+        tp.write_atomic(a.out, json.dumps(dict(json.load(open(a.out)) if os.path.exists(a.out) else {}, **data),
+                                          indent=1) + "\n")
     print(f"clocked_timing: wrote {a.out}")
     return 0
 
 
+def stage_window(view, edge):
+    """The window one input edge's DC path needs under a view:
+    sum of derate(cell) * DC stage delay, plus the offset."""
+    derate, default, offset = view
+    return sum(derate.get(cell, default) * d for cell, d in edge) + offset
+
+
 def fit(rows):
-    """Least squares of the failing window 1/(4 fmax_sim) (ns) on the DC path
-    D (ns) over the training chains: (k, b) rounded to what the SDC states."""
-    d = np.array([r["dc_path_ns"] for r in rows])
-    w = np.array([1e9 / (4 * r["f_ok"]) for r in rows])
-    k, b = np.polyfit(d, w, 1)
-    return round(float(k), 3), round(float(b), 3)
+    """Per-cell derates and one offset: least squares of the failing window
+    1/(4 fmax_sim) (ns) on the DC stage delays of the training chains, each
+    chain by the input edge whose derated path is the longest (what OpenSTA
+    reports; re-chosen until the choice is stable). Rounded to what the SDC
+    states. Returns (derate {cell: k}, default k (the largest), offset b)."""
+    cells = sorted({c for r in rows for e in r["edges"] for c, _ in e})
+    p = np.array([5.0] * len(cells) + [0.0])
+    chosen = None
+    for _ in range(50):
+        view = (dict(zip(cells, p[:-1])), 0.0, p[-1])
+        pick = [max(range(len(r["edges"])), key=lambda i: stage_window(view, r["edges"][i])) for r in rows]
+        if pick == chosen:
+            break
+        chosen = pick
+        a = [[sum(d for c, d in r["edges"][i] if c == cell) for cell in cells] + [1.0] for r, i in zip(rows, pick)]
+        y = [1e9 / (4 * report_mhz(r["f_ok"]) * 1e6) for r in rows]
+        p = np.linalg.lstsq(np.array(a), np.array(y), rcond=None)[0]
+    derate = {c: round(float(k), 3) for c, k in zip(cells, p[:-1])}
+    return derate, max(derate.values()), round(float(p[-1]), 3)
 
 
-def sdc_text(key, k, b, n):
+def report_mhz(f):
+    """fmax as the report prints it (0.1 MHz): the fit reads the same figure
+    from the sweep and from the committed report."""
+    return float(f"{f / 1e6:.1f}")
+
+
+def fit_single(rows):
+    """The brief's first model, for comparison: one derate k and offset b
+    fitted on the INV_X1 chains' DC path D alone."""
+    inv = [r for r in rows if set(r["stages"]) == {"INV_X1"}]
+    k, b = np.polyfit([r["dc_path_ns"] for r in inv], [1e3 / (4 * report_mhz(r["f_ok"])) for r in inv], 1)
+    return {}, round(float(k), 3), round(float(b), 3)
+
+
+def sdc_text(key, view, n, note):
+    derate, default, offset = view
     cfg = CORNERS[key]
+    pairs = " ".join(f"{c} {k:g}" for c, k in sorted(derate.items()))
     return f"""# Otadia clocked-timing view, corner {key} ({cfg['corner']} {cfg['vdd']:g} V {cfg['temp']} C), for
 # {cfg['lib']}.lib (DC tables: VPHI = {cfg['vdd']:g} V, VPHIB = 0 V).
-# Generated by sim/clocked_timing.py fit from the {n} training chains of
-# reports/clocked_timing.md; do not edit (README "Timing for clocked operation").
+# {note}
+# Generated by sim/clocked_timing.py from {n} chains; do not edit (README "Timing for clocked operation").
 #
 # 2PASCL at transition frequency f: the power clock runs at 2f, Tc = 1/(2f);
 # a signal must cross the whole combinational path inside one evaluation phase
-# (VPHI rising), Tc/2 = 1/(4f), read at its peak. The window is the clock
-# period; the DC delays are stretched by the derate (the supply ramps: a cell
-# switches at a mid-ramp supply, slower than at the peak) and the offset is the
-# start of the phase lending too little swing to switch plus the last stage's
-# climb to the criterion level, charged as an input delay.
-#   window needed = {k:g} * D_dc + {b:g} ns;  fmax = 1 / (4 * window)
-set otadia_clocked_derate {k:g}
-set otadia_clocked_offset_ns {b:g}
+# (VPHI rising), Tc/2 = 1/(4f), and is read at its peak. The window is the
+# clock period. Each cell's DC delay is stretched by its derate (the supply
+# ramps: a cell switches at a mid-ramp supply, far slower than at the peak the
+# DC tables assume); the offset (an input delay) is what is left of the window
+# that no stage can use. Cells without a derate of their own get the largest.
+#   window needed = sum(derate(cell) * DC delay) + offset;  fmax = 1 / (4 * window)
+set otadia_clocked_offset_ns {offset:g}
+set otadia_clocked_derate_default {default:g}
+set otadia_clocked_derate {{{pairs}}}
 if {{![info exists otadia_transition_mhz]}} {{ set otadia_transition_mhz 50 }}
 create_clock -name eval -period [expr {{1000.0 / (4.0 * $otadia_transition_mhz)}}]
-set_timing_derate -late -cell_delay $otadia_clocked_derate
+set_timing_derate -late -cell_delay $otadia_clocked_derate_default
+foreach {{cell k}} $otadia_clocked_derate {{
+  set_timing_derate -late -cell_delay $k [get_lib_cells */$cell]
+}}
 set_input_delay $otadia_clocked_offset_ns -clock eval [all_inputs]
 set_output_delay 0 -clock eval [all_outputs]
 """
@@ -335,77 +387,102 @@ def sdc_path(sdc_dir, key):
 
 
 def read_sdc(path):
-    t = open(path).read()
-    k = re.search(r"^set otadia_clocked_derate (\S+)$", t, re.M)
-    b = re.search(r"^set otadia_clocked_offset_ns (\S+)$", t, re.M)
-    if not (k and b):
-        fail(f"{path}: no derate/offset")
-    return float(k.group(1)), float(b.group(1))
+    """(derate {cell: k}, default k, offset) as the SDC states them."""
+    text = open(path).read()
+    got = dict(re.findall(r"^set otadia_clocked_(offset_ns|derate_default|derate) (.+)$", text, re.M))
+    if set(got) != {"offset_ns", "derate_default", "derate"}:
+        fail(f"{path}: no derate/default/offset")
+    f = got["derate"].strip("{}").split()
+    return {c: float(k) for c, k in zip(f[::2], f[1::2])}, float(got["derate_default"]), float(got["offset_ns"])
+
+
+def training(res):
+    return [r for r in res.values() if r["role"] == "training"]
+
+
+FIT_NOTE = "Per-cell derates and the offset fitted on the uniform training chains of reports/clocked_timing.md."
+SINGLE_NOTE = "Comparison only: one derate and offset fitted on the INV_X1 chains' DC path."
 
 
 def cmd_fit(a):
     data = json.load(open(a.sweep))
     os.makedirs(a.sdc_dir, exist_ok=True)
     for key, res in data.items():
-        train = [r for r in res.values() if r["role"] == "training"]
-        k, b = fit(train)
-        tp.write_atomic(sdc_path(a.sdc_dir, key), sdc_text(key, k, b, len(train)))
-        print(f"clocked_timing fit {key}: derate {k:g}, offset {b:g} ns -> {sdc_path(a.sdc_dir, key)}")
+        view = fit(training(res))
+        tp.write_atomic(sdc_path(a.sdc_dir, key), sdc_text(key, view, len(training(res)), FIT_NOTE))
+        print(f"clocked_timing fit {key}: derates {view[0]}, default {view[1]:g}, offset {view[2]:g} ns "
+              f"-> {sdc_path(a.sdc_dir, key)}")
     return 0
+
+
+def view_text(view):
+    derate, default, offset = view
+    return ", ".join(f"{c} {k:g}" for c, k in sorted(derate.items())) + f" (others {default:g}); offset {offset:g} ns"
 
 
 def cmd_report(a):
     data = json.load(open(a.sweep))
-    work = os.path.dirname(os.path.abspath(a.out))
     tmp = tempfile.mkdtemp(prefix="otadia-clocked-")
     o = ["# Timing for clocked operation: OpenSTA with the clocked view vs the clocked simulation", "",
          "Generated by `make clocked-report` (sim/clocked_timing.py sweep, fit, report). Per corner and chain: "
          "**D** = OpenSTA's longest path with the corner's DC Liberty (no derate); **STA fmax** = 1 / (4 (P - S)) "
          "from OpenSTA's worst slack S at the period P of the view views/clocked/otadia_<corner>_clocked.sdc "
-         "(`set_timing_derate -late`, `set_input_delay`); **sim fmax** = the highest transition frequency at which "
-         "the extracted chain on the split-level power clocks has every stage right at every evaluation peak "
-         f"(sim/twopascl.py criterion; bisection to {100 * BISECT_TO:g} %: right at the first figure, wrong at the "
-         "second); **error** = (STA - sim) / sim. Bench: input toggling every clock (100 ps edges), 10 fF on the "
-         "last node, NAND2/AND2 other input tied high by its own TIEHI, NOR2 tied low by its own TIELO; STA: the "
-         f"same chain, ties as constants, input slew {INPUT_SLEW_NS:g} ns, {LOAD * 1e15:g} fF on the output. "
-         f"The view is fitted on the INV_X1 chains (training) and judged on the others (held-out); the target is "
-         f"|error| <= {100 * TOLERANCE:g} %.", ""]
-    worst = {}
+         "(per-cell `set_timing_derate -late -cell_delay`, `set_input_delay` for the offset); **sim fmax** = the "
+         "highest transition frequency at which the extracted chain on the split-level power clocks has every "
+         "stage right at every evaluation peak (sim/twopascl.py criterion; bisection to "
+         f"{100 * BISECT_TO:g} %: right at the first figure, wrong at the second); **error** = (STA - sim) / sim. "
+         "Bench: input toggling every clock (100 ps edges), 10 fF on the last node, NAND2/AND2's other input tied "
+         "high by its own TIEHI, NOR2's tied low by its own TIELO; STA: the same chain, ties as constants, input "
+         f"slew {INPUT_SLEW_NS:g} ns, {LOAD * 1e15:g} fF on the output. The view is fitted on the uniform chains "
+         "(training) and judged on the others (held-out); the target is "
+         f"|error| <= {100 * TOLERANCE:g} %. The last column is the simpler view (one derate and offset fitted "
+         "on the INV_X1 chains' D), run through OpenSTA the same way, to show why the view has a derate per cell.",
+         ""]
+    summary = []
     for key, res in data.items():
         cfg = CORNERS[key]
+        tp.set_vdd(cfg["vdd"])
         sdc = sdc_path(a.sdc_dir, key)
-        k, b = read_sdc(sdc)
-        train = [r for r in res.values() if r["role"] == "training"]
-        kf, bf = fit(train)
+        view = read_sdc(sdc)
+        refit = fit(training(res))
+        single = fit_single(list(res.values()))
+        single_sdc = os.path.join(tmp, f"single_{key}.sdc")
+        tp.write_atomic(single_sdc, sdc_text(key, single, 8, SINGLE_NOTE))
         lib = lib_path(key, a.lib_dir)
         o += [f"## {key}: {cfg['corner']} {cfg['vdd']:g} V {cfg['temp']} C ({os.path.relpath(lib, REPO)})", "",
-              f"View: derate k = {k:g}, offset b = {b:g} ns (refit from the training rows below: k = {kf:g}, "
-              f"b = {bf:g} ns{'' if (kf, bf) == (k, b) else ' -- DIFFERS from the SDC'}). "
-              f"Window needed = k D + b; fmax = 1 / (4 (k D + b)).", "",
-              "| chain | stages | role | D (ns) | sim window 1/(4 fmax) (ns) | STA fmax (MHz) | sim fmax (MHz) | error |",
-              "|---|---|---|---|---|---|---|---|"]
+              f"View ({os.path.relpath(sdc, REPO)}): derates {view_text(view)}. "
+              f"Refit from the training rows: {'the same' if refit == view else 'DIFFERENT: ' + view_text(refit)}. "
+              f"Single-derate comparison: derate {single[1]:g}, offset {single[2]:g} ns.", "",
+              "| chain | stages | role | D (ns) | sim window 1/(4 fmax) (ns) | STA fmax (MHz) | sim fmax (MHz) "
+              "| error | single-derate error |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        errs = {}
         for name, r in res.items():
-            sta = sta_chain(tmp, name, lib, r["stages"], sdc)
-            fp = predicted_fmax(sta)
-            err = (fp - r["f_ok"]) / r["f_ok"]
-            worst.setdefault((key, r["role"]), []).append((abs(err), name, len(r["stages"])))
+            fp = predicted_fmax(sta_chain(tmp, name, lib, r["stages"], sdc))
+            fs = predicted_fmax(sta_chain(tmp, name, lib, r["stages"], single_sdc))
+            err, err_s = (fp - r["f_ok"]) / r["f_ok"], (fs - r["f_ok"]) / r["f_ok"]
+            errs.setdefault(r["role"], []).append((abs(err), name, len(r["stages"])))
+            errs.setdefault("single", []).append((abs(err_s), name, len(r["stages"])))
             o.append(f"| {name} | {'-'.join(s.replace('_X1', '') for s in r['stages'])} | {r['role']} | "
                      f"{r['dc_path_ns']:.3f} | {1e9 / (4 * r['f_ok']):.3f} | {fp / 1e6:.1f} | "
-                     f"{r['f_ok'] / 1e6:.1f} (wrong at {r['f_fail'] / 1e6:.1f}) | {100 * err:+.1f} % |")
+                     f"{r['f_ok'] / 1e6:.1f} (wrong at {r['f_fail'] / 1e6:.1f}) | {100 * err:+.1f} % | "
+                     f"{100 * err_s:+.1f} % |")
         o.append("")
-    o += ["## Summary", ""]
-    for (key, role), errs in worst.items():
-        e, name, _ = max(errs)
-        out = [f"{n}" for x, n, _ in errs if x > TOLERANCE]
-        o.append(f"- {key} {role}: worst |error| {100 * e:.1f} % ({name}); "
-                 + (f"outside {100 * TOLERANCE:g} %: {', '.join(out)}" if out else f"all within {100 * TOLERANCE:g} %"))
-    o.append("")
+        for role, e in errs.items():
+            worst, name, _ = max(e)
+            out = [n for x, n, _ in e if x > TOLERANCE]
+            summary.append(f"- {key}, {'single-derate view, all chains' if role == 'single' else role + ' chains'}: "
+                           f"worst |error| {100 * worst:.1f} % ({name}); "
+                           + (f"outside {100 * TOLERANCE:g} %: {', '.join(out)}" if out
+                              else f"all within {100 * TOLERANCE:g} %"))
+    o += ["## Summary", ""] + summary + [""]
     tp.write_atomic(a.out, "\n".join(o))
     print(f"clocked_timing: wrote {a.out}")
     return 0
 
 
-ROW = re.compile(r"^\| (\S+) \| (\S+) \| (training|held-out) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \(wrong at ([0-9.]+)\) \|")
+ROW = re.compile(r"^\| (\S+) \| (\S+) \| (training|held-out) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| "
+                 r"([0-9.]+) \(wrong at ([0-9.]+)\) \|")
 
 
 def report_rows(path):
@@ -423,32 +500,33 @@ def report_rows(path):
 
 
 def cmd_check(a):
-    """1. the committed SDC of each corner is the fit of the committed report's
-    training rows (same digits); 2. OpenSTA's D of every chain equals the
-    report's; 3. one held-out chain per corner: right logic at the predicted
-    fmax / 1.15 and wrong at fmax / 0.85 (so its simulated fmax lies within
+    """1. OpenSTA's DC path of every chain equals the report's, and the
+    committed SDC of each corner is the fit of the report's training rows
+    (same digits; the stage delays from OpenSTA, the fmax from the report);
+    2. one held-out chain per corner: right logic at the predicted fmax / 1.15
+    and wrong at the predicted fmax / 0.85 (so its simulated fmax lies within
     15 % of the prediction). Exit 1 on any miss."""
     rows = report_rows(a.report)
-    if set(rows) != set(CORNERS):
-        fail(f"{a.report}: corners {sorted(rows)}, want {sorted(CORNERS)}")
+    if set(rows) != set(CORNERS) or any(set(r) != set(CHAINS) for r in rows.values()):
+        fail(f"{a.report}: not every corner and chain of sim/clocked_timing.py")
     tmp = tempfile.mkdtemp(prefix="otadia-clocked-")
     good = True
     for key, res in rows.items():
         cfg = CORNERS[key]
         tp.set_vdd(cfg["vdd"])
-        sdc = sdc_path(a.sdc_dir, key)
-        k, b = read_sdc(sdc)
-        kf, bf = fit([r for r in res.values() if r["role"] == "training"])
-        ok = (kf, bf) == (k, b)
-        print(f"{key}: {sdc}: derate {k:g}, offset {b:g} ns; fit of the report's training rows: {kf:g}, {bf:g} ns: "
-              + ("equal" if ok else "DIFFERENT"))
-        good &= ok
         lib = lib_path(key, a.lib_dir)
         for name, r in res.items():
-            d = sta_chain(tmp, name, lib, CHAINS[name][0])["arrival"]
-            if f"{d:.3f}" != f"{r['dc_path_ns']:.3f}":
-                print(f"{key} {name}: OpenSTA path {d:.3f} ns, report {r['dc_path_ns']:.3f} ns: DIFFERENT")
+            sta = sta_chain(tmp, name, lib, CHAINS[name][0])
+            r["edges"] = sta["edges"]
+            if f"{sta['arrival']:.3f}" != f"{r['dc_path_ns']:.3f}":
+                print(f"{key} {name}: OpenSTA path {sta['arrival']:.3f} ns, report {r['dc_path_ns']:.3f} ns: DIFFERENT")
                 good = False
+        sdc = sdc_path(a.sdc_dir, key)
+        view, refit = read_sdc(sdc), fit(training(res))
+        ok = view == refit
+        print(f"{key}: {os.path.relpath(sdc, REPO)}: {view_text(view)}; fit of the report's training rows: "
+              + ("equal" if ok else "DIFFERENT: " + view_text(refit)))
+        good &= ok
         name = CHECK_CHAINS[key]
         if CHAINS[name][1] != "held-out":
             fail(f"{name} is not a held-out chain")

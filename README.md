@@ -678,6 +678,77 @@ mos_ss 27 °C and 50 MHz (wrong, reported as such), each with its logic
 verdict, energy per supply and per vector, and the routed wire capacitance;
 a saving is printed only where both verdicts are right.
 
+## Timing for clocked operation (`sim/clocked_timing.py`, `views/clocked/`)
+
+The Liberty tables are taken at DC, clocks held at their evaluation peak
+(VPHI = VDD, VPHIB = 0). In clocked operation at transition frequency f the
+power clock runs at 2f (Tc = 1/(2f)); a signal must cross the whole
+combinational path inside one evaluation phase (VPHI rising), Tc/2 = 1/(4f),
+and is read at its peak. The DC delays say far too little: at tt, four
+INV_X1 (10 fF on the last) have a DC path of 0.39 ns, yet the chain fails
+when the window falls to about 1.4 ns. The **clocked view** is an SDC per
+corner, `views/clocked/otadia_<corner>_clocked.sdc`, applied on top of that
+corner's DC Liberty:
+
+- the evaluation window 1/(4f) is the clock period (`otadia_transition_mhz`,
+  set before sourcing; default 50);
+- `set_timing_derate -late -cell_delay k` per library cell (a default, the
+  largest, for cells without their own): the supply ramps, so a cell
+  switches at a mid-ramp supply where it is several times slower than at the
+  peak, and a falling output cannot go below VPHIB plus the D2 drop until
+  VPHIB has come down;
+- `set_input_delay b`: the offset, the part of the window no stage can use
+  (the first part of the phase lends too little swing; the last stage must
+  still climb to the criterion level by the peak).
+
+Window needed = sum(k(cell) x DC stage delay) + b; fmax = 1/(4 (P - S)) from
+OpenSTA's worst slack S at period P. **Derates rather than a second Liberty
+set**: a clocked Liberty would need tables taken under the ramping supplies,
+whose delay thresholds (50 % of VDD, slews 40/80 %) do not even exist at
+mid-ramp (VPHI 0.9 V, VPHIB 0.3 V at tt) and whose value would depend on f;
+derates keep one characterization per corner, are fitted against the
+transistor-level clocked simulation itself, and any OpenSTA/OpenROAD flow
+applies them unchanged. A single derate is not enough: fitted on INV_X1
+chains alone it misses the chains with AND2/BUF by about 30 % (their DC delay
+already holds an internal stage; see the last column of the report), so the
+view has one derate per cell, fitted on uniform chains of each cell.
+
+Derivation (`make clocked-report`, about 10 min on 2 cores):
+`sim/clocked_timing.py sweep` finds, for each chain (INV_X1 depth 1..8,
+NAND2/NOR2/AND2/BUF chains of 2 and 4: training; NAND2 x 6 and mixed
+chains: held out) at each corner, the highest f at which the extracted chain
+on the split-level clocks (sim/twopascl.py inv_chain_deck, 10 fF on the last
+node, other inputs tied by their own TIEHI/TIELO) has every stage right at
+every evaluation peak, by bisection to 2 %, and OpenSTA's DC path of the
+same chain as Verilog (`sim/clocked_sta.tcl`, ties as constants, 0.04 ns
+input slew, 10 fF); `fit` solves least squares of the failing window
+1/(4 fmax) on the per-cell DC stage delays of the longest derated edge and
+writes the SDCs; `report` writes `reports/clocked_timing.md`: per corner and
+chain the STA prediction, the simulated fmax, the error and the role. Where
+the view misses 15 % the report says so (see its summary). Corners: tt =
+mos_tt 1.2 V 25 °C (`views/otadia_tt_1p20V_25C.lib`); slow = mos_ss 1.08 V
+-40 °C (`otadia_ss_1p08V_m40C.lib`: taken from `views/` when it is there,
+until then the chain cells are characterized into `build/clocked/` by
+`sim/clocked_timing.py liberty` with sim/characterize.py at 1.08 V).
+
+On a block: the tool takes any netlist (`sim/clocked_sta.tcl`: OTADIA_LIB,
+OTADIA_NETLIST, OTADIA_TOP, OTADIA_SDC), or by hand:
+
+    read_liberty views/otadia_tt_1p20V_25C.lib
+    read_verilog block.v; link_design block
+    set otadia_transition_mhz 40
+    source views/clocked/otadia_tt_clocked.sdc
+    report_checks                      ;# slack >= 0: right logic at 40 MHz
+
+The multiplier is not in the report yet: its FA_X1 is not in the library;
+once it is, it runs through the same script (its cells without a derate of
+their own get the default, or add uniform FA_X1 chains to the training).
+
+| check | what it shows |
+|---|---|
+| `clocked_timing` | OpenSTA's DC path of every chain equals the report's; each committed SDC equals the fit of the report's training rows (same digits); one held-out chain per corner is right at the predicted fmax / 1.15 and wrong at fmax / 0.85 (within 15 %) |
+| `fault_clocked_derate_halved` | the SDCs with every derate halved: `clocked_timing` must fail |
+
 ## Simulation after extraction (`sim/`)
 
 - **Extraction**: Magic (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic`) extracts each
