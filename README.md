@@ -697,9 +697,14 @@ corner's DC Liberty:
   switches at a mid-ramp supply where it is several times slower than at the
   peak, and a falling output cannot go below VPHIB plus the D2 drop until
   VPHIB has come down;
-- `set_input_delay b`: the offset, the part of the window no stage can use
-  (the first part of the phase lends too little swing; the last stage must
-  still climb to the criterion level by the peak).
+- `set_input_delay b`: the offset. Physically one expects it positive (the
+  first part of the phase lends too little swing to switch; the last stage
+  must still climb to the criterion level by the peak), but it is a fit
+  constant and comes out negative (values in the SDCs): one derate per cell
+  stretches the 10 fF-loaded last stage, whose DC delay is mostly load, as
+  much as the lightly loaded inner stages, whose clocked delay is mostly the
+  ramp; the offset takes that back. Short paths are where this bites (see the
+  report's summary for the range where the view holds).
 
 Window needed = sum(k(cell) x DC stage delay) + b; fmax = 1/(4 (P - S)) from
 OpenSTA's worst slack S at period P. **Derates rather than a second Liberty
