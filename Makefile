@@ -146,6 +146,7 @@ include sim/dff.mk
 include sim/drive.mk
 include sim/cell_reports.mk
 include sim/clocked.mk
+include sim/corners.mk
 include checks/xor_faults.mk
 include flow/design.mk
 include flow/mult.mk

@@ -660,20 +660,28 @@ def chain_ok(args):
     return all(r[3] for r in simulate_chain(pex_inv, corner, temp, f, 10e-15)[1])
 
 
+def fmax_scan(pex_inv, corner, temp, step, fstop, jobs):
+    """(fmax, first wrong step or None): every step of `step` Hz from `step`
+    on is right up to fmax. Steps run `jobs` at a time, and the scan stops
+    after the batch holding the first wrong step."""
+    freqs = [step * k for k in range(1, int(round(fstop / step)) + 1)]
+    best = 0.0
+    with ThreadPoolExecutor(jobs) as ex:
+        for i in range(0, len(freqs), jobs):
+            batch = freqs[i:i + jobs]
+            for f, good in zip(batch, ex.map(chain_ok, [(pex_inv, corner, temp, f) for f in batch])):
+                if not good:
+                    return best, f
+                best = f
+    return best, None
+
+
 def cmd_fmax(a):
     """Highest transition frequency (5 MHz steps) up to which every step has
     the right logic."""
-    pex_inv = pex_file(a, "INV_X1")
-    freqs = [5e6 * k for k in range(1, int(a.fstop / 5e6) + 1)]
-    with ThreadPoolExecutor(a.jobs) as ex:
-        ok = list(ex.map(chain_ok, [(pex_inv, a.corner, a.temp, f) for f in freqs]))
-    best = 0.0
-    for f, good in zip(freqs, ok):
-        if not good:
-            break
-        best = f
+    best, wrong = fmax_scan(pex_file(a, "INV_X1"), a.corner, a.temp, 5e6, a.fstop, a.jobs)
     line = (f"fmax {a.corner} {a.temp}C{vdd_tag()}: {best / 1e6:g} MHz (first wrong step: "
-            + (f"{freqs[ok.index(False)] / 1e6:g} MHz)" if False in ok else f"none up to {a.fstop / 1e6:g} MHz)"))
+            + (f"{wrong / 1e6:g} MHz)" if wrong else f"none up to {a.fstop / 1e6:g} MHz)"))
     print(line)
     if a.out:
         write_atomic(a.out, line + "\n")

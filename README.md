@@ -195,6 +195,8 @@ contact (Cnt.a + 2·Cnt.c), not the kit's 0.15 µm Act.a.
 | `chain_tt27`, `chain_ss125`, `chain_ss27` | 4 x extracted INV_X1, 0.01 pF, 50 MHz: right logic at every stage and every evaluation peak (mos_tt 27 C, mos_ss 125 C, mos_ss 27 C) |
 | `tt_<cell>_tt27`, `tt_<cell>_ss125`, `tt_<cell>_ss27` | every combinational cell (a function and inputs in its `.toml`), extracted, each input through two extracted INV_X1 (or the `.toml`'s `input_stages`: INV_X4 is driven by INV_X1, INV_X2), 0.01 pF on each output (with `load_inv = true`, each output also into a further INV_X1, the next stage, that must be right too), 50 MHz: the full truth table over a de Bruijn order of the input vectors (every vector-to-vector transition, every vector held), right by the logic criterion at every evaluation peak after two input periods |
 | `drive_x4_tt27`, `drive_x4_ss125`, `drive_x4_ss27` | INV_X1, INV_X1, INV_X2, INV_X4 (extracted), 50 MHz, the load on the INV_X4: every stage right at every evaluation peak at 0.1, 0.2 and 0.5 pF (mos_tt 27 C, mos_ss 125 C) and at 0.1 pF (mos_ss 27 C; 0.2 and 0.5 pF are not reached there, see `cells/inv_x4/inv_x4.sym`) |
+| `corners_tt25`, `corners_ss125`, `corners_ssm40`, `corners_ffm40`, `corners_ss27` | the 4-chain at every corner of the Liberty set, the clocks and inputs scaled with the corner's supply (mos_tt 1.2 V 25 °C, mos_ss 1.08 V 125 °C, mos_ss 1.08 V −40 °C, mos_ff 1.32 V −40 °C) and mos_ss 1.08 V 27 °C: one row of `reports/corners.md` re-simulated (its verdict at 50 MHz, right at its fmax, wrong at its first wrong step), and the report's worst slow corner is one the Liberty names. `make corners-report` writes the report (the scan from 5 MHz up); a corner where 50 MHz does not work stays in it with its fmax (mos_ss 1.08 V −40 °C) |
+| `fault_corners_fmax_edited` | the report with the −40 °C fmax raised one step: `corners_ssm40` must fail |
 | `fault_chain_vphib_open` | an INV whose D2 is cut from VPHIB (Via1s on the rail removed): the chain must give the wrong logic |
 | `fmax` | highest transition frequency (5 MHz steps) with the right logic, per corner (printed at the end) |
 | `logic_depth_tt27`, `logic_depth_ss125`, `logic_depth_ss27` | INV_X1 and NAND2_X1 (via A and via B, the other input on a TIEHI) chains at 50 MHz, 10 fF and a gate on every node: the depth must be >= 1 and equal `reports/logic_depth.md` (tt27 also re-run 4x finer, reltol 1e-5: same depth) |
