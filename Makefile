@@ -82,21 +82,24 @@ $(PEX_STAMP): $(CELLS_STAMP) sim/pex.py checks/pex.tcl $(CELL_DECLS)
 BV := $(BUILD)/views
 LIB_TT := otadia_tt_1p20V_25C.lib
 LIB_SS := otadia_ss_1p20V_125C.lib
+# Every corner's Liberty, the typical first (sim/views.py reads each one's
+# corner from its header): the one list the views and views-update use.
+VIEW_LIBS := $(LIB_TT) $(LIB_SS)
 SYMS := $(sort $(wildcard cells/*/*.sym))
 views: $(BV)/.stamp
-$(BV)/.stamp: $(PEX_STAMP) $(OTADIA) sim/characterize.py sim/views.py sim/twopascl.py sim/kit_cells.py $(CELL_DECLS)
+$(BV)/.stamp: $(PEX_STAMP) $(OTADIA) sim/characterize.py sim/views.py sim/twopascl.py sim/kit_cells.py sim/cell_reports.py $(CELL_DECLS)
 	@mkdir -p $(BV)
 	@checks/timed.sh lef bash -c '$(OTADIA) lef -o $(BV)/otadia.lef $(SYMS) 2>&1 | grep -v INFO; test $${PIPESTATUS[0]} -eq 0'
 	@checks/timed.sh liberty_tt python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner tt --out $(BV)
 	@checks/timed.sh liberty_ss python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ss --out $(BV)
 	@rm -rf $(BV)/datasheets  # a removed cell leaves no stale datasheet behind
-	@checks/timed.sh views python3 sim/views.py --lib-typ $(BV)/$(LIB_TT) --lib-slow $(BV)/$(LIB_SS) --cells $(BUILD)/cells \
+	@checks/timed.sh views python3 sim/views.py --libs $(addprefix $(BV)/,$(VIEW_LIBS)) --cells $(BUILD)/cells \
 	  --verilog $(BV)/otadia.v --datasheets $(BV)/datasheets --img $(BV)/img
 	@touch $@
 
 views-update: views
 	@mkdir -p views/datasheets
-	@cp $(BV)/otadia.lef $(BV)/$(LIB_TT) $(BV)/$(LIB_SS) $(BV)/otadia.v views/
+	@cp $(BV)/otadia.lef $(addprefix $(BV)/,$(VIEW_LIBS)) $(BV)/otadia.v views/
 	@rm -f views/datasheets/*.md && cp $(BV)/datasheets/*.md views/datasheets/
 	@echo "views/ updated from $(BV)"
 

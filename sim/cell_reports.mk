@@ -48,6 +48,18 @@ $(KIT_PEX)/.stamp: sim/pex.py checks/pex.tcl $(CELL_DECLS)
 	@touch $@
 
 reports: cell-reports
+
+# The datasheets' energy plots (issue 14 item 4): every combinational cell
+# and its kit cell against frequency and load (sim/cell_reports.py plots,
+# PLOT_SWEEP), PNG into build/views/img beside the layouts, never committed.
+# Built by `make` (all), not by `make test`: no check reads them.
+.PHONY: datasheet-plots
+all: datasheet-plots
+DSPLOT_STAMP := $(BV)/img/.plots-stamp
+datasheet-plots: $(DSPLOT_STAMP)
+$(DSPLOT_STAMP): $(PEX_STAMP) $(KIT_PEX)/.stamp sim/cell_reports.py sim/energy_report.py sim/twopascl.py sim/kit_cells.py $(CELL_DECLS)
+	@checks/timed.sh datasheet-plots $(CREP) plots --pex $(PEX) --kit-pex $(KIT_PEX) --img $(BV)/img
+	@touch $@
 cell-reports: pex kit-pex
 	@mkdir -p reports
 	@checks/timed.sh cell-energy $(CREP) energy --pex $(PEX) --kit-pex $(KIT_PEX) --out reports/cell_energy.md

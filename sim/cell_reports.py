@@ -6,6 +6,7 @@ folder adds its rows.
     sim/cell_reports.py energy --pex build/pex --kit-pex build/pex/kit --out reports/cell_energy.md
     sim/cell_reports.py energy ... --cells INV_X1 --freqs 10e6 --check reports/cell_energy.md
     sim/cell_reports.py depth  --pex build/pex --out reports/logic_depth.md
+    sim/cell_reports.py plots  --pex build/pex --kit-pex build/pex/kit --img build/views/img
     sim/cell_reports.py depth  --pex build/pex --corners tt27 --check reports/logic_depth.md
                                [--subst 2=PEX:SUBCKT] [--converge]
 
@@ -33,6 +34,12 @@ M cards of the hand CDL; the kit's from the kit CDL where it lies), energy at
 1 and 10 MHz, and the worst glitch at the output.
 
 depth: logic depth per evaluation phase (see depth_bench).
+
+plots: the datasheets' pictures (views/datasheets/<CELL>.md links them; PNG,
+never committed): per combinational cell, energy per cycle against the
+transition frequency (PLOT_SWEEP freqs at its load) and against the load
+(its loads at its freq), the cell and its kit cell, each point one run of
+the energy bench above. A hollow marker: a point whose logic is wrong.
 """
 import argparse
 import os
@@ -59,6 +66,10 @@ DUT_KIT = {"VSS": "vss_d", "VDD": "vdd_d"}
 STAGE_SOURCES = {"VPHI": "vphi", "VPHIB": "vphib", "VVSS": "vss", "VVDD": "vdd"}
 KIT_SUPPLIES = {"VDD", "VSS"}
 GLITCH_SAMPLES = 400
+# The datasheet plots' sweep: small (9 points per side and cell, the 10 fF,
+# 10 MHz point shared), the corner of the energy report.
+PLOT_SWEEP = {"freqs": [1e6, 5e6, 10e6, 50e6, 100e6], "load": LOAD, "loads": [2e-15, 5e-15, 10e-15, 20e-15, 50e-15],
+              "freq": 10e6, "corner": CORNER, "temp": TEMP}
 
 
 def fj(x):
@@ -69,8 +80,13 @@ def jobs_default():
     return int(os.environ.get("OTADIA_SIM_JOBS", len(os.sched_getaffinity(0))))
 
 
+def is_logic_cell(c):
+    """A combinational cell with inputs: the energy bench's (and the datasheet plots') cells."""
+    return bool(c["functions"] and c["inputs"])
+
+
 def logic_cells(sym=None, names=None):
-    cs = [c for c in cdecl.load(sym) if c["functions"] and c["inputs"]]
+    cs = [c for c in cdecl.load(sym) if is_logic_cell(c)]
     if names:
         unknown = set(names) - {c["name"] for c in cs}
         if unknown:
@@ -160,10 +176,10 @@ def glitch(w, cell, order, f, out_port):
 
 
 def energy_point(args):
-    """One cell ('ours') or its kit cell ('kit') at one frequency:
+    """One cell ('ours') or its kit cell ('kit') at one frequency and load:
     (dut energies {source: J per cycle}, input energy J per cycle, logic right,
     worst glitch)."""
-    side, cell, f, a, by_name = args
+    side, cell, f, load, a, by_name = args
     if side == "ours":
         stages = [(need(os.path.join(a.pex, s + ".spice")), s) for s in cell["input_stages"]]
         bench, dut, out_port = cell, DUT_OURS, {}
@@ -177,13 +193,13 @@ def energy_point(args):
             pex_cell, kit_name = need(os.path.join(a.kit_pex, cell["kit"] + ".spice")), cell["kit"]
         bench, out_port = kit_cell(cell, pex_cell, kit_name)
         dut = DUT_KIT
-    deck, vecs, order, stop = tp.truth_table_deck(bench, pex_cell, stages[0][0], CORNER, TEMP, f, LOAD, stages,
+    deck, vecs, order, stop = tp.truth_table_deck(bench, pex_cell, stages[0][0], CORNER, TEMP, f, load, stages,
                                                   reltol=RELTOL, dut_supplies=dut, load_inv=False)
     dut_src = {f"V{p}_D": n for p, n in dut.items()}
     in_src = dict(STAGE_SOURCES, **{f"V{p.lower()}": f"{p.lower()}_0" for p in cell["inputs"]})
     lines, mv = tp.energy_meters(dict(dut_src, **in_src))
     w = tp.run_deck(deck + lines, vecs + mv,
-                    tp.bench_name(f"cell energy {bench['name']}", CORNER, TEMP, f, LOAD, reltol=RELTOL))
+                    tp.bench_name(f"cell energy {bench['name']}", CORNER, TEMP, f, load, reltol=RELTOL))
     t0, t1, n = window(order, f)
     e = tp.metered_energies(w, t0, t1, dut_src)
     e_in = sum(tp.metered_energies(w, t0, t1, in_src).values())
@@ -248,7 +264,8 @@ def cmd_energy(a):
     t2 = [c for c in cs if c["table2"]]
     pts = [(c, f) for c in cs for f in freqs]
     pts += [(c, f) for c in t2 for f in TABLE2_FREQS if f not in freqs]
-    jobs = [("ours", c, f, a, by_name) for c, f in pts] + [("kit", c, f, a, by_name) for c, f in pts if c["kit_cells"]]
+    jobs = ([("ours", c, f, LOAD, a, by_name) for c, f in pts]
+            + [("kit", c, f, LOAD, a, by_name) for c, f in pts if c["kit_cells"]])
     print(f"cell energy: {len(cs)} cells, {len(jobs)} ngspice runs, {a.jobs} at a time", flush=True)
     with ThreadPoolExecutor(a.jobs) as ex:
         res = dict(zip([(j[0], j[1]["name"], j[2]) for j in jobs], ex.map(energy_point, jobs)))
@@ -313,6 +330,52 @@ def cmd_energy(a):
             print(l)
     tp.write_atomic(a.out, "\n".join(lines) + "\n")
     print(f"cell energy: wrote {a.out}")
+    return 0
+
+
+def cmd_plots(a):
+    """The datasheet plots (see the module text): PLOT_SWEEP's points, both sides, then two PNG per cell."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    by_name = {c["name"]: c for c in cdecl.load(a.sym)}
+    cs = logic_cells(a.sym, a.cells.split(",") if a.cells else None)
+    sw = PLOT_SWEEP
+    pts = sorted({(f, sw["load"]) for f in sw["freqs"]} | {(sw["freq"], l) for l in sw["loads"]})
+    jobs = [(side, c, f, l, a, by_name) for c in cs for side in (("ours", "kit") if c["kit_cells"] else ("ours",))
+            for f, l in pts]
+    print(f"datasheet plots: {len(cs)} cells, {len(jobs)} ngspice runs, {a.jobs} at a time", flush=True)
+    with ThreadPoolExecutor(a.jobs) as ex:
+        res = dict(zip([(j[0], j[1]["name"], j[2], j[3]) for j in jobs], ex.map(energy_point, jobs)))
+    os.makedirs(a.img, exist_ok=True)
+    for c in cs:
+        sides = [("ours", c["name"])] + ([("kit", f"{c['kit_label']} (kit, {tp.VDD:g} V DC)")] if c["kit_cells"] else [])
+        for what, xs, key, scale, xlabel, fixed in (
+                ("freq", sw["freqs"], lambda x: (x, sw["load"]), 1e-6, "transition frequency / MHz",
+                 f"{sw['load'] * 1e15:g} fF"),
+                ("load", sw["loads"], lambda x: (sw["freq"], x), 1e15, "load on each output / fF",
+                 f"{sw['freq'] / 1e6:g} MHz")):
+            fig, ax = plt.subplots(figsize=(5.5, 3.8))
+            for (side, label), colour in zip(sides, ("tab:blue", "tab:red")):
+                r = [res[(side, c["name"]) + key(x)] for x in xs]
+                e = [sums(p[0]) * 1e15 for p in r]
+                ax.plot([x * scale for x in xs], e, "-", color=colour, label=label)
+                for x, y, p in zip(xs, e, r):
+                    ax.plot(x * scale, y, "o", color=colour, mfc=colour if p[2] else "none")
+                print(f"{c['name']} {what} {side}: " + ", ".join(f"{x * scale:g}: {y:.2f} fJ{'' if p[2] else ' (WRONG)'}"
+                                                                 for x, y, p in zip(xs, e, r)))
+            ax.set_xscale("log")
+            ax.set_xlabel(xlabel)
+            ax.set_ylabel("energy per cycle / fJ")
+            ax.set_title(f"{c['name']}, {fixed}, {CORNER} {TEMP:g} C", fontsize=10)
+            ax.grid(True, which="both", alpha=0.3)
+            ax.legend(fontsize=8)
+            fig.tight_layout()
+            path = os.path.join(a.img, f"{c['name']}_energy_{what}.png")
+            fig.savefig(path + ".tmp.png", dpi=100)
+            plt.close(fig)
+            os.replace(path + ".tmp.png", path)
+    print(f"datasheet plots: wrote {2 * len(cs)} PNG in {a.img}")
     return 0
 
 
@@ -552,6 +615,11 @@ def main():
     p.add_argument("--check", help="re-run rows and compare them with this committed report")
     p.add_argument("--cells", help="comma-separated cell names (default: every combinational cell)")
     p.add_argument("--freqs", help="comma-separated transition frequencies in Hz (default 1, 10, 50, 100 MHz)")
+    p = sub.add_parser("plots", help="the datasheets' energy plots (PNG, not committed)")
+    p.add_argument("--pex", required=True)
+    p.add_argument("--kit-pex", required=True, help="the kit cells extracted by sim/pex.py")
+    p.add_argument("--img", required=True, help="folder for the PNG")
+    p.add_argument("--cells", help="comma-separated cell names (default: every combinational cell)")
     p = sub.add_parser("depth", help="reports/logic_depth.md (or --check a committed one)")
     p.add_argument("--pex", required=True)
     p.add_argument("--out")
@@ -566,7 +634,7 @@ def main():
         p.add_argument("--jobs", type=int, default=jobs_default())
     a = ap.parse_args()
     try:
-        sys.exit({"energy": cmd_energy, "depth": cmd_depth}[a.cmd](a))
+        sys.exit({"energy": cmd_energy, "depth": cmd_depth, "plots": cmd_plots}[a.cmd](a))
     except (RuntimeError, cdecl.CellError) as e:
         print(f"cell_reports: {e}", file=sys.stderr)
         sys.exit(2)

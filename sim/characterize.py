@@ -485,11 +485,12 @@ def sdf_cond(side):
 # ---- Liberty reading (for Verilog, datasheets and the re-simulation check) --------
 
 def read_liberty(path):
-    """{cell: {'area': a, 'arcs': {(pin, related, when): {table: [[...]]}}, 'clkq': {(pin, related):
-    {table: [[...]], 'index_1': [...], 'index_2': [...]}}, 'constraints': {(pin, related, timing_type):
-    {'rise_constraint': v, 'fall_constraint': v}}, 'ff': {...} or None, attrs...}} from our own Liberty
-    (when is "" for an unconditional arc; arcs holds the combinational 5 x 5 tables, clkq a flip-flop's
-    clock-to-output tables, constraints its scalar setup/hold values)."""
+    """{cell: {'area': a, 'arcs': {(pin, related, when): {table: [[...]], 'index_1': [...], 'index_2': [...]}},
+    'clkq': {(pin, related): {table: [[...]], 'index_1': [...], 'index_2': [...]}}, 'constraints':
+    {(pin, related, timing_type): {'rise_constraint': v, 'fall_constraint': v}}, 'ff': {...} or None,
+    attrs...}} from our own Liberty (when is "" for an unconditional arc; arcs holds the combinational
+    tables with the indices they were written with (input slews / ns, loads / pF, whatever their size),
+    clkq a flip-flop's clock-to-output tables, constraints its scalar setup/hold values)."""
     import re
     text = open(path).read()
     cells = {}
@@ -521,8 +522,6 @@ def read_liberty(path):
                 if ttype in ("rising_edge", "falling_edge"):
                     c["clkq"][(pin, tm.group(1))] = dict(tabs, timing_type=ttype)
                     continue
-                for k in ("index_1", "index_2"):
-                    tabs.pop(k, None)
                 wm = re.search(r'when : "([^"]*)";', tbody)
                 c["arcs"][(pin, tm.group(1), wm.group(1) if wm else "")] = tabs
             fm = re.search(r'function : "([^"]*)"', pbody)
