@@ -365,6 +365,7 @@ def cmd_plots(a):
                 print(f"{c['name']} {what} {side}: " + ", ".join(f"{x * scale:g}: {y:.2f} fJ{'' if p[2] else ' (WRONG)'}"
                                                                  for x, y, p in zip(xs, e, r)))
             ax.set_xscale("log")
+            ax.set_ylim(bottom=0)
             ax.set_xlabel(xlabel)
             ax.set_ylabel("energy per cycle / fJ")
             ax.set_title(f"{c['name']}, {fixed}, {CORNER} {TEMP:g} C", fontsize=10)

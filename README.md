@@ -234,7 +234,8 @@ landing regenerates and compares them. After a deliberate change,
   and a `falling_edge` clock-to-Q arc (2 x 2), all in 2PASCL operation (see
   "The flip-flop").
 - **Verilog** (`sim/views.py`): functional models for Icarus (one `assign`
-  per output), specify delays from the typical Liberty at 0.1 ns / 0.01 pF,
+  per output), specify delays from the typical Liberty (the first of
+  `--libs`) at its table point nearest 0.1 ns / 0.01 pF,
   one path per input->output pair (a non-unate pair: the larger delay of its
   states). A flip-flop: a register updated at `negedge CLK`, the path
   `(negedge CLK => (Q +: D))` and, per D edge, `$setup` and `$hold` with the
@@ -242,8 +243,23 @@ landing regenerates and compares them. After a deliberate change,
   negative (Liberty allows it, `$setup`/`$hold` do not; DFF_X1 has a negative
   value on each D edge, so it gets two `$setuphold`). Icarus parses them and
   says "Timing checks are not supported" (a compile message, not a check).
-- **Datasheets**: function, pins, size and area beside the kit cell, a delay
-  excerpt at both corners, energy per cycle at 1/10/50 MHz, picture links.
+- **Datasheets** (`views/datasheets/<CELL>.md`, `sim/views.py --libs L1 L2 ...`,
+  any number of corners, the typical first): function, pins, size and area
+  beside the kit cell, the corners as each Liberty's header names them
+  (library, operating conditions, nom_voltage, nom_temperature), delays of
+  every arc at every corner (the table's slew nearest 0.1 ns, every load of
+  the table, whatever its size), a flip-flop's setup, hold and clock-to-Q at
+  every corner, and the energy per cycle of every corner whose Liberty holds
+  `otadia_energy_per_cycle_<f>mhz_fj`. They only link their pictures, in
+  `build/views/img` (PNG, never committed): the layout (`make views`) and,
+  for every combinational cell, energy per cycle against frequency and
+  against load beside its toml's kit cell (or `kit_netlist` composite),
+  simulated by `make datasheet-plots` (part of `make`, not of `make test`:
+  `sim/cell_reports.py plots`, the bench of `reports/cell_energy.md`,
+  mos_tt 27 °C, 5 frequencies at 10 fF and 5 loads at 10 MHz; a hollow
+  marker is a point whose logic is wrong; its wall time is in
+  `build/timing/datasheet-plots`). The text holds no plotted figure, so
+  `views_equal` needs no plot run.
 
 | check | what it shows |
 |---|---|
