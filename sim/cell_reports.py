@@ -338,6 +338,7 @@ def cmd_plots(a):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import NullFormatter
     by_name = {c["name"]: c for c in cdecl.load(a.sym)}
     cs = logic_cells(a.sym, a.cells.split(",") if a.cells else None)
     sw = PLOT_SWEEP
@@ -365,6 +366,9 @@ def cmd_plots(a):
                 print(f"{c['name']} {what} {side}: " + ", ".join(f"{x * scale:g}: {y:.2f} fJ{'' if p[2] else ' (WRONG)'}"
                                                                  for x, y, p in zip(xs, e, r)))
             ax.set_xscale("log")
+            # ticks at the swept points only (log minor labels overlap at 2..5)
+            ax.xaxis.set_minor_formatter(NullFormatter())
+            ax.set_xticks([x * scale for x in xs], [f"{x * scale:g}" for x in xs])
             ax.set_ylim(bottom=0)
             ax.set_xlabel(xlabel)
             ax.set_ylabel("energy per cycle / fJ")
