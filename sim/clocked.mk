@@ -1,22 +1,23 @@
 # Timing for clocked operation (issue 14 item 2; sim/clocked_timing.py, README
 # "Timing for clocked operation").
 # - `make clocked-report`: every chain at both corners (transistor-level fmax
-#   by bisection, OpenSTA's DC path), the per-cell derates fitted into
-#   views/clocked/otadia_<corner>_clocked.sdc and reports/clocked_timing.md.
-#   About 10 min on 2 cores; not part of make test.
-# - clocked_timing: OpenSTA's DC paths equal the report's, the committed SDC
-#   is the fit of the report's training rows, and one held-out chain per
-#   corner is simulated just inside and just outside the 15 % band around
-#   OpenSTA's prediction (4 transients).
-# - fault_clocked_derate_halved: the SDCs with every derate halved: the check
-#   must fail.
+#   by bisection, OpenSTA's DC path), the view fitted into
+#   views/clocked/otadia_<corner>_clocked.{lib,sdc} (the DC Liberty's delay
+#   tables transformed a + k d per cell and output edge; the offset) and
+#   reports/clocked_timing.md. About 15 min on 2 cores; not part of make test.
+# - clocked_timing: OpenSTA's DC paths equal the report's, the committed view
+#   is exactly what the fit of the report's training rows generates, and one
+#   held-out chain per corner is simulated just inside and just outside the
+#   15 % band around OpenSTA's prediction (4 transients).
+# - fault_clocked_delays_halved: the view with every clocked delay halved:
+#   the check must fail.
 # The slow corner's DC Liberty (mos_ss 1.08 V -40 C) of the chain cells is
 # characterized into build/clocked until views/otadia_ss_1p08V_m40C.lib lands
 # (sim/clocked_timing.py takes the views/ copy when it is there).
 CLOCKED := python3 sim/clocked_timing.py
 CLOCKED_DIR := $(BUILD)/clocked
 CLOCKED_SLOW_LIB := $(CLOCKED_DIR)/otadia_ss_1p08V_m40C.lib
-CHECKS += clocked_timing fault_clocked_derate_halved
+CHECKS += clocked_timing fault_clocked_delays_halved
 .PHONY: clocked-report clocked-lib
 
 clocked-lib: $(CLOCKED_SLOW_LIB)
@@ -27,13 +28,13 @@ $(CLOCKED_SLOW_LIB): $(PEX_STAMP) sim/characterize.py sim/clocked_timing.py
 
 clocked-report: pex $(CLOCKED_SLOW_LIB)
 	@$(CLOCKED) sweep --pex $(PEX) --out $(CLOCKED_DIR)/sweep.json
-	@$(CLOCKED) fit --sweep $(CLOCKED_DIR)/sweep.json --sdc-dir views/clocked
-	@$(CLOCKED) report --sweep $(CLOCKED_DIR)/sweep.json --sdc-dir views/clocked --out reports/clocked_timing.md
+	@$(CLOCKED) fit --sweep $(CLOCKED_DIR)/sweep.json --view-dir views/clocked
+	@$(CLOCKED) report --sweep $(CLOCKED_DIR)/sweep.json --view-dir views/clocked --out reports/clocked_timing.md
 
 check-clocked_timing: pex $(CLOCKED_SLOW_LIB)
-	@$(RUN) clocked_timing $(CLOCKED) check --pex $(PEX) --report reports/clocked_timing.md --sdc-dir views/clocked
+	@$(RUN) clocked_timing $(CLOCKED) check --pex $(PEX) --report reports/clocked_timing.md --view-dir views/clocked
 
-check-fault_clocked_derate_halved: pex $(CLOCKED_SLOW_LIB)
-	@$(RUN) fault_clocked_derate_halved bash -c 'rm -rf $(FK)/clocked && mkdir -p $(FK)/clocked && \
-	  for f in views/clocked/*.sdc; do python3 checks/damage_clocked_sdc.py $$f $(FK)/clocked/$$(basename $$f); done && \
-	  checks/expect_fail.sh $(CLOCKED) check --pex $(PEX) --report reports/clocked_timing.md --sdc-dir $(FK)/clocked'
+check-fault_clocked_delays_halved: pex $(CLOCKED_SLOW_LIB)
+	@$(RUN) fault_clocked_delays_halved bash -c 'rm -rf $(FK)/clocked && \
+	  python3 checks/damage_clocked_view.py views/clocked $(FK)/clocked && \
+	  checks/expect_fail.sh $(CLOCKED) check --pex $(PEX) --report reports/clocked_timing.md --view-dir $(FK)/clocked'

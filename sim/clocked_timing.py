@@ -68,12 +68,18 @@ CHAINS = {f"inv{n}": (["INV_X1"] * n, "training") for n in range(1, 9)}
 for _cell, _short in (("NAND2_X1", "nand2x"), ("NOR2_X1", "nor2x"), ("AND2_X1", "and2x"), ("BUF_X1", "bufx")):
     for _n in (2, 4):
         CHAINS[f"{_short}{_n}"] = ([_cell] * _n, "training")
+for _cell, _short in (("NAND2_X1", "nand2x"), ("NOR2_X1", "nor2x")):
+    CHAINS[f"{_short}3"] = ([_cell] * 3, "training")  # odd depth: the inverting cells' rise and fall apart
 CHAINS.update({
     "nand2x6": (["NAND2_X1"] * 6, "held-out"),
+    "mix3": (["NOR2_X1", "INV_X1", "NAND2_X1"], "held-out"),
+    "mix3b": (["AND2_X1", "INV_X1", "BUF_X1"], "held-out"),
     "mix4": (["NAND2_X1", "INV_X1", "NOR2_X1", "INV_X1"], "held-out"),
     "mix5": (["INV_X1", "NAND2_X1", "NOR2_X1", "AND2_X1", "BUF_X1"], "held-out"),
     "mix6": (["NOR2_X1", "NAND2_X1", "INV_X1", "BUF_X1", "NAND2_X1", "NOR2_X1"], "held-out"),
     "mix7": (["BUF_X1", "AND2_X1", "NOR2_X1", "NAND2_X1", "INV_X1", "AND2_X1", "INV_X1"], "held-out"),
+    "mix8": (["INV_X1", "NOR2_X1", "NAND2_X1", "BUF_X1", "INV_X1", "AND2_X1", "NOR2_X1", "INV_X1"], "held-out"),
+    "inv10": (["INV_X1"] * 10, "held-out"),
 })
 # One held-out chain per corner re-simulated by `check` (make test).
 CHECK_CHAINS = {"tt": "mix6", "slow": "mix5"}  # held-out chains within 15 % in the report (a regression guard; the misses are in the report)
@@ -219,8 +225,10 @@ def run_sta(lib, verilog, top, sdc=None):
         raise RuntimeError(f"OpenSTA on {verilog}: no period/slack/arrival printed:\n{out}")
     edges = []
     for block in out.split("clocked_edge: ")[1:]:
-        edges.append([(cell, float(dl)) for dl, cell in
-                      re.findall(r"^\s+([0-9.]+)\s+[0-9.]+ [\^v] \S+/\S+ \((\S+)\)$", block, re.M)])
+        # Per stage: (cell, its output edge, DC delay); the input port's line
+        # has no cell and is skipped.
+        edges.append([(cell, "rise" if e == "^" else "fall", float(dl)) for dl, e, cell in
+                      re.findall(r"^\s+([0-9.]+)\s+[0-9.]+ ([\^v]) \S+/\S+ \((\S+)\)$", block, re.M)])
     return dict({k: float(v) for k, v in got.items()}, edges=edges, report=out)
 
 
@@ -308,118 +316,234 @@ def cmd_sweep(a):
     return 0
 
 
-def stage_window(view, edge):
-    """The window one input edge's DC path needs under a view:
-    sum of derate(cell) * DC stage delay, plus the offset."""
-    derate, default, offset = view
-    return sum(derate.get(cell, default) * d for cell, d in edge) + offset
+# ---- the clocked view: a Liberty per corner (delays transformed) and a small SDC ------
+
+EDGES = ("rise", "fall")     # a stage's output edge; for the offset, the input's edge
+# The fit's pull of each cell's (a, k) toward the common (all-cell) value of
+# its edge, in units of a typical stage: uniform chains of one cell cannot
+# tell everything apart (e.g. an even chain of an inverting cell only sees
+# a_rise + a_fall), and the pull settles what they cannot. Its weight is
+# chosen per corner among these by leave-one-out over the training chains
+# (the held-out chains play no part).
+RIDGES = (0.03, 0.1, 0.3, 1.0)
+
+
+def path_window(view, path, input_edge):
+    """The window a path needs under a view: the offset of its input edge plus
+    a + k d_dc of each stage (cell, output edge, DC delay)."""
+    return view["offset"][input_edge] + sum(view["a"][(c, e)] + view["k"][(c, e)] * d for c, e, d in path)
+
+
+def sim_window_ns(r):
+    """The simulated failing window 1/(4 fmax), from fmax as the report prints it (0.1 MHz): the fit
+    reads the same figure from the sweep and from the committed report."""
+    return 1e3 / (4 * float(f"{r['f_ok'] / 1e6:.1f}"))
 
 
 def fit(rows):
-    """Per-cell derates and one offset: least squares of the failing window
-    1/(4 fmax_sim) (ns) on the DC stage delays of the training chains, each
-    chain by the input edge whose derated path is the longest (what OpenSTA
-    reports; re-chosen until the choice is stable). Rounded to what the SDC
-    states. Returns (derate {cell: k}, default k (the largest), offset b)."""
-    cells = sorted({c for r in rows for e in r["edges"] for c, _ in e})
-    p = np.array([5.0] * len(cells) + [0.0])
-    chosen = None
-    for _ in range(50):
-        view = (dict(zip(cells, p[:-1])), 0.0, p[-1])
-        pick = [max(range(len(r["edges"])), key=lambda i: stage_window(view, r["edges"][i])) for r in rows]
-        if pick == chosen:
-            break
-        chosen = pick
-        a = [[sum(d for c, d in r["edges"][i] if c == cell) for cell in cells] + [1.0] for r, i in zip(rows, pick)]
-        y = [1e9 / (4 * report_mhz(r["f_ok"]) * 1e6) for r in rows]
-        p = np.linalg.lstsq(np.array(a), np.array(y), rcond=None)[0]
-    derate = {c: round(float(k), 3) for c, k in zip(cells, p[:-1])}
-    return derate, max(derate.values()), round(float(p[-1]), 3)
+    """The view of fit_with() at the pull weight (RIDGES) whose leave-one-out
+    over the training rows has the smallest worst relative window error."""
+    def loo(ridge):
+        worst = 0.0
+        for i, r in enumerate(rows):
+            view = fit_with(rows[:i] + rows[i + 1:], ridge)
+            if not all((c, e) in view["a"] for path in r["edges"] for c, e, _ in path):
+                continue  # the only chain of its cell: nothing to judge it by
+            w = max(path_window(view, r["edges"][j], EDGES[j]) for j in range(2))
+            worst = max(worst, abs(sim_window_ns(r) / w - 1))
+        return worst
+    ridge = min(RIDGES, key=loo)
+    return dict(fit_with(rows, ridge), ridge=ridge)
 
 
-def report_mhz(f):
-    """fmax as the report prints it (0.1 MHz): the fit reads the same figure
-    from the sweep and from the committed report."""
-    return float(f"{f / 1e6:.1f}")
+def fit_with(rows, ridge):
+    """The view {'a': {(cell, edge): ns}, 'k': {(cell, edge): x}, 'offset': {input edge: ns}}: least
+    squares of the relative window error (the 15 % target is relative) over the training rows, each
+    chain by the input edge whose clocked path is the longest (what OpenSTA reports), with each cell's
+    a and k pulled toward its edge's common value (ridge). The longest edge is re-chosen from the
+    solution until the choice repeats; the best solution seen is kept. Rounded to what the files state."""
+    cells = sorted({c for r in rows for path in r["edges"] for c, _, _ in path})
+    # A non-inverting cell (AND2, BUF: two inverting stages inside) passes
+    # one inner rise and one inner fall on either output edge, and its uniform
+    # chains show only the slower edge: one a and one k for both edges, on the
+    # mean of the common values.
+    by_name = decls()
+    both = {c for c in cells if not stage_plan([c], by_name)[0][1]}
+    y = np.array([sim_window_ns(r) for r in rows])
+    depth = np.array([len(r["stages"]) for r in rows])
+    stage_ns = float(np.median(y / depth))
+    d_ns = float(np.median([d for r in rows for path in r["edges"] for _, _, d in path]))
+    # Unknowns: common A_e, K_e, offset O_e per edge, then per cell and edge da, dk (a = A + da, k = K + dk).
+    per_cell = [(c, e) for c in cells for e in (("both",) if c in both else EDGES)]
+    n = 6 + 2 * len(per_cell)
+    col = {("A", e): i for i, e in enumerate(EDGES)}
+    col.update({("K", e): 2 + i for i, e in enumerate(EDGES)})
+    col.update({("O", e): 4 + i for i, e in enumerate(EDGES)})
+    col.update({("da",) + ce: 6 + i for i, ce in enumerate(per_cell)})
+    col.update({("dk",) + ce: 6 + len(per_cell) + i for i, ce in enumerate(per_cell)})
+
+    def design(path, input_edge):
+        row = np.zeros(n)
+        for c, e, d in path:
+            for ce in ((EDGES if c in both else (e,))):
+                row[col[("A", ce)]] += 1.0 / (2 if c in both else 1)
+                row[col[("K", ce)]] += d / (2 if c in both else 1)
+            row[col[("da", c, "both" if c in both else e)]] += 1.0
+            row[col[("dk", c, "both" if c in both else e)]] += d
+        row[col[("O", input_edge)]] += 1.0
+        return row
+    pull = np.zeros((2 * len(per_cell), n))
+    for i, ce in enumerate(per_cell):
+        pull[i, col[("da",) + ce]] = math.sqrt(ridge) / stage_ns
+        pull[len(per_cell) + i, col[("dk",) + ce]] = math.sqrt(ridge) * d_ns / stage_ns
+
+    def view_of(x, digits=None):
+        r = (lambda v: round(float(v), digits)) if digits else float
+        def common(kind, c, e):
+            return sum(x[col[(kind, ee)]] for ee in EDGES) / 2 if c in both else x[col[(kind, e)]]
+        return dict(a={(c, e): r(common("A", c, e) + x[col[("da", c, "both" if c in both else e)]])
+                       for c in cells for e in EDGES},
+                    k={(c, e): r(common("K", c, e) + x[col[("dk", c, "both" if c in both else e)]])
+                       for c in cells for e in EDGES},
+                    offset={e: r(x[col[("O", e)]]) for e in EDGES})
+
+    def longest(x):
+        view = view_of(x)
+        return [max(range(2), key=lambda i: path_window(view, r["edges"][i], EDGES[i])) for r in rows]
+
+    def system(pick):
+        a = np.array([design(r["edges"][i], EDGES[i]) for r, i in zip(rows, pick)]) / y[:, None]
+        return np.vstack([a, pull]), np.concatenate([np.ones(len(rows)), np.zeros(len(pull))])
+
+    def cost(x):
+        a, b = system(longest(x))
+        return float(np.sum((a @ x - b) ** 2))
+
+    def solve(pick):
+        a, b = system(pick)
+        return np.linalg.lstsq(a, b, rcond=None)[0]
+    # The cost (of the longest edges) is piecewise quadratic: from each start,
+    # the least-squares step for the current choice of edges, halved until the
+    # cost drops, then the edges re-chosen; the best end point is kept.
+    best = None
+    for start in ([0] * len(rows), [1] * len(rows)):
+        x = solve(start)
+        for _ in range(200):
+            step, c0 = solve(longest(x)) - x, cost(x)
+            for t in (1.0, 0.5, 0.25, 0.125, 0.0625):
+                if cost(x + t * step) < c0 - 1e-12:
+                    x = x + t * step
+                    break
+            else:
+                break
+        if best is None or cost(x) < best[0]:
+            best = (cost(x), x)
+    return view_of(best[1], 4)
 
 
-def fit_single(rows):
-    """The brief's first model, for comparison: one derate k and offset b
-    fitted on the INV_X1 chains' DC path D alone."""
-    inv = [r for r in rows if set(r["stages"]) == {"INV_X1"}]
-    k, b = np.polyfit([r["dc_path_ns"] for r in inv], [1e3 / (4 * report_mhz(r["f_ok"])) for r in inv], 1)
-    return {}, round(float(k), 3), round(float(b), 3)
+def defaults(view):
+    """For a cell without its own fit (not in the training chains): per edge the largest a and k."""
+    return {e: (max(v for (c, ee), v in view["a"].items() if ee == e),
+                max(v for (c, ee), v in view["k"].items() if ee == e)) for e in EDGES}
 
 
-def sdc_text(key, view, n, note):
-    derate, default, offset = view
+CLOCKED_TABLE = re.compile(r'(cell_(rise|fall) \(\w+\) \{\s*index_1 \("[^"]*"\);\s*index_2 \("[^"]*"\);\s*values \()'
+                           r'(.*?)(\);)', re.S)
+
+
+def clocked_liberty(dc_lib, view, key):
+    """The corner's DC Liberty with every delay table d replaced by a + k d (a, k of the cell and the
+    table's output edge; defaults() for cells not fitted); transitions, capacitances, power unchanged.
+    The tables are bilinear in slew and load, so OpenSTA's interpolation gives a + k d exactly."""
+    text = open(dc_lib).read()
+    m = re.search(r"^library \((\w+)\) \{$", text, re.M)
+    if not m:
+        fail(f"{dc_lib}: no library (...) line")
+    name, dflt = m.group(1), defaults(view)
+    fitted = sorted({c for c, _ in view["a"]})
+
+    def cell(cm):
+        cname = cm.group(2)
+
+        def table(tm):
+            a, k = (view["a"][(cname, tm.group(2))], view["k"][(cname, tm.group(2))]) if cname in fitted \
+                else dflt[tm.group(2)]
+            rows = re.findall(r'"([^"]*)"', tm.group(3))
+            vals = ", \\\n          ".join('"' + ", ".join(f"{a + k * float(x):.5f}" for x in r.split(",")) + '"'
+                                           for r in rows)
+            return tm.group(1) + vals + tm.group(4)
+        return cm.group(1) + CLOCKED_TABLE.sub(table, cm.group(3)) + cm.group(4)
+    body = re.sub(r"(\n  cell \((\w+)\) \{)(.*?)(\n  \})", cell, text[m.start():], flags=re.S)
+    params = "\n".join(f"     {c:9s} rise a {view['a'][(c, 'rise')]:+.4f} ns k {view['k'][(c, 'rise')]:.4f}; "
+                       f"fall a {view['a'][(c, 'fall')]:+.4f} ns k {view['k'][(c, 'fall')]:.4f}" for c in fitted)
+    head = (f"/* Otadia clocked-timing view, corner {key}: {os.path.basename(dc_lib)} with every delay table d\n"
+            f"   replaced by a + k d per cell and output edge (transitions kept DC). For clocked operation\n"
+            f"   only, with views/clocked/otadia_{key}_clocked.sdc. Generated by sim/clocked_timing.py fit\n"
+            f"   from the training chains of reports/clocked_timing.md; do not edit (README \"Timing for\n"
+            f"   clocked operation\"). Fitted:\n{params}\n"
+            f"   Other cells (not fitted, unverified): rise a {dflt['rise'][0]:+.4f} k {dflt['rise'][1]:.4f}; "
+            f"fall a {dflt['fall'][0]:+.4f} k {dflt['fall'][1]:.4f}. */\n")
+    return head + body.replace(f"library ({name})", f"library ({name}_clocked)", 1)
+
+
+def sdc_text(key, view):
     cfg = CORNERS[key]
-    pairs = " ".join(f"{c} {k:g}" for c, k in sorted(derate.items()))
-    return f"""# Otadia clocked-timing view, corner {key} ({cfg['corner']} {cfg['vdd']:g} V {cfg['temp']} C), for
-# {cfg['lib']}.lib (DC tables: VPHI = {cfg['vdd']:g} V, VPHIB = 0 V).
-# {note}
-# Generated by sim/clocked_timing.py from {n} chains; do not edit (README "Timing for clocked operation").
+    return f"""# Otadia clocked-timing view, corner {key} ({cfg['corner']} {cfg['vdd']:g} V {cfg['temp']} C): with
+# views/clocked/otadia_{key}_clocked.lib (read instead of {cfg['lib']}.lib).
+# Generated by sim/clocked_timing.py fit; do not edit (README "Timing for clocked operation").
 #
 # 2PASCL at transition frequency f: the power clock runs at 2f, Tc = 1/(2f);
 # a signal must cross the whole combinational path inside one evaluation phase
 # (VPHI rising), Tc/2 = 1/(4f), and is read at its peak. The window is the
-# clock period. Each cell's DC delay is stretched by its derate (the supply
-# ramps: a cell switches at a mid-ramp supply, far slower than at the peak the
-# DC tables assume); the offset (an input delay) is what is left of the window
-# that no stage can use. Cells without a derate of their own get the largest.
-#   window needed = sum(derate(cell) * DC delay) + offset;  fmax = 1 / (4 * window)
-set otadia_clocked_offset_ns {offset:g}
-set otadia_clocked_derate_default {default:g}
-set otadia_clocked_derate {{{pairs}}}
+# clock period. The clocked Liberty holds each stage's cost (a fixed wait on
+# the ramping supply plus a load-dependent part); the offset, per input edge,
+# is what is left of the window that no stage accounts for (fitted).
+#   window needed = offset(input edge) + sum(a + k * DC delay);  fmax = 1 / (4 * window)
+set otadia_clocked_offset_rise_ns {view['offset']['rise']:g}
+set otadia_clocked_offset_fall_ns {view['offset']['fall']:g}
 if {{![info exists otadia_transition_mhz]}} {{ set otadia_transition_mhz 50 }}
 create_clock -name eval -period [expr {{1000.0 / (4.0 * $otadia_transition_mhz)}}]
-# The derates are deliberately above 2 (OpenSTA's warning 469 says so).
-suppress_msg 469
-set_timing_derate -late -cell_delay $otadia_clocked_derate_default
-foreach {{cell k}} $otadia_clocked_derate {{
-  set_timing_derate -late -cell_delay $k [get_lib_cells */$cell]
-}}
-set_input_delay $otadia_clocked_offset_ns -clock eval [all_inputs]
+set_input_delay -rise $otadia_clocked_offset_rise_ns -clock eval [all_inputs]
+set_input_delay -fall $otadia_clocked_offset_fall_ns -clock eval [all_inputs]
 set_output_delay 0 -clock eval [all_outputs]
 """
 
 
-def sdc_path(sdc_dir, key):
-    return os.path.join(sdc_dir, f"otadia_{key}_clocked.sdc")
+def view_paths(view_dir, key):
+    """(clocked Liberty, SDC) of a corner in view_dir."""
+    return (os.path.join(view_dir, f"otadia_{key}_clocked.lib"), os.path.join(view_dir, f"otadia_{key}_clocked.sdc"))
 
 
-def read_sdc(path):
-    """(derate {cell: k}, default k, offset) as the SDC states them."""
-    text = open(path).read()
-    got = dict(re.findall(r"^set otadia_clocked_(offset_ns|derate_default|derate) (.+)$", text, re.M))
-    if set(got) != {"offset_ns", "derate_default", "derate"}:
-        fail(f"{path}: no derate/default/offset")
-    f = got["derate"].strip("{}").split()
-    return {c: float(k) for c, k in zip(f[::2], f[1::2])}, float(got["derate_default"]), float(got["offset_ns"])
+def view_files(key, view, lib_dir):
+    return clocked_liberty(lib_path(key, lib_dir), view, key), sdc_text(key, view)
 
 
 def training(res):
     return [r for r in res.values() if r["role"] == "training"]
 
 
-FIT_NOTE = "Per-cell derates and the offset fitted on the uniform training chains of reports/clocked_timing.md."
-SINGLE_NOTE = "Comparison only: one derate and offset fitted on the INV_X1 chains' DC path."
-
-
 def cmd_fit(a):
     data = json.load(open(a.sweep))
-    os.makedirs(a.sdc_dir, exist_ok=True)
+    os.makedirs(a.view_dir, exist_ok=True)
     for key, res in data.items():
         view = fit(training(res))
-        tp.write_atomic(sdc_path(a.sdc_dir, key), sdc_text(key, view, len(training(res)), FIT_NOTE))
-        print(f"clocked_timing fit {key}: derates {view[0]}, default {view[1]:g}, offset {view[2]:g} ns "
-              f"-> {sdc_path(a.sdc_dir, key)}")
+        for path, text in zip(view_paths(a.view_dir, key), view_files(key, view, a.lib_dir)):
+            tp.write_atomic(path, text)
+        print(f"clocked_timing fit {key}: {view_text(view)} -> {', '.join(view_paths(a.view_dir, key))}")
     return 0
 
 
 def view_text(view):
-    derate, default, offset = view
-    return ", ".join(f"{c} {k:g}" for c, k in sorted(derate.items())) + f" (others {default:g}); offset {offset:g} ns"
+    cells = sorted({c for c, _ in view["a"]})
+    return "; ".join(f"{c} rise {view['a'][(c, 'rise')]:+.4f} ns + {view['k'][(c, 'rise')]:.4f} d, fall "
+                     f"{view['a'][(c, 'fall')]:+.4f} ns + {view['k'][(c, 'fall')]:.4f} d" for c in cells) + \
+        f"; offset rise {view['offset']['rise']:+.4f} ns, fall {view['offset']['fall']:+.4f} ns"
+
+
+def sta_predict(tmp, name, key, names, view_dir):
+    lib, sdc = view_paths(view_dir, key)
+    sta = sta_chain(tmp, name, lib, names, sdc)
+    return predicted_fmax(sta), sta["period"] - sta["slack"]
 
 
 def cmd_report(a):
@@ -427,54 +551,51 @@ def cmd_report(a):
     tmp = tempfile.mkdtemp(prefix="otadia-clocked-")
     o = ["# Timing for clocked operation: OpenSTA with the clocked view vs the clocked simulation", "",
          "Generated by `make clocked-report` (sim/clocked_timing.py sweep, fit, report). Per corner and chain: "
-         "**D** = OpenSTA's longest path with the corner's DC Liberty (no derate); **STA fmax** = 1 / (4 (P - S)) "
-         "from OpenSTA's worst slack S at the period P of the view views/clocked/otadia_<corner>_clocked.sdc "
-         "(per-cell `set_timing_derate -late -cell_delay`, `set_input_delay` for the offset); **sim fmax** = the "
-         "highest transition frequency at which the extracted chain on the split-level power clocks has every "
-         "stage right at every evaluation peak (sim/twopascl.py criterion; bisection to "
-         f"{100 * BISECT_TO:g} %: right at the first figure, wrong at the second); **error** = (STA - sim) / sim. "
-         "Bench: input toggling every clock (100 ps edges), 10 fF on the last node, NAND2/AND2's other input tied "
-         "high by its own TIEHI, NOR2's tied low by its own TIELO; STA: the same chain, ties as constants, input "
-         f"slew {INPUT_SLEW_NS:g} ns, {LOAD * 1e15:g} fF on the output. The view is fitted on the uniform chains "
-         "(training) and judged on the others (held-out); the target is "
-         f"|error| <= {100 * TOLERANCE:g} %. The last column is the simpler view (one derate and offset fitted "
-         "on the INV_X1 chains' D), run through OpenSTA the same way, to show why the view has a derate per cell.",
-         ""]
+         "**D** = OpenSTA's longest path with the corner's DC Liberty; **STA window** = P - S from OpenSTA's "
+         "worst slack S at the period P with the clocked view (views/clocked/otadia_<corner>_clocked.lib read "
+         "instead of the DC Liberty: every delay table d replaced by a + k d per cell and output edge; "
+         "views/clocked/otadia_<corner>_clocked.sdc: the window as the clock period, the offset per input edge "
+         "as `set_input_delay`), **STA fmax** = 1 / (4 (P - S)); **sim window** = 1 / (4 sim fmax), **sim fmax** "
+         "= the highest transition frequency at which the extracted chain on the split-level power clocks has "
+         "every stage right at every evaluation peak (sim/twopascl.py criterion; bisection to "
+         f"{100 * BISECT_TO:g} %: right at the first figure, wrong at the second); **error** = (STA fmax - sim "
+         "fmax) / sim fmax. Bench: input toggling every clock (100 ps edges), 10 fF on the last node, "
+         "NAND2/AND2's other input tied high by its own TIEHI, NOR2's tied low by its own TIELO; STA: the same "
+         f"chain, ties as constants, input slew {INPUT_SLEW_NS:g} ns, {LOAD * 1e15:g} fF on the output. The "
+         "view is fitted on the uniform chains (training) and judged on the others (held-out); the target is "
+         f"|error| <= {100 * TOLERANCE:g} %. The multiplier is not here: its FA_X1 is not in the library "
+         "(issue 13); `sim/clocked_timing.py predict` takes its netlist once it is.", ""]
     summary = []
     for key, res in data.items():
         cfg = CORNERS[key]
         tp.set_vdd(cfg["vdd"])
-        sdc = sdc_path(a.sdc_dir, key)
-        view = read_sdc(sdc)
-        refit = fit(training(res))
-        single = fit_single(list(res.values()))
-        single_sdc = os.path.join(tmp, f"single_{key}.sdc")
-        tp.write_atomic(single_sdc, sdc_text(key, single, 8, SINGLE_NOTE))
-        lib = lib_path(key, a.lib_dir)
-        o += [f"## {key}: {cfg['corner']} {cfg['vdd']:g} V {cfg['temp']} C ({os.path.relpath(lib, REPO)})", "",
-              f"View ({os.path.relpath(sdc, REPO)}): derates {view_text(view)}. "
-              f"Refit from the training rows: {'the same' if refit == view else 'DIFFERENT: ' + view_text(refit)}. "
-              f"Single-derate comparison: derate {single[1]:g}, offset {single[2]:g} ns.", "",
-              "| chain | stages | role | D (ns) | sim window 1/(4 fmax) (ns) | STA fmax (MHz) | sim fmax (MHz) "
-              "| error | single-derate error |",
-              "|---|---|---|---|---|---|---|---|---|"]
+        lib, sdc = view_paths(a.view_dir, key)
+        view = fit(training(res))
+        same = [open(p).read() for p in (lib, sdc)] == list(view_files(key, view, a.lib_dir))
+        o += [f"## {key}: {cfg['corner']} {cfg['vdd']:g} V {cfg['temp']} C "
+              f"({os.path.relpath(lib_path(key, a.lib_dir), REPO)})", "",
+              f"View ({os.path.relpath(lib, REPO)}, {os.path.relpath(sdc, REPO)}): the fit of the training rows "
+              f"below; committed files {'equal to it' if same else 'DIFFERENT from it'}.", "",
+              "| cell | rise a (ns) | rise k | fall a (ns) | fall k |", "|---|---|---|---|---|"]
+        for c in sorted({c for c, _ in view["a"]}):
+            o.append(f"| {c} | {view['a'][(c, 'rise')]:+.4f} | {view['k'][(c, 'rise')]:.4f} | "
+                     f"{view['a'][(c, 'fall')]:+.4f} | {view['k'][(c, 'fall')]:.4f} |")
+        o += ["", f"Offset (input edge): rise {view['offset']['rise']:+.4f} ns, fall {view['offset']['fall']:+.4f} ns.",
+              "", "| chain | stages | role | D (ns) | STA window (ns) | sim window (ns) | STA fmax (MHz) "
+              "| sim fmax (MHz) | error |", "|---|---|---|---|---|---|---|---|---|"]
         errs = {}
         for name, r in res.items():
-            fp = predicted_fmax(sta_chain(tmp, name, lib, r["stages"], sdc))
-            fs = predicted_fmax(sta_chain(tmp, name, lib, r["stages"], single_sdc))
-            err, err_s = (fp - r["f_ok"]) / r["f_ok"], (fs - r["f_ok"]) / r["f_ok"]
-            errs.setdefault(r["role"], []).append((abs(err), name, len(r["stages"])))
-            errs.setdefault("single", []).append((abs(err_s), name, len(r["stages"])))
+            fp, win = sta_predict(tmp, name, key, r["stages"], a.view_dir)
+            err = (fp - r["f_ok"]) / r["f_ok"]
+            errs.setdefault(r["role"], []).append((abs(err), name))
             o.append(f"| {name} | {'-'.join(s.replace('_X1', '') for s in r['stages'])} | {r['role']} | "
-                     f"{r['dc_path_ns']:.3f} | {1e9 / (4 * r['f_ok']):.3f} | {fp / 1e6:.1f} | "
-                     f"{r['f_ok'] / 1e6:.1f} (wrong at {r['f_fail'] / 1e6:.1f}) | {100 * err:+.1f} % | "
-                     f"{100 * err_s:+.1f} % |")
+                     f"{r['dc_path_ns']:.3f} | {win:.3f} | {1e9 / (4 * r['f_ok']):.3f} | {fp / 1e6:.1f} | "
+                     f"{r['f_ok'] / 1e6:.1f} (wrong at {r['f_fail'] / 1e6:.1f}) | {100 * err:+.1f} % |")
         o.append("")
         for role, e in errs.items():
-            worst, name, _ = max(e)
-            out = [n for x, n, _ in e if x > TOLERANCE]
-            summary.append(f"- {key}, {'single-derate view, all chains' if role == 'single' else role + ' chains'}: "
-                           f"worst |error| {100 * worst:.1f} % ({name}); "
+            worst, name = max(e)
+            out = [n for x, n in e if x > TOLERANCE]
+            summary.append(f"- {key}, {role} chains ({len(e)}): worst |error| {100 * worst:.1f} % ({name}); "
                            + (f"outside {100 * TOLERANCE:g} %: {', '.join(out)}" if out
                               else f"all within {100 * TOLERANCE:g} %"))
     o += ["## Summary", ""] + summary + [""]
@@ -483,7 +604,7 @@ def cmd_report(a):
     return 0
 
 
-ROW = re.compile(r"^\| (\S+) \| (\S+) \| (training|held-out) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| "
+ROW = re.compile(r"^\| (\S+) \| (\S+) \| (training|held-out) \| ([0-9.]+) \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| "
                  r"([0-9.]+) \(wrong at ([0-9.]+)\) \|")
 
 
@@ -497,14 +618,15 @@ def report_rows(path):
         m = ROW.match(line)
         if m and key:
             rows.setdefault(key, {})[m.group(1)] = dict(role=m.group(3), dc_path_ns=float(m.group(4)),
-                                                       f_ok=float(m.group(7)) * 1e6)
+                                                       f_ok=float(m.group(5)) * 1e6)
     return rows
 
 
 def cmd_check(a):
-    """1. OpenSTA's DC path of every chain equals the report's, and the
-    committed SDC of each corner is the fit of the report's training rows
-    (same digits; the stage delays from OpenSTA, the fmax from the report);
+    """1. OpenSTA's DC path of every chain equals the report's, and the view
+    in view_dir (clocked Liberty and SDC of each corner) is exactly what the
+    fit of the report's training rows generates (the stage delays from
+    OpenSTA, the fmax from the report);
     2. one held-out chain per corner: right logic at the predicted fmax / 1.15
     and wrong at the predicted fmax / 0.85 (so its simulated fmax lies within
     15 % of the prediction). Exit 1 on any miss."""
@@ -523,16 +645,18 @@ def cmd_check(a):
             if f"{sta['arrival']:.3f}" != f"{r['dc_path_ns']:.3f}":
                 print(f"{key} {name}: OpenSTA path {sta['arrival']:.3f} ns, report {r['dc_path_ns']:.3f} ns: DIFFERENT")
                 good = False
-        sdc = sdc_path(a.sdc_dir, key)
-        view, refit = read_sdc(sdc), fit(training(res))
-        ok = view == refit
-        print(f"{key}: {os.path.relpath(sdc, REPO)}: {view_text(view)}; fit of the report's training rows: "
-              + ("equal" if ok else "DIFFERENT: " + view_text(refit)))
-        good &= ok
+        refit = fit(training(res))
+        for path, text in zip(view_paths(a.view_dir, key), view_files(key, refit, a.lib_dir)):
+            if not os.path.exists(path):
+                fail(f"{path}: missing (make clocked-report writes it)")
+            ok = open(path).read() == text
+            print(f"{key}: {os.path.relpath(path, REPO)}: " + ("equal to the fit of the report's training rows" if ok
+                  else "DIFFERENT from the fit of the report's training rows (" + view_text(refit) + ")"))
+            good &= ok
         name = CHECK_CHAINS[key]
         if CHAINS[name][1] != "held-out":
             fail(f"{name} is not a held-out chain")
-        fp = predicted_fmax(sta_chain(tmp, name, lib, CHAINS[name][0], sdc))
+        fp, _ = sta_predict(tmp, name, key, CHAINS[name][0], a.view_dir)
         plan = stage_plan(CHAINS[name][0], decls())
         f_lo, f_hi = fp / (1 + TOLERANCE), fp / (1 - TOLERANCE)
         with ThreadPoolExecutor(2) as ex:
@@ -544,6 +668,20 @@ def cmd_check(a):
         good &= ok
     print("clocked_timing check: " + ("ok" if good else "FAILED"))
     return 0 if good else 1
+
+
+def cmd_predict(a):
+    """Any netlist (e.g. the multiplier) under a corner's clocked view: the
+    longest path's window and the predicted fmax."""
+    for p in (a.netlist,) + view_paths(a.view_dir, a.corner):
+        if not os.path.exists(p):
+            fail(f"{p}: no such file")
+    tmp = tempfile.mkdtemp(prefix="otadia-clocked-")
+    lib, sdc = view_paths(a.view_dir, a.corner)
+    sta = run_sta(lib, os.path.abspath(a.netlist), a.top, sdc)
+    print(f"{a.corner} {a.top}: window {sta['period'] - sta['slack']:.3f} ns, STA fmax "
+          f"{predicted_fmax(sta) / 1e6:.1f} MHz (views: {lib}, {sdc}; work {tmp})")
+    return 0
 
 
 def main():
@@ -565,21 +703,27 @@ def main():
     p.add_argument("--jobs", type=int, default=jobs)
     p = sub.add_parser("fit")
     p.add_argument("--sweep", required=True)
-    p.add_argument("--sdc-dir", required=True)
+    p.add_argument("--view-dir", required=True)
+    p.add_argument("--lib-dir", default=lib_dir)
     p = sub.add_parser("report")
     p.add_argument("--sweep", required=True)
-    p.add_argument("--sdc-dir", required=True)
+    p.add_argument("--view-dir", required=True)
     p.add_argument("--out", required=True)
     p.add_argument("--lib-dir", default=lib_dir)
     p = sub.add_parser("check")
     p.add_argument("--pex", required=True)
     p.add_argument("--report", required=True)
-    p.add_argument("--sdc-dir", required=True)
+    p.add_argument("--view-dir", required=True)
     p.add_argument("--lib-dir", default=lib_dir)
+    p = sub.add_parser("predict")
+    p.add_argument("--corner", choices=sorted(CORNERS), required=True)
+    p.add_argument("--netlist", required=True, help="structural Verilog of Otadia cells")
+    p.add_argument("--top", required=True)
+    p.add_argument("--view-dir", default=os.path.join(REPO, "views", "clocked"))
     a = ap.parse_args()
     try:
         sys.exit({"liberty": cmd_liberty, "sweep": cmd_sweep, "fit": cmd_fit, "report": cmd_report,
-                  "check": cmd_check}[a.cmd](a))
+                  "check": cmd_check, "predict": cmd_predict}[a.cmd](a))
     except RuntimeError as e:
         fail(str(e))
 

@@ -688,73 +688,85 @@ power clock runs at 2f (Tc = 1/(2f)); a signal must cross the whole
 combinational path inside one evaluation phase (VPHI rising), Tc/2 = 1/(4f),
 and is read at its peak. The DC delays say far too little: at tt, four
 INV_X1 (10 fF on the last) have a DC path of 0.39 ns, yet the chain fails
-when the window falls to about 1.4 ns. The **clocked view** is an SDC per
-corner, `views/clocked/otadia_<corner>_clocked.sdc`, applied on top of that
-corner's DC Liberty:
+when the window falls to about 1.4 ns. The **clocked view** per corner is a
+second Liberty, `views/clocked/otadia_<corner>_clocked.lib`, read *instead
+of* the DC one, plus a small SDC, `views/clocked/otadia_<corner>_clocked.sdc`:
 
-- the evaluation window 1/(4f) is the clock period (`otadia_transition_mhz`,
-  set before sourcing; default 50);
-- `set_timing_derate -late -cell_delay k` per library cell (a default, the
-  largest, for cells without their own): the supply ramps, so a cell
-  switches at a mid-ramp supply where it is several times slower than at the
-  peak, and a falling output cannot go below VPHIB plus the D2 drop until
-  VPHIB has come down;
-- `set_input_delay b`: the offset. Physically one expects it positive (the
-  first part of the phase lends too little swing to switch; the last stage
-  must still climb to the criterion level by the peak), but it is a fit
-  constant and comes out negative (values in the SDCs): one derate per cell
-  stretches the 10 fF-loaded last stage, whose DC delay is mostly load, as
-  much as the lightly loaded inner stages, whose clocked delay is mostly the
-  ramp; the offset takes that back. Short paths are where this bites (see the
-  report's summary for the range where the view holds).
+- the Liberty is the corner's DC Liberty with every delay table d (per cell,
+  per output edge: `cell_rise`, `cell_fall`) replaced by **a + k d**;
+  transitions, capacitances and power stay DC (the fit uses DC slews). a is
+  the fixed wait of a stage on the ramping supply (a cell switches at a
+  mid-ramp supply; a falling output cannot go below VPHIB plus the D2 drop
+  until VPHIB has come down, hence rise and fall apart), k d the
+  load-dependent part. The tables are bilinear in slew and load, so OpenSTA's
+  interpolation gives exactly a + k d of the DC interpolation;
+- the SDC sets the evaluation window 1/(4f) as the clock period
+  (`otadia_transition_mhz`, set before sourcing; default 50) and the offset
+  per input edge (`set_input_delay -rise/-fall`): what is left of the window
+  that no stage accounts for (the ideal 100 ps input edge of the bench; the
+  last stage must climb to the criterion level by the peak).
 
-Window needed = sum(k(cell) x DC stage delay) + b; fmax = 1/(4 (P - S)) from
-OpenSTA's worst slack S at period P. **Derates rather than a second Liberty
-set**: a clocked Liberty would need tables taken under the ramping supplies,
-whose delay thresholds (50 % of VDD, slews 40/80 %) do not even exist at
-mid-ramp (VPHI 0.9 V, VPHIB 0.3 V at tt) and whose value would depend on f;
-derates keep one characterization per corner, are fitted against the
-transistor-level clocked simulation itself, and any OpenSTA/OpenROAD flow
-applies them unchanged. A single derate is not enough: fitted on INV_X1
-chains alone it misses the chains with AND2/BUF by about 30 % (their DC delay
-already holds an internal stage; see the last column of the report), so the
-view has one derate per cell, fitted on uniform chains of each cell.
+Window needed = offset(input edge) + sum over stages (a + k d); fmax =
+1/(4 (P - S)) from OpenSTA's worst slack S at period P. **Why a second
+Liberty and not derates**: a derate is multiplicative and cannot express a
+per-stage constant, yet that constant dominates (at tt a lightly loaded INV
+costs several times its DC delay, the 10 fF-loaded last stage little more
+than its DC delay), and the INV chains' windows alternate with depth (rise
+and fall differ); the earlier view (one late derate per cell and one offset)
+missed by up to 73 % (inv1, slow). Transforming the tables keeps one
+characterization per corner, is fitted against the transistor-level clocked
+simulation itself, and any OpenSTA/OpenROAD flow reads it unchanged (the
+transformed tables are not a characterization under ramping supplies, whose
+50 % thresholds do not exist at mid-ramp and whose value would depend on f).
 
-Derivation (`make clocked-report`, about 10 min on 2 cores):
-`sim/clocked_timing.py sweep` finds, for each chain (INV_X1 depth 1..8,
-NAND2/NOR2/AND2/BUF chains of 2 and 4: training; NAND2 x 6 and mixed
-chains: held out) at each corner, the highest f at which the extracted chain
-on the split-level clocks (sim/twopascl.py inv_chain_deck, 10 fF on the last
-node, other inputs tied by their own TIEHI/TIELO) has every stage right at
-every evaluation peak, by bisection to 2 %, and OpenSTA's DC path of the
-same chain as Verilog (`sim/clocked_sta.tcl`, ties as constants, 0.04 ns
-input slew, 10 fF); `fit` solves least squares of the failing window
-1/(4 fmax) on the per-cell DC stage delays of the longest derated edge and
-writes the SDCs; `report` writes `reports/clocked_timing.md`: per corner and
-chain the STA prediction, the simulated fmax, the error and the role. Where
-the view misses 15 % the report says so (see its summary). Corners: tt =
-mos_tt 1.2 V 25 °C (`views/otadia_tt_1p20V_25C.lib`); slow = mos_ss 1.08 V
--40 °C (`otadia_ss_1p08V_m40C.lib`: taken from `views/` when it is there,
-until then the chain cells are characterized into `build/clocked/` by
-`sim/clocked_timing.py liberty` with sim/characterize.py at 1.08 V).
+Derivation (`make clocked-report`, about 15 min on 2 cores):
+`sim/clocked_timing.py sweep` finds, for each chain at each corner, the
+highest f at which the extracted chain on the split-level clocks
+(sim/twopascl.py inv_chain_deck, 10 fF on the last node, other inputs tied
+by their own TIEHI/TIELO) has every stage right at every evaluation peak, by
+bisection to 2 %, and OpenSTA's DC path of the same chain as Verilog
+(`sim/clocked_sta.tcl`, ties as constants, 0.04 ns input slew, 10 fF), stage
+by stage with each output edge. Training: INV_X1 depth 1..8 and uniform
+NAND2/NOR2 chains of 2, 3, 4 and AND2/BUF chains of 2, 4 (odd depths let the
+inverting cells' rise and fall apart); held out: NAND2 x 6, INV x 10 and
+mixed chains of depth 3 to 8. `fit` solves least squares of the *relative*
+window error (the 15 % target is relative, so a depth-1 chain weighs as much
+as a depth-8 one) over the training chains, each by the input edge whose
+clocked path is the longest (what OpenSTA reports; re-chosen until the
+choice repeats), with each cell's a and k pulled lightly toward the common
+value of its edge (uniform chains cannot separate everything: an even chain
+of an inverting cell only sees a_rise + a_fall); it writes both files of
+both corners. Cells not in the training chains get the largest a and k of
+each edge (stated in the Liberty header; unverified). `report` writes
+`reports/clocked_timing.md`: the fitted a, k per cell and edge, and per
+corner and chain the STA window and fmax next to the simulated ones, the
+error and the role, and a summary of the worst errors; where the view misses
+15 % the summary says so. Corners: tt = mos_tt 1.2 V 25 °C
+(`views/otadia_tt_1p20V_25C.lib`); slow = mos_ss 1.08 V -40 °C
+(`otadia_ss_1p08V_m40C.lib`: taken from `views/` when it is there, until
+then the chain cells are characterized into `build/clocked/` by
+`sim/clocked_timing.py liberty` with sim/characterize.py at 1.08 V; the slow
+clocked Liberty then holds only those cells, and lands with all cells by
+rerunning `make clocked-report`).
 
-On a block: the tool takes any netlist (`sim/clocked_sta.tcl`: OTADIA_LIB,
-OTADIA_NETLIST, OTADIA_TOP, OTADIA_SDC), or by hand:
+On a block: `sim/clocked_timing.py predict --corner tt --netlist block.v
+--top block` prints the window and the predicted fmax of any netlist of
+Otadia cells, or by hand:
 
-    read_liberty views/otadia_tt_1p20V_25C.lib
+    read_liberty views/clocked/otadia_tt_clocked.lib
     read_verilog block.v; link_design block
     set otadia_transition_mhz 40
     source views/clocked/otadia_tt_clocked.sdc
     report_checks                      ;# slack >= 0: right logic at 40 MHz
 
-The multiplier is not in the report yet: its FA_X1 is not in the library;
-once it is, it runs through the same script (its cells without a derate of
-their own get the default, or add uniform FA_X1 chains to the training).
+The multiplier is not in the report yet: its FA_X1 is not in the library
+(issue 13); once it is, `predict` takes its netlist (FA_X1 gets the default
+a, k until uniform FA_X1 chains are added to the training).
 
 | check | what it shows |
 |---|---|
-| `clocked_timing` | OpenSTA's DC path of every chain equals the report's; each committed SDC equals the fit of the report's training rows (same digits); one held-out chain per corner is right at the predicted fmax / 1.15 and wrong at fmax / 0.85 (within 15 %) |
-| `fault_clocked_derate_halved` | the SDCs with every derate halved: `clocked_timing` must fail |
+| `clocked_timing` | OpenSTA's DC path of every chain equals the report's; each committed clocked Liberty and SDC is exactly what the fit of the report's training rows generates; one held-out chain per corner is right at the predicted fmax / 1.15 and wrong at fmax / 0.85 (within 15 %) |
+| `fault_clocked_delays_halved` | the clocked Liberties with every delay value halved: `clocked_timing` must fail |
 
 ## Simulation after extraction (`sim/`)
 
