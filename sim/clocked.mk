@@ -4,7 +4,7 @@
 #   by bisection, OpenSTA's DC path), the view fitted into
 #   views/clocked/otadia_<corner>_clocked.{lib,sdc} (the DC Liberty's delay
 #   tables transformed a + k d per cell and output edge; the offset) and
-#   reports/clocked_timing.md. About 15 min on 2 cores; not part of make test.
+#   reports/clocked_timing.md. About 20 min on 2 cores; not part of make test.
 # - clocked_timing: OpenSTA's DC paths equal the report's, the committed view
 #   is exactly what the fit of the report's training rows generates, and one
 #   held-out chain per corner is simulated just inside and just outside the

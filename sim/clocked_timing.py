@@ -72,6 +72,10 @@ for _cell, _short in (("NAND2_X1", "nand2x"), ("NOR2_X1", "nor2x")):
     CHAINS[f"{_short}3"] = ([_cell] * 3, "training")  # odd depth: the inverting cells' rise and fall apart
 CHAINS.update({
     "nand2x6": (["NAND2_X1"] * 6, "held-out"),
+    "inv_nand2": (["INV_X1", "NAND2_X1"], "held-out"),
+    "nand2_inv": (["NAND2_X1", "INV_X1"], "held-out"),
+    "inv_nor2": (["INV_X1", "NOR2_X1"], "held-out"),
+    "nor2_inv": (["NOR2_X1", "INV_X1"], "held-out"),
     "mix3": (["NOR2_X1", "INV_X1", "NAND2_X1"], "held-out"),
     "mix3b": (["AND2_X1", "INV_X1", "BUF_X1"], "held-out"),
     "mix4": (["NAND2_X1", "INV_X1", "NOR2_X1", "INV_X1"], "held-out"),
@@ -80,6 +84,8 @@ CHAINS.update({
     "mix7": (["BUF_X1", "AND2_X1", "NOR2_X1", "NAND2_X1", "INV_X1", "AND2_X1", "INV_X1"], "held-out"),
     "mix8": (["INV_X1", "NOR2_X1", "NAND2_X1", "BUF_X1", "INV_X1", "AND2_X1", "NOR2_X1", "INV_X1"], "held-out"),
     "inv10": (["INV_X1"] * 10, "held-out"),
+    "mix4b": (["BUF_X1", "NOR2_X1", "INV_X1", "NAND2_X1"], "held-out"),
+    "mix6b": (["INV_X1", "INV_X1", "NAND2_X1", "AND2_X1", "NOR2_X1", "INV_X1"], "held-out"),
 })
 # One held-out chain per corner re-simulated by `check` (make test).
 CHECK_CHAINS = {"tt": "mix6", "slow": "mix5"}  # held-out chains within 15 % in the report (a regression guard; the misses are in the report)
@@ -325,7 +331,7 @@ EDGES = ("rise", "fall")     # a stage's output edge; for the offset, the input'
 # a_rise + a_fall), and the pull settles what they cannot. Its weight is
 # chosen per corner among these by leave-one-out over the training chains
 # (the held-out chains play no part).
-RIDGES = (0.03, 0.1, 0.3, 1.0)
+RIDGES = (0.03, 0.1, 0.3, 1.0, 3.0)
 
 
 def path_window(view, path, input_edge):
@@ -340,9 +346,19 @@ def sim_window_ns(r):
     return 1e3 / (4 * float(f"{r['f_ok'] / 1e6:.1f}"))
 
 
-def fit(rows):
+def fit(rows, dc_lib):
     """The view of fit_with() at the pull weight (RIDGES) whose leave-one-out
-    over the training rows has the smallest worst relative window error."""
+    over the training rows has the smallest worst relative window error, among
+    the weights whose view is physical (a weak pull lets k go negative)."""
+    import characterize
+    dc_min = {}
+    for cell, c in characterize.read_liberty(dc_lib).items():
+        for tabs in c["arcs"].values():
+            for edge in EDGES:
+                if f"cell_{edge}" in tabs:
+                    m = min(min(row) for row in tabs[f"cell_{edge}"])
+                    dc_min[(cell, edge)] = min(m, dc_min.get((cell, edge), m))
+
     def loo(ridge):
         worst = 0.0
         for i, r in enumerate(rows):
@@ -352,7 +368,18 @@ def fit(rows):
             w = max(path_window(view, r["edges"][j], EDGES[j]) for j in range(2))
             worst = max(worst, abs(sim_window_ns(r) / w - 1))
         return worst
-    ridge = min(RIDGES, key=loo)
+    def physical(ridge):
+        """No negative k, and no clocked delay below zero: neither of a training stage nor in the
+        clocked Liberty's tables (the smallest DC value of each cell and edge, dc_min)."""
+        view = fit_with(rows, ridge)
+        seen = [(c, e, d) for r in rows for path in r["edges"] for c, e, d in path]
+        seen += [(c, e, d) for (c, e), d in dc_min.items() if (c, e) in view["a"]]
+        return min(view["k"].values()) >= 0 and all(view["a"][(c, e)] + view["k"][(c, e)] * d >= 0
+                                                   for c, e, d in seen)
+    ok = [x for x in RIDGES if physical(x)]
+    if not ok:
+        raise RuntimeError(f"no pull weight of {RIDGES} gives a physical view (k >= 0, stage delays > 0)")
+    ridge = min(ok, key=loo)
     return dict(fit_with(rows, ridge), ridge=ridge)
 
 
@@ -369,42 +396,46 @@ def fit_with(rows, ridge):
     # mean of the common values.
     by_name = decls()
     both = {c for c in cells if not stage_plan([c], by_name)[0][1]}
+    shared = {"a": both, "k": both}
     y = np.array([sim_window_ns(r) for r in rows])
     depth = np.array([len(r["stages"]) for r in rows])
     stage_ns = float(np.median(y / depth))
     d_ns = float(np.median([d for r in rows for path in r["edges"] for _, _, d in path]))
-    # Unknowns: common A_e, K_e, offset O_e per edge, then per cell and edge da, dk (a = A + da, k = K + dk).
-    per_cell = [(c, e) for c in cells for e in (("both",) if c in both else EDGES)]
-    n = 6 + 2 * len(per_cell)
-    col = {("A", e): i for i, e in enumerate(EDGES)}
-    col.update({("K", e): 2 + i for i, e in enumerate(EDGES)})
-    col.update({("O", e): 4 + i for i, e in enumerate(EDGES)})
-    col.update({("da",) + ce: 6 + i for i, ce in enumerate(per_cell)})
-    col.update({("dk",) + ce: 6 + len(per_cell) + i for i, ce in enumerate(per_cell)})
+    # Unknowns: common A_e, K_e, offset O_e per edge, then per cell and edge (or 'both' where shared)
+    # da, dk: a = A + da, k = K + dk (on the mean of the common values where shared).
+    own = {kind: [(c, e) for c in cells for e in (("both",) if c in shared[kind] else EDGES)] for kind in "ak"}
+    col = {}
+    for key in [("A", e) for e in EDGES] + [("K", e) for e in EDGES] + [("O", e) for e in EDGES] \
+            + [("da",) + ce for ce in own["a"]] + [("dk",) + ce for ce in own["k"]]:
+        col[key] = len(col)
+    n = len(col)
+
+    def own_edge(kind, c, e):
+        return "both" if c in shared[kind] else e
 
     def design(path, input_edge):
         row = np.zeros(n)
         for c, e, d in path:
-            for ce in ((EDGES if c in both else (e,))):
-                row[col[("A", ce)]] += 1.0 / (2 if c in both else 1)
-                row[col[("K", ce)]] += d / (2 if c in both else 1)
-            row[col[("da", c, "both" if c in both else e)]] += 1.0
-            row[col[("dk", c, "both" if c in both else e)]] += d
+            for kind, common, v in (("a", "A", 1.0), ("k", "K", d)):
+                for ce in (EDGES if c in shared[kind] else (e,)):
+                    row[col[(common, ce)]] += v / (2 if c in shared[kind] else 1)
+                row[col[("d" + kind, c, own_edge(kind, c, e))]] += v
         row[col[("O", input_edge)]] += 1.0
         return row
-    pull = np.zeros((2 * len(per_cell), n))
-    for i, ce in enumerate(per_cell):
+    pull = np.zeros((len(own["a"]) + len(own["k"]), n))
+    for i, ce in enumerate(own["a"]):
         pull[i, col[("da",) + ce]] = math.sqrt(ridge) / stage_ns
-        pull[len(per_cell) + i, col[("dk",) + ce]] = math.sqrt(ridge) * d_ns / stage_ns
+    for i, ce in enumerate(own["k"]):
+        pull[len(own["a"]) + i, col[("dk",) + ce]] = math.sqrt(ridge) * d_ns / stage_ns
 
     def view_of(x, digits=None):
         r = (lambda v: round(float(v), digits)) if digits else float
-        def common(kind, c, e):
-            return sum(x[col[(kind, ee)]] for ee in EDGES) / 2 if c in both else x[col[(kind, e)]]
-        return dict(a={(c, e): r(common("A", c, e) + x[col[("da", c, "both" if c in both else e)]])
-                       for c in cells for e in EDGES},
-                    k={(c, e): r(common("K", c, e) + x[col[("dk", c, "both" if c in both else e)]])
-                       for c in cells for e in EDGES},
+
+        def value(kind, common, c, e):
+            base = sum(x[col[(common, ee)]] for ee in EDGES) / 2 if c in shared[kind] else x[col[(common, e)]]
+            return r(base + x[col[("d" + kind, c, own_edge(kind, c, e))]])
+        return dict(a={(c, e): value("a", "A", c, e) for c in cells for e in EDGES},
+                    k={(c, e): value("k", "K", c, e) for c in cells for e in EDGES},
                     offset={e: r(x[col[("O", e)]]) for e in EDGES})
 
     def longest(x):
@@ -526,7 +557,7 @@ def cmd_fit(a):
     data = json.load(open(a.sweep))
     os.makedirs(a.view_dir, exist_ok=True)
     for key, res in data.items():
-        view = fit(training(res))
+        view = fit(training(res), lib_path(key, a.lib_dir))
         for path, text in zip(view_paths(a.view_dir, key), view_files(key, view, a.lib_dir)):
             tp.write_atomic(path, text)
         print(f"clocked_timing fit {key}: {view_text(view)} -> {', '.join(view_paths(a.view_dir, key))}")
@@ -570,7 +601,7 @@ def cmd_report(a):
         cfg = CORNERS[key]
         tp.set_vdd(cfg["vdd"])
         lib, sdc = view_paths(a.view_dir, key)
-        view = fit(training(res))
+        view = fit(training(res), lib_path(key, a.lib_dir))
         same = [open(p).read() for p in (lib, sdc)] == list(view_files(key, view, a.lib_dir))
         o += [f"## {key}: {cfg['corner']} {cfg['vdd']:g} V {cfg['temp']} C "
               f"({os.path.relpath(lib_path(key, a.lib_dir), REPO)})", "",
@@ -580,7 +611,9 @@ def cmd_report(a):
         for c in sorted({c for c, _ in view["a"]}):
             o.append(f"| {c} | {view['a'][(c, 'rise')]:+.4f} | {view['k'][(c, 'rise')]:.4f} | "
                      f"{view['a'][(c, 'fall')]:+.4f} | {view['k'][(c, 'fall')]:.4f} |")
-        o += ["", f"Offset (input edge): rise {view['offset']['rise']:+.4f} ns, fall {view['offset']['fall']:+.4f} ns.",
+        o += ["", f"Offset (input edge): rise {view['offset']['rise']:+.4f} ns, fall {view['offset']['fall']:+.4f} ns. "
+              f"Pull toward the common value: weight {view['ridge']:g} (of {', '.join(f'{x:g}' for x in RIDGES)}, "
+              "by leave-one-out over the training chains).",
               "", "| chain | stages | role | D (ns) | STA window (ns) | sim window (ns) | STA fmax (MHz) "
               "| sim fmax (MHz) | error |", "|---|---|---|---|---|---|---|---|---|"]
         errs = {}
@@ -645,7 +678,7 @@ def cmd_check(a):
             if f"{sta['arrival']:.3f}" != f"{r['dc_path_ns']:.3f}":
                 print(f"{key} {name}: OpenSTA path {sta['arrival']:.3f} ns, report {r['dc_path_ns']:.3f} ns: DIFFERENT")
                 good = False
-        refit = fit(training(res))
+        refit = fit(training(res), lib_path(key, a.lib_dir))
         for path, text in zip(view_paths(a.view_dir, key), view_files(key, refit, a.lib_dir)):
             if not os.path.exists(path):
                 fail(f"{path}: missing (make clocked-report writes it)")

@@ -713,30 +713,40 @@ per-stage constant, yet that constant dominates (at tt a lightly loaded INV
 costs several times its DC delay, the 10 fF-loaded last stage little more
 than its DC delay), and the INV chains' windows alternate with depth (rise
 and fall differ); the earlier view (one late derate per cell and one offset)
-missed by up to 73 % (inv1, slow). Transforming the tables keeps one
+missed depth 1 and the short chains worst. Transforming the tables keeps one
 characterization per corner, is fitted against the transistor-level clocked
 simulation itself, and any OpenSTA/OpenROAD flow reads it unchanged (the
 transformed tables are not a characterization under ramping supplies, whose
 50 % thresholds do not exist at mid-ramp and whose value would depend on f).
 
-Derivation (`make clocked-report`, about 15 min on 2 cores):
+Derivation (`make clocked-report`, about 20 min on 2 cores):
 `sim/clocked_timing.py sweep` finds, for each chain at each corner, the
 highest f at which the extracted chain on the split-level clocks
 (sim/twopascl.py inv_chain_deck, 10 fF on the last node, other inputs tied
 by their own TIEHI/TIELO) has every stage right at every evaluation peak, by
 bisection to 2 %, and OpenSTA's DC path of the same chain as Verilog
 (`sim/clocked_sta.tcl`, ties as constants, 0.04 ns input slew, 10 fF), stage
-by stage with each output edge. Training: INV_X1 depth 1..8 and uniform
+by stage with each output edge. Training: INV_X1 depth 1..8, uniform
 NAND2/NOR2 chains of 2, 3, 4 and AND2/BUF chains of 2, 4 (odd depths let the
-inverting cells' rise and fall apart); held out: NAND2 x 6, INV x 10 and
-mixed chains of depth 3 to 8. `fit` solves least squares of the *relative*
-window error (the 15 % target is relative, so a depth-1 chain weighs as much
-as a depth-8 one) over the training chains, each by the input edge whose
-clocked path is the longest (what OpenSTA reports; re-chosen until the
-choice repeats), with each cell's a and k pulled lightly toward the common
-value of its edge (uniform chains cannot separate everything: an even chain
-of an inverting cell only sees a_rise + a_fall); it writes both files of
-both corners. Cells not in the training chains get the largest a and k of
+inverting cells' rise and fall apart). Held out: NAND2 x 6, INV x 10, mixed
+chains of depth 3 to 8, and the pairs INV-NAND2, NAND2-INV, INV-NOR2,
+NOR2-INV with mix4b and mix6b (added after a first round whose only held-out
+misses were short mixed chains; fitting on the pairs was tried and made the
+fit unphysical, so they stay held out and show where the view fails).
+`fit` solves least squares of the *relative* window
+error (the 15 % target is relative, so a depth-1 chain weighs as much as a
+depth-8 one) over the training chains, each by the input edge whose clocked
+path is the longest (what OpenSTA reports; least-squares steps, halved until
+the cost drops, then the edges re-chosen, from two starts), with each cell's
+a and k pulled toward the common value of its edge (uniform chains cannot
+separate everything: an even chain of an inverting cell only sees a_rise +
+a_fall). The pull's weight is chosen per corner by leave-one-out over the
+training chains only, among the weights whose view is physical (k >= 0 and
+no clocked delay below zero, in the training stages or anywhere in the
+clocked Liberty's tables). A non-inverting cell (AND2, BUF: two inverting
+stages inside, each output edge passes one inner rise and one inner fall;
+its uniform chains show only the slower edge) has one a and k for both
+edges. `fit` writes both files of both corners. Cells not in the training chains get the largest a and k of
 each edge (stated in the Liberty header; unverified). `report` writes
 `reports/clocked_timing.md`: the fitted a, k per cell and edge, and per
 corner and chain the STA window and fmax next to the simulated ones, the
@@ -748,6 +758,21 @@ then the chain cells are characterized into `build/clocked/` by
 `sim/clocked_timing.py liberty` with sim/characterize.py at 1.08 V; the slow
 clocked Liberty then holds only those cells, and lands with all cells by
 rerunning `make clocked-report`).
+
+**Where it holds, and where not** (figures: the report's summary). The view
+fits the training chains, depth 1 included (the offset per input edge takes
+the bench's ideal input edge), and predicts the held-out uniform and long
+mixed chains; it does *not* hold within 15 % everywhere. The misses are
+short chains where cells of different kinds meet (the pairs, mix3) and, at
+the slow corner, the INV chains' odd/even pattern (inv3), which is not
+additive: the windows of INV chains at slow grow less with each added stage
+(concave in depth), and a pair's window is not the sum of what each cell
+costs in its own uniform chain. The rise/fall split of a is fitted where
+the chains tell it least (only sums are seen in even chains), so a path
+whose edges differ from every training chain's (INV-NAND2 at slow) can be
+far off. A model beyond a sum of per-stage costs (e.g. a stage's cost
+depending on its driver's cell and edge) is not expressible in a Liberty
+table of one cell, and is left open.
 
 On a block: `sim/clocked_timing.py predict --corner tt --netlist block.v
 --top block` prints the window and the predicted fmax of any netlist of
