@@ -673,7 +673,8 @@ def cmd_check(a):
         tp.set_vdd(cfg["vdd"])
         lib = lib_path(key, a.lib_dir)
         for name, r in res.items():
-            sta = sta_chain(tmp, name, lib, CHAINS[name][0])
+            r["stages"] = CHAINS[name][0]
+            sta = sta_chain(tmp, name, lib, r["stages"])
             r["edges"] = sta["edges"]
             if f"{sta['arrival']:.3f}" != f"{r['dc_path_ns']:.3f}":
                 print(f"{key} {name}: OpenSTA path {sta['arrival']:.3f} ns, report {r['dc_path_ns']:.3f} ns: DIFFERENT")
