@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Timing for clocked operation (issue 14 item 2): a derate view under which
-OpenSTA's longest path predicts the transition frequency where the clocked
-transistor-level simulation stops giving the right logic.
+"""Timing for clocked operation (issue 14 item 2): a clocked view (a second
+Liberty per corner and a small SDC) under which OpenSTA's longest path
+predicts the transition frequency where the clocked transistor-level
+simulation stops giving the right logic.
 
     sim/clocked_timing.py liberty --corner slow --out build/clocked      # the slow DC Liberty of the chain cells
     sim/clocked_timing.py sweep   --pex build/pex --out build/clocked/sweep.json   # every chain, both corners (sim + STA)
-    sim/clocked_timing.py fit     --sweep build/clocked/sweep.json --sdc-dir views/clocked
-    sim/clocked_timing.py report  --sweep build/clocked/sweep.json --sdc-dir views/clocked --out reports/clocked_timing.md
-    sim/clocked_timing.py check   --pex build/pex --report reports/clocked_timing.md --sdc-dir views/clocked
+    sim/clocked_timing.py fit     --sweep build/clocked/sweep.json --view-dir views/clocked
+    sim/clocked_timing.py report  --sweep build/clocked/sweep.json --view-dir views/clocked --out reports/clocked_timing.md
+    sim/clocked_timing.py check   --pex build/pex --report reports/clocked_timing.md --view-dir views/clocked
+    sim/clocked_timing.py predict --corner tt --netlist block.v --top block   # any netlist of Otadia cells
 
 Two sides, one chain:
   * simulation: the chain of extracted cells on the split-level power clocks
@@ -16,20 +18,24 @@ Two sides, one chain:
     NOR2's tied low by its own TIELO), scored by the fixed logic criterion of
     sim/twopascl.py at every evaluation peak; fmax = the highest transition
     frequency f with every stage right, by bisection on f to 2 %.
-  * STA: the same chain as a Verilog netlist (ties as constants), the corner's
-    DC Liberty, the input's 100 ps 0-VDD edge (0.04 ns 40-80 % slew), 10 fF on
-    the output. D = OpenSTA's longest path with no derate. With the corner's
-    clocked view (views/clocked/otadia_<corner>_clocked.sdc: the evaluation
-    window Tc/2 = 1/(4 f) as the clock period, set_timing_derate -late k,
-    set_input_delay b) OpenSTA reports the worst slack S at a period P; the
-    window the chain needs is P - S and the predicted fmax = 1 / (4 (P - S)).
+  * STA: the same chain as a Verilog netlist (ties as constants), the input's
+    100 ps 0-VDD edge (0.04 ns 40-80 % slew), 10 fF on the output. D =
+    OpenSTA's longest path with the corner's DC Liberty, stage by stage with
+    each output edge. With the corner's clocked view
+    (views/clocked/otadia_<corner>_clocked.lib read instead of the DC
+    Liberty: every delay table d -> a + k d per cell and output edge;
+    otadia_<corner>_clocked.sdc: the evaluation window Tc/2 = 1/(4 f) as the
+    clock period, the offset per input edge as set_input_delay) OpenSTA
+    reports the worst slack S at a period P; the window the chain needs is
+    P - S and the predicted fmax = 1 / (4 (P - S)).
 
-The view (k, b per corner) is a least-squares fit of the simulated failing
-window Tc/2 = 1/(4 fmax_sim) against D over the training chains (INV_X1
-depth 1..8); the other chains (NAND2, mixed) are held out. The SDC is
-written by `fit`; the check refits from the committed report's figures and
-must give the committed SDC, and re-simulates one held-out chain per corner
-just below and just above the 15 % band around the prediction.
+The view (a, k per cell and edge, offsets per corner) is a least-squares fit
+of the relative error of the simulated failing window Tc/2 = 1/(4 fmax_sim)
+over the training chains (uniform chains of each cell); the others are held
+out. `fit` writes both files; the check refits from the committed report's
+figures and must give the committed files byte for byte, and re-simulates
+one held-out chain per corner just below and just above the 15 % band
+around the prediction.
 """
 import argparse
 import json
@@ -710,11 +716,10 @@ def cmd_predict(a):
     for p in (a.netlist,) + view_paths(a.view_dir, a.corner):
         if not os.path.exists(p):
             fail(f"{p}: no such file")
-    tmp = tempfile.mkdtemp(prefix="otadia-clocked-")
     lib, sdc = view_paths(a.view_dir, a.corner)
     sta = run_sta(lib, os.path.abspath(a.netlist), a.top, sdc)
     print(f"{a.corner} {a.top}: window {sta['period'] - sta['slack']:.3f} ns, STA fmax "
-          f"{predicted_fmax(sta) / 1e6:.1f} MHz (views: {lib}, {sdc}; work {tmp})")
+          f"{predicted_fmax(sta) / 1e6:.1f} MHz (views: {lib}, {sdc})")
     return 0
 
 
