@@ -84,7 +84,7 @@ LIB_TT := otadia_tt_1p20V_25C.lib
 LIB_SS := otadia_ss_1p20V_125C.lib
 SYMS := $(sort $(wildcard cells/*/*.sym))
 views: $(BV)/.stamp
-$(BV)/.stamp: $(PEX_STAMP) $(OTADIA) sim/characterize.py sim/views.py sim/twopascl.py sim/kit_cells.py $(CELL_DECLS)
+$(BV)/.stamp: $(PEX_STAMP) $(OTADIA) sim/characterize.py sim/power_char.py sim/views.py sim/twopascl.py sim/kit_cells.py $(CELL_DECLS)
 	@mkdir -p $(BV)
 	@checks/timed.sh lef bash -c '$(OTADIA) lef -o $(BV)/otadia.lef $(SYMS) 2>&1 | grep -v INFO; test $${PIPESTATUS[0]} -eq 0'
 	@checks/timed.sh liberty_tt python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner tt --out $(BV)
@@ -149,6 +149,7 @@ include sim/clocked.mk
 include checks/xor_faults.mk
 include flow/design.mk
 include flow/mult.mk
+include sim/power.mk
 
 test: engine
 	@rm -rf $(BUILD)/results $(BUILD)/reports

@@ -20,6 +20,12 @@ driving 10 fF, first input toggled at each clock, other inputs held at their
 non-controlling level, summed over every supply) is the user attribute
 `otadia_energy_per_cycle_<f>mhz_fj`, declared with `define`.
 
+Power view (sim/power_char.py, under the split-level clocks, never at DC):
+leakage_power per input state = the energy per power-clock period with the
+inputs held, as a power at the rated 50 MHz; internal_power per arc = energy
+per output transition over the output load, net of that hold share and of
+the 1/2 C V^2 that report_power adds as switching power.
+
 A flip-flop (a cell declared with `ff`, sim/cells.py) gets an `ff (IQ, IQN)`
 group, its clock pin marked `clock : true`, setup and hold constraints of
 its data input against the active clock edge (scalar) and a clock-to-Q arc
@@ -38,6 +44,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cells as cdecl  # noqa: E402
 import ff_char  # noqa: E402
+import power_char as pc  # noqa: E402
 import twopascl as tp  # noqa: E402
 
 CORNERS = {"tt": ("mos_tt", 25, "otadia_tt_1p20V_25C"), "ss": ("mos_ss", 125, "otadia_ss_1p20V_125C")}
@@ -234,25 +241,6 @@ def pin_cap(args):
             -float(np.trapezoid(i[fall], t[fall])) / VDD * 1e12)
 
 
-def leakage(args):
-    """Static power (nW) from every supply for one input vector."""
-    c, pex, corner, temp, vec = args
-    deck = tp.header(corner, temp, [pex]) + dc_supplies()
-    drive = {}
-    for p in c["inputs"]:
-        deck += f"V{p} side_{p} 0 {VDD if vec[p] else 0}\n"
-        drive[p] = f"side_{p}"
-    output_nodes(c, drive)
-    deck += tp.instance("dut", pex, c["name"], conn(c, drive))
-    deck += ".tran 1n 20n\n"
-    state = "".join(f"{p}{int(vec[p])}" for p in c["inputs"]) or "none"
-    w = tp.run_deck(deck, ["v(vphi)", "v(vdd)", "i(vphi)", "i(vvdd)", "i(vphib)", "i(vvss)", "v(vphib)", "v(vss)"],
-                    f"leakage {c['name']} {state} {corner} {temp}C")
-    # The DC powers at the end of the window (static): -v*i per supply.
-    p = sum(-w[f"v{n}"][-1] * w[f"i{s}"][-1] for n, s in (("vphi", "vphi"), ("vdd", "vvdd"), ("vphib", "vphib"), ("vss", "vvss")))
-    return float(p) * 1e9
-
-
 def adiabatic_energy(args):
     """Energy per cycle (fJ) under the split-level clocks at f MHz, 10 fF on
     each output; the first arc's input toggles, the other inputs at that
@@ -312,13 +300,14 @@ def characterize(cells, pex_dir, corner_key, jobs):
     with ThreadPoolExecutor(jobs) as ex:
         for c in cells:
             pex = os.path.join(pex_dir, c["name"] + ".spice")
-            r = {"arcs": [], "caps": {}, "leak": {}, "energy": {}}
+            r = {"arcs": [], "caps": {}, "energy": {}}
             if not os.path.exists(pex):
                 if c["outputs"]:
                     fail(f"{pex}: no extracted netlist for {c['name']}")
                 results[c["name"]] = r
                 print(f"characterize {corner_key}: {c['name']}: no devices (area and supplies only)", flush=True)
                 continue
+            power = ex.submit(pc.power_point, (c, pex, corner, temp))
             if c["ff"]:
                 r["ff"] = ff_timing(ex, c, pex, corner, temp)
             for arc in (arcs(c) if c["inputs"] and c["functions"] else []):
@@ -329,8 +318,8 @@ def characterize(cells, pex_dir, corner_key, jobs):
                 r["arcs"].append((arc, grid))
             caps = list(ex.map(pin_cap, [(c, pex, corner, temp, a) for a in c["inputs"]]))
             r["caps"] = dict(zip(c["inputs"], caps))
-            vecs = [{p: bool(k >> i & 1) for i, p in enumerate(c["inputs"])} for k in range(2 ** len(c["inputs"]))]
-            r["leak"] = list(zip(vecs, ex.map(leakage, [(c, pex, corner, temp, v) for v in vecs])))
+            r["power"] = power.result()
+            vecs = r["power"]["hold"]
             if c["inputs"] and c["outputs"]:
                 efn = ff_char.energy if c["ff"] else adiabatic_energy
                 r["energy"] = dict(zip(ENERGY_MHZ, ex.map(efn, [(c, pex, corner, temp, f) for f in ENERGY_MHZ])))
@@ -369,6 +358,7 @@ def liberty(cells, results, corner_key):
     o += ["  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
           "    variable_2 : total_output_net_capacitance;",
           f'    index_1 ("{fmt_list(SLEWS_NS)}");', f'    index_2 ("{fmt_list(LOADS_PF)}");', "  }"]
+    o += pc.header_lines()
     if any(c["ff"] for c in cells):
         o += [f"  lu_table_template ({FF_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
               "    variable_2 : total_output_net_capacitance;",
@@ -385,11 +375,8 @@ def liberty(cells, results, corner_key):
             o.append("    is_physical_only : true;")
         for f, e in sorted(r["energy"].items()):
             o.append(f"    otadia_energy_per_cycle_{f}mhz_fj : {e:.4f};")
-        if r["leak"]:
-            o.append(f"    cell_leakage_power : {fixed4(np.mean([v for _, v in r['leak']]))};")
-            for vec, v in r["leak"]:
-                w = when(vec)
-                o.append("    leakage_power () { " + (f'when : "{w}"; ' if w else "") + f"value : {fixed4(v)}; }}")
+        if "power" in r:
+            o += pc.leakage_lines(c, r["power"])
         sw = c["switch"]
         if sw:
             o.append("    switch_cell_type : coarse_grain;")
@@ -439,6 +426,7 @@ def liberty(cells, results, corner_key):
                 continue
             if c["inputs"]:
                 o.append(f"      max_capacitance : {LOADS_PF[-1]:.5f};")
+            o += pc.internal_lines(c, r["power"], y) if "power" in r else []
             for arc, grid in r["arcs"]:
                 if arc["output"] != y:
                     continue

@@ -373,14 +373,15 @@ def pwl_bits(name, node, bits, tc, edge=100e-12):
     return f"{name} {node} 0 PWL(" + " ".join(f"{t:.6g} {VDD * b:g}" for t, b in pts) + ")\n"
 
 
-def dut_sources(f, supplies):
-    """Separate sources for the cell under test ({port: node}, named V<PORT>_D),
-    with the waveforms of clock_sources, so that energy_meters can integrate
-    the cell's own supplies apart from its input stages'."""
+def dut_sources(f, supplies, suffix="_D"):
+    """Separate sources for the cell under test ({port: node}, named
+    V<PORT><suffix>), with the waveforms of clock_sources, so that
+    energy_meters can integrate the cell's own supplies apart from its input
+    stages' (or, one suffix per instance, several instances in one deck)."""
     fc = 2 * f
     q = VDD / 4
     wave = {"VPHI": f"SIN({3 * q:g} {q:g} {fc:.6g})", "VPHIB": f"SIN({q:g} {-q:g} {fc:.6g})", "VSS": "0", "VDD": f"{VDD:g}"}
-    return "".join(f"V{p}_D {n} 0 {wave[p]}\n" for p, n in supplies.items())
+    return "".join(f"V{p}{suffix} {n} 0 {wave[p]}\n" for p, n in supplies.items())
 
 
 def truth_table_deck(cell, pex_cell, pex_inv, corner, temp, f, load, pex_stages=None, reltol=None,

@@ -678,6 +678,84 @@ mos_ss 27 °C and 50 MHz (wrong, reported as such), each with its logic
 verdict, energy per supply and per vector, and the routed wire capacitance;
 a saving is printed only where both verdicts are right.
 
+## Power in the views (`sim/power_char.py`, `sim/block_power.py`)
+
+The Liberty carries the 2PASCL energy as `leakage_power` and `internal_power`
+groups that OpenSTA's `report_power` reads, all characterized under the
+split-level power clocks (never at DC) by `sim/power_char.py`, called from
+`sim/characterize.py`:
+
+- **Two parts.** A 2PASCL cell spends energy every clock even when its logic
+  holds (its output and internal nodes follow the power clock): E_hold(state),
+  the energy per power-clock period with the inputs held, per input state. It
+  does not depend on activity, so it is a power at the library's **rated
+  transition frequency, 50 MHz** (Tc = 10 ns; stated in the Liberty header):
+  `leakage_power` (nW) per state (`when`) = E_hold / Tc, and
+  `cell_leakage_power` their mean. Run the library at another frequency and
+  this part scales with it; Liberty has no place for that, so the views are
+  for 50 MHz. The other part is per transition: `internal_power` per arc
+  (`related_pin`, `when` for a non-unate arc, `related_pg_pin : VPHI`), a
+  `rise_power`/`fall_power` table of the energy per output transition over the
+  total output net capacitance (1-D `power_lut_template power_load_5`, 1 to 50
+  fF): the energy of the clock in which the output changes, less E_hold of
+  the state it changes to (that clock's share is already in `leakage_power`),
+  less ½·C·VDD² (VDD = `tp.VDD`, the VPHI `voltage_map`).
+- **No double counting.** `report_power` adds switching power ½·C·V² per
+  toggle of every driven net (C = pin and wire capacitance, V = the voltage
+  of the output's related power pin, VPHI 1.2 V). 2PASCL recovers much of
+  that energy, so the tables carry the measured energy net of it: internal +
+  switching + leakage adds up to the measured clock at every table load, and
+  the tables go negative at large loads (a falling output returns charge to
+  the clocks). Only the sum is an energy; report_power's split between
+  internal and switching is a bookkeeping one.
+- **Units.** `leakage_power_unit : "1nW"`; the internal energy unit is
+  derived, voltage_unit² × capacitive_load_unit = 1 V² × 1 pF = **1 pJ**
+  (OpenSTA's Liberty reader: energy scale = volt² × cap), so a table value
+  of 0.001 is 1 fJ.
+- **Slew.** 1-D over load: a 2PASCL signal changes at the start of an
+  evaluation phase while the power clock is low, so its input slope is set
+  by the clock, not by the driving cell.
+- **Bench.** Every supply of the cell (VPHI, VPHIB, VSS, VDD) is integrated
+  (-v·i inside ngspice, `twopascl.energy_meters`). All instances of a cell
+  (one per held state, one per arc and table load) sit in **one deck**, each
+  on its own four supply sources (`twopascl.dut_sources` with a suffix) and
+  its own input drivers: one model load per cell and corner. Each input goes
+  through two extracted INV_X1 on the shared clocks (not counted), as in a
+  block: an ideal 1.2 V held on an input keeps its pMOS off while VPHI is
+  below 1.2 V, which no 2PASCL driver does (a held 2PASCL high follows VPHI).
+  A power switch's control and a flip-flop's clock (always-on 0/1.2 V
+  levels) come straight from their source. E_hold is taken with 3 fF on
+  each output; a held high output's energy grows with its load (about 0.3 fJ
+  per clock at 10 fF for INV_X1), which Liberty cannot carry per load.
+- **Not yet:** DFF_X1 has `leakage_power` (inputs and clock held) but no
+  `internal_power` for its clock and data (a flop in a block is then
+  under-reported); the multiplier comparison (issue 13) waits for FA_X1.
+
+**The comparison** (`make power-report`, `reports/block_power.md`): Icarus runs
+`flow/block_power_tb.v` on the routed block (the vector sequence of
+`sim/block_tran.py`: all 8 vectors, one per 10 ns power-clock period, cyclic,
+100 times) and dumps a VCD; OpenSTA (`flow/power.tcl`: the Liberty, the
+routed netlist, its SPEF, 10 fF on each output, `read_vcd`, `report_power`)
+gives the power, × 10 ns the energy per vector; `sim/block_tran.py` runs the
+same block at the Liberty's corner (mos_tt 25 °C, 50 MHz) for the
+transistor-level energy per vector (all four supplies; the input sources'
+energy is in neither figure: report_power has no driver for a primary
+input). The report prints both, the internal/switching/leakage breakdown and
+each instance.
+
+Why the first attempt was 41.8 % high (16.5 against 11.7 fJ per vector): it
+counted the load's energy twice. Its `internal_power` was the whole energy
+of a toggling clock with the load on the output, and OpenSTA added ½·C·V² at
+1.2 V on every toggle on top of it; in 2PASCL most of that is recovered, so
+the sum came out far above the transistor level. (The INV_X1 drivers were not
+the cause: their own supplies were never in the cell's energy.) With the
+load's ½·C·V² taken out of the tables, the sum is what the cell draws.
+
+| check | what it shows |
+|---|---|
+| `block_power_view` | `sim/block_power.py check`: sim/block_tran.py re-run at mos_tt 25 °C, 50 MHz (about 16 s of ngspice) and OpenSTA `report_power` with `views/otadia_tt_1p20V_25C.lib` on the routed block and the Icarus VCD: within 20 % |
+| `fault_block_power_view` | the committed Liberty with every `internal_power` value doubled (`checks/damage_liberty.py --internal-power-x2`): the same comparison, against the transistor figure of the committed `reports/block_power.md` (no ngspice), must fail |
+
 ## Timing for clocked operation (`sim/clocked_timing.py`, `views/clocked/`)
 
 The Liberty tables are taken at DC, clocks held at their evaluation peak
