@@ -374,6 +374,9 @@ def build_deck(a, nl, spef, ins, vectors, work):
     floating = 0
     virtual = {v.upper(): v for v in gated.values()}
     switches = []
+    inst_sources = {}  # --per-instance: {inst: {port: node}}
+    if a.per_instance and (a.gated or a.style != "2pascl"):
+        raise BenchError("--per-instance is for an ungated 2PASCL block")
     for master, inst, pins, path in insts:
         terms = []
         ports = subckt_ports(path, master)
@@ -385,6 +388,11 @@ def build_deck(a, nl, spef, ins, vectors, work):
                 terms.append(pin_term[(inst, port)])
             elif switch and port in virtual:
                 terms.append(virtual[port])
+            elif port in supplies and a.per_instance:
+                # the instance on supply sources of its own (the clocks' waveforms)
+                slug = re.sub(r"[^a-z0-9_]", "_", inst.lower())
+                terms.append(f"{supplies[port]}_{slug}")
+                inst_sources.setdefault(inst, {})[port] = f"{supplies[port]}_{slug}"
             elif port in supplies:
                 terms.append(supplies[port] if switch else gated.get(port, supplies[port]))
             else:
@@ -410,8 +418,27 @@ def build_deck(a, nl, spef, ins, vectors, work):
                 t0 = vector_start(j - 1, k_clk, tc)
                 pts += [(t0, 1.2 * seq[j - 1]), (t0 + EDGE, 1.2 * seq[j])]
         name = f"VIN{i}"
-        in_sources[name] = port_node[p]
-        src.append(f"{name} {port_node[p]} 0 PWL(" + " ".join(f"{t:.6g} {v:g}" for t, v in pts) + ")")
+        drive = f"{port_node[p]}_s0" if a.input_stages else port_node[p]
+        in_sources[name] = drive
+        src.append(f"{name} {drive} 0 PWL(" + " ".join(f"{t:.6g} {v:g}" for t, v in pts) + ")")
+        for k, cell in enumerate(a.input_stages, start=1):
+            # the pin driven as a 2PASCL cell drives it, by the stages on their own
+            # supplies (their energy goes with the inputs', outside the sum)
+            path = extracted(cell, a, work)
+            includes[cell] = path
+            nxt = port_node[p] if k == len(a.input_stages) else f"{port_node[p]}_s{k}"
+            sup = {q: f"{q.lower()}_stages" for q in style["supplies"]}
+            cards.append(tp.instance(f"stage{k}_{port_node[p]}", path, cell, dict(sup, A=drive, Y=nxt)).rstrip())
+            drive = nxt
+    meter_inst = {}
+    for inst, sup in inst_sources.items():
+        slug = re.sub(r"[^a-z0-9_]", "_", inst.lower())
+        src.append(tp.dut_sources(a.freq, sup, suffix=f"_{slug}").rstrip())
+        meter_inst.update({f"V{q}_{slug}": n for q, n in sup.items()})
+    if a.input_stages:
+        sup = {q: f"{q.lower()}_stages" for q in style["supplies"]}
+        src.append(tp.dut_sources(a.freq, sup, suffix="_STAGES").rstrip())
+        in_sources.update({f"V{q}_STAGES": n for q, n in sup.items()})
     for i, (p, v) in enumerate(a.hold.items()):
         ctl_sources[f"VHOLD{i}"] = port_node[p]
         src.append(f"VHOLD{i} {port_node[p]} 0 {1.2 * v:g}")
@@ -421,14 +448,14 @@ def build_deck(a, nl, spef, ins, vectors, work):
     for p in outs:
         cards.append(f"CLOAD_{port_node[p]} {port_node[p]} 0 {a.load:.4g}")
     stop = (SETTLE_CLOCKS + n * k_clk + bool(a.clock)) * tc
-    meters, mvecs = tp.energy_meters({**style["sources"], **in_sources, **ctl_sources})
+    meters, mvecs = tp.energy_meters({**style["sources"], **in_sources, **ctl_sources, **meter_inst})
     deck = (tp.header(a.corner, a.temp, list(includes.values()), a.reltol)
             + (f".option rshunt={a.rshunt:g}\n" if a.rshunt else "")
             + "\n".join(src) + "\n" + "\n".join(cards) + "\n" + meters
             + f".tran {tc / tp.STEP_PER_CLOCK:.4g} {stop:.6g} 0 {tc / tp.TMAX_PER_CLOCK:.4g}\n")
     info = {"instances": len(insts), "skipped": skipped, "resistors": n_r, "capacitors": n_c, "coupling": n_cc,
             "spef_nets": len(spef_net), "wire_c": wire_c, "ideal_nets": ideal, "floating_pins": floating,
-            "switches": switches}
+            "switches": switches, "inst_sources": inst_sources}
     return deck, [f"v({port_node[p]})" for p in outs] + mvecs, port_node, in_sources, ctl_sources, tc, info
 
 
@@ -523,8 +550,15 @@ def cmd_run(a):
     say("  outputs: " + " ".join(outs) + f"   (1: >= {tp.V_HIGH_MIN} V, 0: <= {tp.V_LOW_MAX} V; ! marks a miss)")
     t0, t1 = vector_start(0, a.cycles, tc), vector_start(len(vectors), a.cycles, tc)
     srcs = STYLES[a.style]["sources"]
-    e = tp.metered_energies(w, t0, t1, {**srcs, **in_sources, **ctl_sources})
+    slug = {i: re.sub(r"[^a-z0-9_]", "_", i.lower()) for i in info["inst_sources"]}
+    own = {f"V{q}_{slug[i]}": (i, q) for i, sup in info["inst_sources"].items() for q in sup}
+    e = tp.metered_energies(w, t0, t1, {**srcs, **in_sources, **ctl_sources, **{k: None for k in own}})
     per = {k: e[k] / len(vectors) for k in srcs}
+    per_instance = {}
+    shared = {"VPHI": "VPHI", "VPHIB": "VPHIB", "VSS": "VVSS", "VDD": "VVDD"}
+    for k, (i, q) in own.items():  # each instance's own sources, into its supply's column and its own sum
+        per[shared[q]] += e[k] / len(vectors)
+        per_instance[i] = per_instance.get(i, 0.0) + e[k] / len(vectors)
     total = sum(per.values())
     inputs = sum(e[k] for k in in_sources) / len(vectors)
     clock_e = e["VCLK"] / len(vectors) if clocked else 0.0
@@ -544,7 +578,7 @@ def cmd_run(a):
                "instances": info["instances"], "resistors": info["resistors"], "capacitors": info["capacitors"], "wire_c": info["wire_c"],
                "load": a.load, "netlist": a.netlist, "spef": a.spef, "cycles": a.cycles, "clocked": clocked,
                "clock_energy": clock_e, "held_energy": held_e, "gated": a.gated,
-               "vector_set": a.vectors}
+               "vector_set": a.vectors, "per_instance": per_instance, "input_stages": a.input_stages}
         os.makedirs(os.path.dirname(os.path.abspath(a.json)), exist_ok=True)
         with open(a.json + ".tmp", "w") as f:
             json.dump(res, f, indent=1)
@@ -686,6 +720,11 @@ def main():
                    "the operating point of a block with flip-flops")
     p.add_argument("--gated", help="TRUE=VIRTUAL,...: a power-gated domain (as flow/block_spice.py --gated)")
     p.add_argument("--load", type=float, default=10e-15)
+    p.add_argument("--input-stages", type=lambda x: [c for c in x.split(",") if c], default=[],
+                   help="cells (e.g. INV_X1,INV_X1) between each input source and its pin, on their own "
+                   "supplies (energy listed with the inputs'): the pins driven as in a 2PASCL design")
+    p.add_argument("--per-instance", action="store_true",
+                   help="every cell instance on supply sources of its own: its energy per vector in the JSON")
     p.add_argument("--move", help="planted fault: INST.PIN=NET")
     p.add_argument("--json")
     p.add_argument("--work", required=True)
