@@ -3,26 +3,30 @@
 # (sim/power_char.py) on the routed block in OpenSTA's report_power, against
 # the transistor level (sim/block_power.py).
 #  - `make power-report`: sim/block_tran.py at the typical Liberty's corner
-#    (mos_tt 25 C, 50 MHz) and OpenSTA, both re-run: reports/block_power.md.
+#    (mos_tt 25 C, 50 MHz; inputs through two INV_X1, and with ideal input
+#    sources beside) and OpenSTA, all re-run: reports/block_power.md.
 #  - block_power_view: both re-run (sim/block_tran.py, about 16 s of ngspice;
 #    Icarus VCD + report_power, seconds); beyond 20 % it fails.
 #  - fault_block_power_view: the committed Liberty with every internal_power
 #    value doubled must fail the same comparison, made against the transistor
 #    figure of the committed reports/block_power.md (no ngspice).
 POWER := $(BUILD)/power
+# The transistor reference: the Liberty's corner, each input pin driven through
+# two INV_X1 (as the characterization drives a cell), each cell metered apart.
+POWER_TRAN = $(BLOCK_TRAN) --corner mos_tt --temp 25 --freq 50e6 --input-stages INV_X1,INV_X1 --per-instance
 BLOCK_POWER_ARGS = --netlist $(BB)/otadia_block.v --spef $(BB)/otadia_block.spef
 CHECKS += block_power_view fault_block_power_view
 
 .PHONY: power-report
 power-report: block pex
 	@mkdir -p $(POWER)/report
-	@$(BLOCK_TRAN) --corner mos_tt --temp 25 --freq 50e6 --work $(POWER)/report/tran --json $(POWER)/report/tran_tt25.json
+	@$(POWER_TRAN) --work $(POWER)/report/tran --json $(POWER)/report/tran_tt25.json
+	@$(BLOCK_TRAN) --corner mos_tt --temp 25 --freq 50e6 --work $(POWER)/report/ideal --json $(POWER)/report/ideal_tt25.json
 	@python3 sim/block_power.py report --lib views/$(LIB_TT) $(BLOCK_POWER_ARGS) --tran-json $(POWER)/report/tran_tt25.json \
-	  --work $(POWER)/report --out reports/block_power.md
+	  --ideal-json $(POWER)/report/ideal_tt25.json --pex $(PEX) --work $(POWER)/report --out reports/block_power.md
 
 check-block_power_view: block pex
-	@$(RUN) block_power_view bash -c '$(BLOCK_TRAN) --corner mos_tt --temp 25 --freq 50e6 --work $(POWER)/check/tran \
-	  --json $(POWER)/check/tran_tt25.json && python3 sim/block_power.py check --lib views/$(LIB_TT) $(BLOCK_POWER_ARGS) \
+	@$(RUN) block_power_view bash -c '$(POWER_TRAN) --work $(POWER)/check/tran --json $(POWER)/check/tran_tt25.json && python3 sim/block_power.py check --lib views/$(LIB_TT) $(BLOCK_POWER_ARGS) \
 	  --tran-json $(POWER)/check/tran_tt25.json --work $(POWER)/check'
 
 check-fault_block_power_view: block

@@ -141,6 +141,36 @@ def power_point(args):
     return {"hold": hold, "arcs": res}
 
 
+def depth_sweep(pex_dir, corner, temp, depths=(0, 2, 4, 6), load_pf=0.012, stage_load_pf=0.002):
+    """Energy (fJ) of INV_X1 (own supplies, load_pf on its output) over one
+    toggle pair (two clocks), its input reaching it through `depth` INV_X1
+    (each with stage_load_pf) from an ideal source: how the energy of a
+    transition grows the later its input arrives on the evaluation ramp
+    (the limit of a table over load; sim/block_power.py prints it)."""
+    f = RATED_MHZ * 1e6
+    tc = 0.5 / f
+    inv = os.path.join(pex_dir, "INV_X1.spice")
+    shared = {"VPHI": "vphi", "VPHIB": "vphib", "VSS": "vss", "VDD": "vdd"}
+    d = tp.header(corner, temp, [inv], reltol=1e-4) + tp.clock_sources(f) + tp.pulse("VTOG", "tog", tc, 2, 1)
+    meters = {}
+    for k, n in enumerate(depths):
+        own = {p: f"{p.lower()}_{k}" for p in SUPPLY_PORTS}
+        d += tp.dut_sources(f, own, suffix=f"_{k}")
+        meters.update({f"V{p}_{k}": v for p, v in own.items()})
+        prev = "tog"
+        for j in range(n):
+            d += tp.instance(f"s{k}_{j}", inv, "INV_X1", dict(shared, A=prev, Y=f"n{k}_{j}"))
+            prev = f"n{k}_{j}"
+            d += f"CS{k}_{j} {prev} 0 {stage_load_pf:g}p\n"
+        d += tp.instance(f"d{k}", inv, "INV_X1", dict(own, A=prev, Y=f"y{k}")) + f"CL{k} y{k} 0 {load_pf:g}p\n"
+    lines, vecs = tp.energy_meters(meters)
+    t0, t1 = (SETTLE_CLOCKS - 0.25) * tc, (SETTLE_CLOCKS + 1.75) * tc
+    w = tp.run_deck(d + lines + f".tran {tc / tp.STEP_PER_CLOCK:.4g} {t1:.6g} 0 {tc / tp.TMAX_PER_CLOCK:.4g}\n", vecs,
+                    f"power depth sweep INV_X1 {corner} {temp}C")
+    return [(n, sum(tp.metered_energies(w, t0, t1, {f"V{p}_{k}": None for p in SUPPLY_PORTS}).values()) * 1e15)
+            for k, n in enumerate(depths)]
+
+
 def leakage_nw(e_fj):
     """E_hold per clock (fJ) as a power at the rated frequency (nW): E / Tc."""
     return e_fj * 1e-15 * 2 * RATED_MHZ * 1e6 * 1e9

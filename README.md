@@ -738,22 +738,45 @@ split-level power clocks (never at DC) by `sim/power_char.py`, called from
 routed netlist, its SPEF, 10 fF on each output, `read_vcd`, `report_power`)
 gives the power, × 10 ns the energy per vector; `sim/block_tran.py` runs the
 same block at the Liberty's corner (mos_tt 25 °C, 50 MHz) for the
-transistor-level energy per vector (all four supplies; the input sources'
+transistor-level energy per vector (all four supplies; the input drivers'
 energy is in neither figure: report_power has no driver for a primary
-input). The report prints both, the internal/switching/leakage breakdown and
-each instance.
+input), with its inputs through two INV_X1 and, beside it, with ideal input
+sources. The report prints them, the internal/switching/leakage breakdown,
+each instance against its own transistor-level energy, the depth sweep and
+the double-counting variant.
 
-Why the first attempt was 41.8 % high (16.5 against 11.7 fJ per vector): it
-counted the load's energy twice. Its `internal_power` was the whole energy
-of a toggling clock with the load on the output, and OpenSTA added ½·C·V² at
-1.2 V on every toggle on top of it; in 2PASCL most of that is recovered, so
-the sum came out far above the transistor level. (The INV_X1 drivers were not
-the cause: their own supplies were never in the cell's energy.) With the
-load's ½·C·V² taken out of the tables, the sum is what the cell draws.
+**Why the first attempt was 41.8 % high** (16.5 against 11.7 fJ per vector;
+this Liberty gives the same, see the report): not double counting (the
+report prints what counting the load twice gives: about twice the
+transistor level) and not the INV_X1 drivers' own energy (never in the
+cell's). The cause is that **the energy of a 2PASCL transition depends on how
+late its input arrives on the evaluation ramp**: a stage whose input is
+already settled when VPHI starts to rise switches its output adiabatically;
+a stage whose input comes through N stages in the same evaluation phase
+switches it later, with more voltage across its devices. The report prints
+INV_X1 at 12 fF with its input through N = 0, 2, 4, 6 INV_X1: the energy
+per toggle pair grows about fivefold from N = 0 to N = 6. The Liberty is
+characterized at N = 2 (the inputs through two INV_X1); the block bench of
+`reports/block_energy.md` drives its input pins with ideal sources, so its
+five cells on input pins sit at N = 0 and cost far less than the tables
+say. The honest comparison drives the block as a design drives it:
+`sim/block_tran.py --input-stages INV_X1,INV_X1` (each input pin through two
+extracted INV_X1 on supplies of their own, their energy with the inputs')
+and `--per-instance` (each cell on its own supply sources, so the report
+compares cell by cell). Against that, OpenSTA is low (every cell; most at
+the deep end of the chain, u_inv4 at N = 5, and u_inv5 after u_nand1):
+**`block_power_view` fails** (about -26 %, printed in
+`reports/block_power.md`), and the ideal-input bench is missed from the other
+side (about +37 %). A table over output load (or over input transition,
+which our DC-clock timing does not grow with depth) cannot carry the arrival
+on the ramp; what could: characterizing per depth and choosing the table by
+the cell's depth (a Liberty has no such index; a per-instance derate from
+the depth, like the clocked-timing SDCs, would be the way). Not done; the
+check stays failing rather than tuned.
 
 | check | what it shows |
 |---|---|
-| `block_power_view` | `sim/block_power.py check`: sim/block_tran.py re-run at mos_tt 25 °C, 50 MHz (about 16 s of ngspice) and OpenSTA `report_power` with `views/otadia_tt_1p20V_25C.lib` on the routed block and the Icarus VCD: within 20 % |
+| `block_power_view` | `sim/block_power.py check`: sim/block_tran.py re-run at mos_tt 25 °C, 50 MHz, inputs through two INV_X1 (about 10 s of ngspice) and OpenSTA `report_power` with `views/otadia_tt_1p20V_25C.lib` on the routed block and the Icarus VCD: within 20 % (**fails today**, see above) |
 | `fault_block_power_view` | the committed Liberty with every `internal_power` value doubled (`checks/damage_liberty.py --internal-power-x2`): the same comparison, against the transistor figure of the committed `reports/block_power.md` (no ngspice), must fail |
 
 ## Timing for clocked operation (`sim/clocked_timing.py`, `views/clocked/`)
