@@ -37,9 +37,12 @@ it, which the cell never sees in a block (sim/ff_char.py's energy argues the
 same for the flip-flop). The block's primary inputs are ideal sources in
 sim/block_tran.py (a caveat printed by the power report).
 
-The load index is the total output net capacitance (1-D): in 2PASCL every
-signal changes at the start of an evaluation phase, while the supply is low,
-so the input slope is set by the power clock, not by the driving cell.
+The load index is the total output net capacitance (1-D). The energy of a
+transition also depends on how late its input arrives on the evaluation ramp
+(the logic depth in front of the cell within one evaluation phase:
+depth_sweep, printed in reports/block_power.md), which no Liberty index
+carries (an input-transition index would not help: the DC-clock timing view
+does not grow a slew with depth); the tables are at depth 2, the two INV_X1.
 """
 import os
 import sys

@@ -220,7 +220,8 @@ landing regenerates and compares them. After a deliberate change,
   VDD 1.2 V; NLDM 5 slews x 5 loads for cell_rise/fall and transitions; delay
   thresholds 50 %, slew thresholds **40 %/80 %** (a falling 2PASCL output slows
   down a diode drop above VPHIB); pin capacitance from the input charge;
-  leakage per state; four `pg_pin`s (VPHI primary_power, VPHIB primary_ground,
+  `leakage_power` per state and `internal_power` per arc under the
+  split-level clocks (see "Power in the views"); four `pg_pin`s (VPHI primary_power, VPHIB primary_ground,
   VSS backup_ground, VDD backup_power); the energy per cycle under the
   split-level clocks at 1/10/50 MHz (10 fF) as the user attributes
   `otadia_energy_per_cycle_<f>mhz_fj` (declared with `define`). Corners:
@@ -712,9 +713,11 @@ split-level power clocks (never at DC) by `sim/power_char.py`, called from
   derived, voltage_unit² × capacitive_load_unit = 1 V² × 1 pF = **1 pJ**
   (OpenSTA's Liberty reader: energy scale = volt² × cap), so a table value
   of 0.001 is 1 fJ.
-- **Slew.** 1-D over load: a 2PASCL signal changes at the start of an
-  evaluation phase while the power clock is low, so its input slope is set
-  by the clock, not by the driving cell.
+- **Slew and depth.** 1-D over load. The energy of a transition depends on
+  when its input arrives on the evaluation ramp (below); an
+  input_net_transition index would not carry that (the DC-clock timing view
+  does not grow a slew with logic depth), so the tables are at one
+  condition, the input through two INV_X1.
 - **Bench.** Every supply of the cell (VPHI, VPHIB, VSS, VDD) is integrated
   (-v·i inside ngspice, `twopascl.energy_meters`). All instances of a cell
   (one per held state, one per arc and table load) sit in **one deck**, each
