@@ -51,11 +51,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import twopascl as tp  # noqa: E402
 
 RATED_MHZ = 50
-POWER_LOADS_PF = [0.001, 0.003, 0.01, 0.02, 0.05]
+POWER_LOADS_PF = [0.001, 0.003, 0.01, 0.02]   # up to the outputs' max_capacitance
 HOLD_LOAD_PF = 0.003          # the load of a held output (a fanout of one or two and a short wire)
 SETTLE_CLOCKS = 4             # clocks before the measured ones
 SUPPLY_PORTS = ("VPHI", "VPHIB", "VSS", "VDD")
-POWER_TEMPLATE = "power_load_5"
+POWER_TEMPLATE = "power_load_4"
 
 
 def _ch():

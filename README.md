@@ -697,8 +697,8 @@ split-level power clocks (never at DC) by `sim/power_char.py`, called from
   for 50 MHz. The other part is per transition: `internal_power` per arc
   (`related_pin`, `when` for a non-unate arc, `related_pg_pin : VPHI`), a
   `rise_power`/`fall_power` table of the energy per output transition over the
-  total output net capacitance (1-D `power_lut_template power_load_5`, 1 to 50
-  fF): the energy of the clock in which the output changes, less E_hold of
+  total output net capacitance (1-D `power_lut_template power_load_4`, 1 to 20
+  fF, the outputs' `max_capacitance`): the energy of the clock in which the output changes, less E_hold of
   the state it changes to (that clock's share is already in `leakage_power`),
   less ½·C·VDD² (VDD = `tp.VDD`, the VPHI `voltage_map`).
 - **No double counting.** `report_power` adds switching power ½·C·V² per
