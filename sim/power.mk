@@ -23,7 +23,8 @@ power-report: block pex
 	@$(POWER_TRAN) --work $(POWER)/report/tran --json $(POWER)/report/tran_tt25.json
 	@$(BLOCK_TRAN) --corner mos_tt --temp 25 --freq 50e6 --work $(POWER)/report/ideal --json $(POWER)/report/ideal_tt25.json
 	@python3 sim/block_power.py report --lib views/$(LIB_TT) $(BLOCK_POWER_ARGS) --tran-json $(POWER)/report/tran_tt25.json \
-	  --ideal-json $(POWER)/report/ideal_tt25.json --pex $(PEX) --work $(POWER)/report --out reports/block_power.md
+	  --ideal-json $(POWER)/report/ideal_tt25.json --pex $(PEX) --work $(POWER)/report --out reports/block_power.md; \
+	  test $$? -le 1  # 1: written, beyond the tolerance (the report says so; block_power_view is the verdict)
 
 check-block_power_view: block pex
 	@$(RUN) block_power_view bash -c '$(POWER_TRAN) --work $(POWER)/check/tran --json $(POWER)/check/tran_tt25.json && python3 sim/block_power.py check --lib views/$(LIB_TT) $(BLOCK_POWER_ARGS) \
