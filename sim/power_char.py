@@ -205,7 +205,6 @@ def leakage_lines(c, p):
 
 def internal_lines(c, p, y):
     """The internal_power groups of output pin y (one per arc into y)."""
-    ch = _ch()
     o = []
     fl = ", ".join(f"{x:.5f}" for x in POWER_LOADS_PF)
     for arc, tab in p["arcs"]:
@@ -220,7 +219,6 @@ def internal_lines(c, p, y):
             o += [f"        {k}_power ({POWER_TEMPLATE}) {{", f'          index_1 ("{fl}");',
                   f'          values ("{vals}");', "        }"]
         o.append("      }")
-    del ch
     return o
 
 
