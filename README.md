@@ -728,8 +728,9 @@ split-level power clocks (never at DC) by `sim/power_char.py`, called from
   below 1.2 V, which no 2PASCL driver does (a held 2PASCL high follows VPHI).
   A power switch's control and a flip-flop's clock (always-on 0/1.2 V
   levels) come straight from their source. E_hold is taken with 3 fF on
-  each output; a held high output's energy grows with its load (about 0.3 fJ
-  per clock at 10 fF for INV_X1), which Liberty cannot carry per load.
+  each output; a held high output's energy grows faster than linearly with
+  its load, which Liberty cannot carry per load (a held 10 fF port is
+  under-counted).
 - **Not yet:** DFF_X1 has `leakage_power` (inputs and clock held) but no
   `internal_power` for its clock and data (a flop in a block is then
   under-reported); the multiplier comparison (issue 13) waits for FA_X1.
@@ -749,10 +750,10 @@ each instance against its own transistor-level energy, the depth sweep and
 the double-counting variant.
 
 **Why the first attempt was 41.8 % high** (16.5 against 11.7 fJ per vector;
-this Liberty gives the same, see the report): not double counting (the
-report prints what counting the load twice gives: about twice the
-transistor level) and not the INV_X1 drivers' own energy (never in the
-cell's). The cause is that **the energy of a 2PASCL transition depends on how
+this Liberty gives the same against the same bench, see the report): not
+double counting (the report prints what counting the load twice gives:
+about twice the transistor level), and not the drivers' own energy (never in
+a cell's figure here). The cause is that **the energy of a 2PASCL transition depends on how
 late its input arrives on the evaluation ramp**: a stage whose input is
 already settled when VPHI starts to rise switches its output adiabatically;
 a stage whose input comes through N stages in the same evaluation phase
@@ -766,8 +767,11 @@ say. The honest comparison drives the block as a design drives it:
 `sim/block_tran.py --input-stages INV_X1,INV_X1` (each input pin through two
 extracted INV_X1 on supplies of their own, their energy with the inputs')
 and `--per-instance` (each cell on its own supply sources, so the report
-compares cell by cell). Against that, OpenSTA is low (every cell; most at
-the deep end of the chain, u_inv4 at N = 5, and u_inv5 after u_nand1):
+compares cell by cell). Against that, OpenSTA is low for every cell, by
+about half at the deep end of the chain (u_inv4, N = 5) and after u_nand1
+(u_inv5, N = 3), and by some 15 % for the cells on the net c (N = 2, but
+their driver carries two sinks and the wire, so the edge comes later than in
+the characterization):
 **`block_power_view` fails** (about -26 %, printed in
 `reports/block_power.md`), and the ideal-input bench is missed from the other
 side (about +37 %). A table over output load (or over input transition,
