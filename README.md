@@ -222,7 +222,8 @@ landing regenerates and compares them. After a deliberate change,
   VDD 1.2 V; NLDM 5 slews x 5 loads for cell_rise/fall and transitions; delay
   thresholds 50 %, slew thresholds **40 %/80 %** (a falling 2PASCL output slows
   down a diode drop above VPHIB); pin capacitance from the input charge;
-  leakage per state; four `pg_pin`s (VPHI primary_power, VPHIB primary_ground,
+  `leakage_power` per state and `internal_power` per arc under the
+  split-level clocks (see "Power in the views"); four `pg_pin`s (VPHI primary_power, VPHIB primary_ground,
   VSS backup_ground, VDD backup_power); the energy per cycle under the
   split-level clocks at 1/10/50 MHz (10 fF) as the user attributes
   `otadia_energy_per_cycle_<f>mhz_fj` (declared with `define`). Corners:
@@ -695,6 +696,113 @@ ngspice) / N; the inputs' energy is listed apart.
 mos_ss 27 °C and 50 MHz (wrong, reported as such), each with its logic
 verdict, energy per supply and per vector, and the routed wire capacitance;
 a saving is printed only where both verdicts are right.
+
+## Power in the views (`sim/power_char.py`, `sim/block_power.py`)
+
+The Liberty carries the 2PASCL energy as `leakage_power` and `internal_power`
+groups that OpenSTA's `report_power` reads, all characterized under the
+split-level power clocks (never at DC) by `sim/power_char.py`, called from
+`sim/characterize.py`:
+
+- **Two parts.** A 2PASCL cell spends energy every clock even when its logic
+  holds (its output and internal nodes follow the power clock): E_hold(state),
+  the energy per power-clock period with the inputs held, per input state. It
+  does not depend on activity, so it is a power at the library's **rated
+  transition frequency, 50 MHz** (Tc = 10 ns; stated in the Liberty header):
+  `leakage_power` (nW) per state (`when`) = E_hold / Tc, and
+  `cell_leakage_power` their mean. Run the library at another frequency and
+  this part scales with it; Liberty has no place for that, so the views are
+  for 50 MHz. The other part is per transition: `internal_power` per arc
+  (`related_pin`, `when` for a non-unate arc, `related_pg_pin : VPHI`), a
+  `rise_power`/`fall_power` table of the energy per output transition over the
+  total output net capacitance (1-D `power_lut_template power_load_4`, 1 to 20
+  fF, the outputs' `max_capacitance`): the energy of the clock in which the output changes, less E_hold of
+  the state it changes to (that clock's share is already in `leakage_power`),
+  less ½·C·VDD² (VDD = `tp.VDD`, the VPHI `voltage_map`).
+- **No double counting.** `report_power` adds switching power ½·C·V² per
+  toggle of every driven net (C = pin and wire capacitance, V = the voltage
+  of the output's related power pin, VPHI 1.2 V). 2PASCL recovers much of
+  that energy, so the tables carry the measured energy net of it: internal +
+  switching + leakage adds up to the measured clock at every table load, and
+  the tables go negative at large loads (a falling output returns charge to
+  the clocks). Only the sum is an energy; report_power's split between
+  internal and switching is a bookkeeping one.
+- **Units.** `leakage_power_unit : "1nW"`; the internal energy unit is
+  derived, voltage_unit² × capacitive_load_unit = 1 V² × 1 pF = **1 pJ**
+  (OpenSTA's Liberty reader: energy scale = volt² × cap), so a table value
+  of 0.001 is 1 fJ.
+- **Slew and depth.** 1-D over load. The energy of a transition depends on
+  when its input arrives on the evaluation ramp (below); an
+  input_net_transition index would not carry that (the DC-clock timing view
+  does not grow a slew with logic depth), so the tables are at one
+  condition, the input through two INV_X1.
+- **Bench.** Every supply of the cell (VPHI, VPHIB, VSS, VDD) is integrated
+  (-v·i inside ngspice, `twopascl.energy_meters`). All instances of a cell
+  (one per held state, one per arc and table load) sit in **one deck**, each
+  on its own four supply sources (`twopascl.dut_sources` with a suffix) and
+  its own input drivers: one model load per cell and corner. Each input goes
+  through two extracted INV_X1 on the shared clocks (not counted), as in a
+  block: an ideal 1.2 V held on an input keeps its pMOS off while VPHI is
+  below 1.2 V, which no 2PASCL driver does (a held 2PASCL high follows VPHI).
+  A power switch's control and a flip-flop's clock (always-on 0/1.2 V
+  levels) come straight from their source. E_hold is taken with 3 fF on
+  each output; a held high output's energy grows faster than linearly with
+  its load, which Liberty cannot carry per load (a held 10 fF port is
+  under-counted).
+- **Not yet:** DFF_X1 has `leakage_power` (inputs and clock held) but no
+  `internal_power` for its clock and data (a flop in a block is then
+  under-reported); the multiplier comparison (issue 13) waits for FA_X1.
+
+**The comparison** (`make power-report`, `reports/block_power.md`): Icarus runs
+`flow/block_power_tb.v` on the routed block (the vector sequence of
+`sim/block_tran.py`: all 8 vectors, one per 10 ns power-clock period, cyclic,
+100 times) and dumps a VCD; OpenSTA (`flow/power.tcl`: the Liberty, the
+routed netlist, its SPEF, 10 fF on each output, `read_vcd`, `report_power`)
+gives the power, × 10 ns the energy per vector; `sim/block_tran.py` runs the
+same block at the Liberty's corner (mos_tt 25 °C, 50 MHz) for the
+transistor-level energy per vector (all four supplies; the input drivers'
+energy is in neither figure: report_power has no driver for a primary
+input), with its inputs through two INV_X1 and, beside it, with ideal input
+sources. The report prints them, the internal/switching/leakage breakdown,
+each instance against its own transistor-level energy, the depth sweep and
+the double-counting variant.
+
+**Why the first attempt was 41.8 % high** (16.5 against 11.7 fJ per vector;
+this Liberty gives the same against the same bench, see the report): not
+double counting (the report prints what counting the load twice gives:
+about twice the transistor level), and not the drivers' own energy (never in
+a cell's figure here). The cause is that **the energy of a 2PASCL transition depends on how
+late its input arrives on the evaluation ramp**: a stage whose input is
+already settled when VPHI starts to rise switches its output adiabatically;
+a stage whose input comes through N stages in the same evaluation phase
+switches it later, with more voltage across its devices. The report prints
+INV_X1 at 12 fF with its input through N = 0, 2, 4, 6 INV_X1: the energy
+per toggle pair grows about fivefold from N = 0 to N = 6. The Liberty is
+characterized at N = 2 (the inputs through two INV_X1); the block bench of
+`reports/block_energy.md` drives its input pins with ideal sources, so its
+five cells on input pins sit at N = 0 and cost far less than the tables
+say. The honest comparison drives the block as a design drives it:
+`sim/block_tran.py --input-stages INV_X1,INV_X1` (each input pin through two
+extracted INV_X1 on supplies of their own, their energy with the inputs')
+and `--per-instance` (each cell on its own supply sources, so the report
+compares cell by cell). Against that, OpenSTA is low for every cell, by
+about half at the deep end of the chain (u_inv4, N = 5) and after u_nand1
+(u_inv5, N = 3), and by some 15 % for the cells on the net c (N = 2, but
+their driver carries two sinks and the wire, so the edge comes later than in
+the characterization):
+**`block_power_view` fails** (about -26 %, printed in
+`reports/block_power.md`), and the ideal-input bench is missed from the other
+side (about +37 %). A table over output load (or over input transition,
+which our DC-clock timing does not grow with depth) cannot carry the arrival
+on the ramp; what could: characterizing per depth and choosing the table by
+the cell's depth (a Liberty has no such index; a per-instance derate from
+the depth, like the clocked-timing SDCs, would be the way). Not done; the
+check stays failing rather than tuned.
+
+| check | what it shows |
+|---|---|
+| `block_power_view` (by name only) | `sim/block_power.py check`: sim/block_tran.py re-run at mos_tt 25 °C, 50 MHz, inputs through two INV_X1 (about 10 s of ngspice) and OpenSTA `report_power` with `views/otadia_tt_1p20V_25C.lib` on the routed block and the Icarus VCD: within 20 % (**fails today**, see above) |
+| `fault_block_power_view` (by name only) | the committed Liberty with every `internal_power` value doubled (`checks/damage_liberty.py --internal-power-x2`): the same comparison, against the transistor figure of the committed `reports/block_power.md` (no ngspice), must fail |
 
 ## Timing for clocked operation (`sim/clocked_timing.py`, `views/clocked/`)
 
