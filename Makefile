@@ -75,20 +75,37 @@ $(PEX_STAMP): $(CELLS_STAMP) sim/pex.py checks/pex.tcl $(CELL_DECLS)
 	  python3 sim/pex.py $(KIT_GDS) sg13g2_inv_1 $(PEX)/sg13g2_inv_1.spice --well VDD'
 	@touch $@
 
-# Views: LEF from the engine, Liberty from our ngspice runs (both corners),
+# Views: LEF from the engine, Liberty from our ngspice runs (four corners),
 # Verilog and datasheets from the Liberty, all into build/views; the committed
 # copies in views/ must equal them (check views_equal). `make views-update`
 # copies a fresh set into views/ after a deliberate change.
+# Each corner is its own make target and process (a corner's supply is
+# process-wide, sim/twopascl.py set_vdd): `views` builds the four with -j, so
+# they overlap on any core count; their CPU is the same as one after the
+# other (each runs its ngspice decks on OTADIA_SIM_JOBS threads, from the
+# affinity mask), only the wall time shrinks.
 BV := $(BUILD)/views
 LIB_TT := otadia_tt_1p20V_25C.lib
-LIB_SS := otadia_ss_1p20V_125C.lib
+LIB_SS := otadia_ss_1p08V_125C.lib
+LIB_SSM40 := otadia_ss_1p08V_m40C.lib
+LIB_FF := otadia_ff_1p32V_m40C.lib
+LIB_CORNERS := tt ss ssm40 ff
+LIBS := $(LIB_TT) $(LIB_SS) $(LIB_SSM40) $(LIB_FF)
 SYMS := $(sort $(wildcard cells/*/*.sym))
-views: $(BV)/.stamp
-$(BV)/.stamp: $(PEX_STAMP) $(OTADIA) sim/characterize.py sim/views.py sim/twopascl.py sim/kit_cells.py $(CELL_DECLS)
+LIB_DEPS := $(PEX_STAMP) sim/characterize.py sim/ff_char.py sim/twopascl.py $(CELL_DECLS)
+views:
+	@$(MAKE) -j $(JOBS) $(BV)/.stamp
+$(BV)/$(LIB_TT): $(LIB_DEPS)
+	@mkdir -p $(BV) && checks/timed.sh liberty_tt python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner tt --out $(BV)
+$(BV)/$(LIB_SS): $(LIB_DEPS)
+	@mkdir -p $(BV) && checks/timed.sh liberty_ss python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ss --out $(BV)
+$(BV)/$(LIB_SSM40): $(LIB_DEPS)
+	@mkdir -p $(BV) && checks/timed.sh liberty_ssm40 python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ssm40 --out $(BV)
+$(BV)/$(LIB_FF): $(LIB_DEPS)
+	@mkdir -p $(BV) && checks/timed.sh liberty_ff python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ff --out $(BV)
+$(BV)/.stamp: $(addprefix $(BV)/,$(LIBS)) $(PEX_STAMP) $(OTADIA) sim/views.py sim/kit_cells.py $(CELL_DECLS)
 	@mkdir -p $(BV)
 	@checks/timed.sh lef bash -c '$(OTADIA) lef -o $(BV)/otadia.lef $(SYMS) 2>&1 | grep -v INFO; test $${PIPESTATUS[0]} -eq 0'
-	@checks/timed.sh liberty_tt python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner tt --out $(BV)
-	@checks/timed.sh liberty_ss python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ss --out $(BV)
 	@rm -rf $(BV)/datasheets  # a removed cell leaves no stale datasheet behind
 	@checks/timed.sh views python3 sim/views.py --lib-typ $(BV)/$(LIB_TT) --lib-slow $(BV)/$(LIB_SS) --cells $(BUILD)/cells \
 	  --verilog $(BV)/otadia.v --datasheets $(BV)/datasheets --img $(BV)/img
@@ -96,9 +113,18 @@ $(BV)/.stamp: $(PEX_STAMP) $(OTADIA) sim/characterize.py sim/views.py sim/twopas
 
 views-update: views
 	@mkdir -p views/datasheets
-	@cp $(BV)/otadia.lef $(BV)/$(LIB_TT) $(BV)/$(LIB_SS) $(BV)/otadia.v views/
+	@cp $(BV)/otadia.lef $(addprefix $(BV)/,$(LIBS)) $(BV)/otadia.v views/
+	@rm -f views/otadia_ss_1p20V_125C.lib  # the 1.2 V slow corner before issue 14
 	@rm -f views/datasheets/*.md && cp $(BV)/datasheets/*.md views/datasheets/
 	@echo "views/ updated from $(BV)"
+
+# Time-step convergence of the Liberty tables (a command, not in make test:
+# fine-step runs cost minutes): a few points of INV_X1 and NAND2_X1 at each
+# corner against single-load runs capped at a quarter of the finest step
+# everywhere, every value within 1 %.
+.PHONY: liberty-converged
+liberty-converged: pex
+	@for k in $(LIB_CORNERS); do python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner $$k --converged || exit 1; done
 
 # The block (issue 6): OpenROAD from flow/block.v with the fresh views, the
 # routed DEF merged with the cells' GDS, and its LVS reference built from the
@@ -136,7 +162,7 @@ CHECKS := unit_tests pcell_wrapper sweep_drc sweep_lvs fault_drc_narrow fault_lv
   views_equal lef_vs_layout fault_lef_pin_moved lef_openroad liberty_sta \
   $(addprefix resim_,$(TIMED_CELLS)) fault_lib_delay_halved logic_tt logic_ss \
   block_drc block_lvs block_power block_sta block_sim kit_xor \
-  fault_kit_copy fault_block_lvs fault_block_sim fault_block_power fault_verilog_function fault_block_spef fault_views_edited fault_liberty_warning fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim fault_truth_function
+  fault_kit_copy fault_block_lvs fault_block_sim fault_block_power fault_verilog_function fault_block_spef fault_views_edited fault_liberty_warning fault_openroad_liberty_warning fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim fault_truth_function
 RUN := checks/run_check.sh
 include sim/sim.mk
 include checks/fuzz.mk
@@ -261,14 +287,22 @@ check-fault_lef_pin_moved: cells
 	  checks/expect_fail.sh klayout -zz -r checks/lef_vs_layout.py -rd lef=$(BUILD)/faults/lef/otadia.lef -rd cells=$(BUILD)/cells'
 
 check-lef_openroad:
-	@$(RUN) lef_openroad env OTADIA_LEF=views/otadia.lef openroad -exit -no_init checks/openroad_read_lef.tcl
+	@$(RUN) lef_openroad env OTADIA_LEF=views/otadia.lef OTADIA_LIBS="$(addprefix views/,$(LIBS))" openroad -exit -no_init checks/openroad_read_lef.tcl
 
-# OpenSTA must read both Liberty files without a single warning.
+# The Liberty of fault_liberty_warning read by OpenROAD: lef_openroad must fail.
+check-fault_openroad_liberty_warning:
+	@$(RUN) fault_openroad_liberty_warning bash -c 'mkdir -p $(FK)/or_lib_warn && \
+	  sed "s/function : \"!A\";/function : \"!Q\";/" views/$(LIB_TT) > $(FK)/or_lib_warn/$(LIB_TT) && \
+	  ! cmp -s views/$(LIB_TT) $(FK)/or_lib_warn/$(LIB_TT) && \
+	  checks/expect_fail.sh env OTADIA_LEF=views/otadia.lef OTADIA_LIBS=$(FK)/or_lib_warn/$(LIB_TT) openroad -exit -no_init checks/openroad_read_lef.tcl'
+
+# OpenSTA must read every Liberty file without a single warning.
 check-liberty_sta:
-	@$(RUN) liberty_sta checks/liberty_sta.sh views/$(LIB_TT) views/$(LIB_SS)
+	@$(RUN) liberty_sta checks/liberty_sta.sh $(addprefix views/,$(LIBS))
 
+# One arc per cell re-simulated at every corner, against that corner's Liberty.
 check-resim_%: pex
-	@$(RUN) resim_$* python3 sim/resim.py --lib views/$(LIB_TT) --pex $(PEX) --cells $(BUILD)/cells --cell $*
+	@$(RUN) resim_$* bash -c 'ok=0; for l in $(LIBS); do python3 sim/resim.py --lib views/$$l --pex $(PEX) --cells $(BUILD)/cells --cell $* || ok=1; done; exit $$ok'
 
 check-fault_lib_delay_halved: pex
 	@$(RUN) fault_lib_delay_halved bash -c 'mkdir -p $(BUILD)/faults/lib && \

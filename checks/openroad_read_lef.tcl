@@ -4,8 +4,12 @@
 # and fails (exit 1) if reading produced any error: a Tcl error from
 # read_lef, an [ERROR ...] line in OpenROAD's log, or a [WARNING ...] line
 # whose text says "error" (the LEF reader reports an undefined layer that
-# way). Other warnings are counted and listed, not fatal. Paths from the environment:
+# way). Other LEF warnings are counted and listed, not fatal. It then reads
+# every Liberty file of OTADIA_LIBS (space separated; none when unset) with
+# read_liberty: any warning or error while reading a Liberty file fails.
+# Paths from the environment:
 #   OTADIA_LEF       the Otadia LEF (default build/views/otadia.lef)
+#   OTADIA_LIBS      the Otadia Liberty files (default none)
 #   OTADIA_TECH_LEF  the kit tech LEF (default
 #                    $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef)
 # Ends with "openroad_read_lef: N macros, E errors, W warnings".
@@ -46,6 +50,19 @@ foreach line [split $log "\n"] {
 }
 set errors [concat $errors $tcl_errors]
 
+# The Liberty files: a warning is an error here (the views must read clean).
+set libs [env_or OTADIA_LIBS ""]
+foreach f $libs {
+  if {![file readable $f]} { die "$f: not readable (OTADIA_LIBS)" }
+  utl::teeStringBegin
+  if {[catch {read_liberty $f} msg]} { lappend errors "read_liberty $f: $msg" }
+  set liblog [utl::teeStringEnd]
+  foreach line [split $liblog "\n"] {
+    if {[regexp -nocase {warning|error} $line]} { lappend errors "$f: $line" }
+  }
+  puts "openroad_read_lef: read $f"
+}
+
 # What the reader made of it: the library's macros, each with its size and pins.
 set macros 0
 set db [ord::get_db]
@@ -63,6 +80,6 @@ if {$macros == 0 && [llength $errors] == 0} { lappend errors "no macro read from
 
 foreach w $warnings { puts "openroad_read_lef: warning: $w" }
 foreach e $errors { puts stderr "openroad_read_lef: error: $e" }
-puts "openroad_read_lef: $macros macros, [llength $errors] errors, [llength $warnings] warnings"
+puts "openroad_read_lef: $macros macros, [llength $libs] Liberty files, [llength $errors] errors, [llength $warnings] warnings"
 if {[llength $errors] > 0} { exit 1 }
 exit 0

@@ -4,16 +4,22 @@ ngspice 45 runs on the Magic-extracted netlists.
 
     sim/characterize.py --pex build/pex --cells build/cells --sym cells \
         --corner tt --out views [--jobs N]          # writes views/otadia_<corner>.lib
-    sim/characterize.py ... --verilog views/otadia.v --datasheets views/datasheets \
-        --lib-typ views/otadia_tt_1p20V_25C.lib     # Verilog/datasheets from a Liberty
+    sim/characterize.py --pex build/pex --cells build/cells --corner ss --converged
+                                                    # a few table points against fine-step runs
+
+Corners (CORNERS): tt = mos_tt 1.2 V 25 C, ss = mos_ss 1.08 V 125 C, ssm40 =
+mos_ss 1.08 V -40 C, ff = mos_ff 1.32 V -40 C; one corner per process (its
+supply, tp.set_vdd, is process-wide).
 
 Timing view: a 2PASCL cell computes in the evaluation phase, at whose peak
-VPHI = 1.2 V and VPHIB = 0 V. The delay tables are taken with the clocks held
-there (DC), VSS = 0 V, VDD = 1.2 V. Thresholds: delay at 50 % of 1.2 V on input
-and output; transitions between 40 % and 80 % (0.48 V and 0.96 V), because a
+VPHI = VDD and VPHIB = 0 V. The delay tables are taken with the clocks held
+there (DC), VSS = 0 V, VDD the corner's supply. Thresholds: delay at 50 % of
+VDD on input and output; transitions between 40 % and 80 %, because a
 falling 2PASCL output slows down a diode drop above VPHIB (D2 leaves strong
-inversion there) and reaches 20 % only long after its delay. An input ramp of table slew S is a linear
-0-1.2 V ramp lasting S / 0.4.
+inversion there) and reaches 20 % only long after its delay. An input ramp
+of table slew S is a linear 0-VDD ramp lasting S / 0.4. Tables: 7 x 7 on the
+kit's indices (SLEWS_NS x LOADS_PF); how a deck is built is told at
+timing_points.
 
 The adiabatic figure (energy per cycle under the split-level clocks, the cell
 driving 10 fF, first input toggled at each clock, other inputs held at their
@@ -31,6 +37,7 @@ taken with the data input toggling at every clock.
 import argparse
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -40,10 +47,24 @@ import cells as cdecl  # noqa: E402
 import ff_char  # noqa: E402
 import twopascl as tp  # noqa: E402
 
-CORNERS = {"tt": ("mos_tt", 25, "otadia_tt_1p20V_25C"), "ss": ("mos_ss", 125, "otadia_ss_1p20V_125C")}
-VDD = 1.2
-SLEWS_NS = [0.05, 0.1, 0.2, 0.5, 1.0]
-LOADS_PF = [0.001, 0.002, 0.005, 0.01, 0.02]
+# Corner: (model section of the kit's cornerMOSlv.lib, temperature in C,
+# supply in V, library name). The supply sets every level of a deck
+# (tp.set_vdd: the DC clocks, the input swing, the thresholds' volts) and
+# every voltage in the Liberty; a corner's delays are at its own supply.
+CORNERS = {"tt": ("mos_tt", 25, 1.2, "otadia_tt_1p20V_25C"),
+           "ss": ("mos_ss", 125, 1.08, "otadia_ss_1p08V_125C"),
+           "ssm40": ("mos_ss", -40, 1.08, "otadia_ss_1p08V_m40C"),
+           "ff": ("mos_ff", -40, 1.32, "otadia_ff_1p32V_m40C")}
+# The flip-flop's power-clock frequency where it is not ff_char.FF_FREQ
+# (50 MHz): at mos_ss 1.08 V -40 C DFF_X1 does not capture at 50 MHz or at
+# 25 MHz even with D settled from the evaluation start (the setup bisection's
+# passing end fails), at 10 MHz it does.
+FF_FREQ_BY_CORNER = {"ssm40": 10e6}
+# The kit's own 7 x 7 indices (sg13g2_stdcell lu_table_template
+# TIMING_DELAY_7x7ds1), so that an Otadia and a kit cell are looked up at the
+# same slews and loads, and a kit-sized net (up to 0.3 pF) is inside the table.
+SLEWS_NS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+LOADS_PF = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 LO_PCT, HI_PCT, MID_PCT = 40, 80, 50
 ENERGY_MHZ = [1, 10, 50]
 SUPPLIES = ["VPHI", "VPHIB", "VSS", "VDD"]
@@ -152,12 +173,25 @@ def output_nodes(c, drive, loaded=None):
 
 # ---- benches ------------------------------------------------------------------------
 
-def dc_supplies():
-    return "VPHI vphi 0 1.2\nVPHIB vphib 0 0\nVVSS vss 0 0\nVVDD vdd 0 1.2\n"
+def use_corner(key):
+    """Set this process's supply to the corner's (tp.set_vdd: the DC clocks,
+    every input swing and threshold follow tp.VDD) and return (model, temp).
+    The supply is per process: one corner per process."""
+    model, temp, vdd, _ = CORNERS[key]
+    tp.set_vdd(vdd)
+    ff_char.FF_FREQ = FF_FREQ_BY_CORNER.get(key, ff_char.FF_FREQ)
+    return model, temp
 
 
-def conn(c, drive):
-    m = {"VPHI": "vphi", "VPHIB": "vphib", "VSS": "vss", "VDD": "vdd"}
+def dc_supplies(suffix=""):
+    """The clocks held at their evaluation peak (VPHI = VDD, VPHIB = 0) and the
+    always-on levels; suffix gives an instance of a batched deck its own."""
+    v, n = f"{tp.VDD:g}", suffix
+    return f"VPHI{n} vphi{n} 0 {v}\nVPHIB{n} vphib{n} 0 0\nVVSS{n} vss{n} 0 0\nVVDD{n} vdd{n} 0 {v}\n"
+
+
+def conn(c, drive, suffix=""):
+    m = {p: p.lower() + suffix for p in SUPPLIES}
     m.update(drive)
     return m
 
@@ -175,42 +209,135 @@ def first_after(ts, t0):
     return None
 
 
-def timing_point(args):
-    """Delay and transition of one arc at one slew and load, both edges."""
-    c, pex, corner, temp, arc, slew_ns, load_pf = args
+def first_crossing(t, v, level, rising, t0, t1):
+    """The first crossing of level in the given direction inside [t0, t1), or None."""
+    for x in crossings(t, v, level):
+        if t0 <= x < t1 and (np.interp(x + 1e-15, t, v) > level) == rising:
+            return x
+    return None
+
+
+# The window after an input edge: HOLD_NS plus HOLD_NS_PER_PF times the
+# heaviest load of the deck, times the corner's factor (a falling output at
+# ss is several times slower than at tt: D2's diode drop at 1.08 V). The
+# output's far threshold must be crossed within its first half (checked;
+# otherwise the run is repeated with the window doubled).
+HOLD_NS, HOLD_NS_PER_PF = 4.0, 300.0
+HOLD_CORNER = {"mos_tt": 1.0, "mos_ff": 1.0, "mos_ss": 3.0}
+# Time steps: the input source carries extra (collinear) PWL points, each a
+# breakpoint that caps ngspice's step: STEPS_PER_EDGE over the input ramp and,
+# after it, points whose spacing grows by STEP_GROWTH of the time since the
+# ramp's end (from the ramp's own spacing), up to half the window. Every load's
+# output transition is thus sampled at a small fraction of its own time scale,
+# while the settled tails run on ngspice's error control (a ramp/20 step over
+# the whole window cost seconds per deck at 0.3 pF). `sim/characterize.py
+# --converged` compares a few points with single-load runs capped at
+# REFERENCE_SPACING / 4 everywhere.
+STEPS_PER_EDGE, STEP_GROWTH = 20, 0.3
+REFERENCE_SPACING = 5e-12  # --converged: its runs step at most a quarter of this (or of the ramp's spacing)
+# The ramp's points are never further apart than FASTEST_OUTPUT_NS /
+# STEPS_PER_EDGE (50 ps): under a slow input ramp a lightly loaded output
+# still switches within a fraction of a ns, somewhere inside the ramp. After a
+# breakpoint ngspice restarts at a tenth of the gap and doubles, so the
+# effective step is about a quarter of the spacing.
+FASTEST_OUTPUT_NS = 1.0
+
+
+def edge_pwl(t_start, ramp, v0, v1, span):
+    """PWL points of a linear v0 -> v1 ramp from t_start, then v1 held for
+    span with points STEP_GROWTH of the elapsed time apart; and that finest
+    spacing (the reference step)."""
+    n = max(STEPS_PER_EDGE, int(np.ceil(ramp / (FASTEST_OUTPUT_NS * 1e-9 / STEPS_PER_EDGE))))
+    dt = ramp / n
+    pts = [(t_start + dt * k, v0 + (v1 - v0) * k / n) for k in range(n + 1)]
+    x = dt
+    while x < span:
+        pts.append((t_start + ramp + x, v1))
+        x += max(dt, STEP_GROWTH * x)
+    return pts, dt
+
+
+def timing_points(c, pex, corner, temp, arc, slew_ns, loads_pf, fine=False):
+    """Delay and transition of one arc at one slew, both edges, for every load
+    of loads_pf: one deck holding, per load, one instance of the cell whose
+    input rises and one whose input falls, each on its own supplies and
+    output (ngspice's start-up with the kit's models costs more than a small
+    cell's transient), so every edge starts from the DC operating point (a
+    falling 2PASCL output creeps on toward VPHIB long after its delay: an
+    edge that followed the other after a finite hold would depend on the
+    hold). fine: every step capped everywhere (the reference of
+    --converged). A delay may be negative: with a slow input ramp and a light
+    load the output may cross 50 % before the input does; crossings are
+    searched in the expected direction after the edge starts."""
     a, sense, side = arc["input"], arc["sense"], arc["side"]
+    vdd = tp.VDD
     ramp = slew_ns * 1e-9 / ((HI_PCT - LO_PCT) / 100)
+    hold = (HOLD_NS + HOLD_NS_PER_PF * max(loads_pf)) * 1e-9 * HOLD_CORNER.get(corner, 3.0)
+    label = f"timing {c['name']} {arc_label(arc)} slew {slew_ns}ns loads {','.join(map(str, loads_pf))}pF {corner} {temp}C"
     t1 = 1e-9
-    hold = 6e-9 + load_pf * 400e-9  # a heavy load settles more slowly
-    t2 = t1 + ramp + hold
-    stop = t2 + ramp + hold
-    pwl = f"PWL(0 0 {t1:.4g} 0 {t1 + ramp:.4g} {VDD} {t2:.4g} {VDD} {t2 + ramp:.4g} 0)"
-    drive = {a: "in"}
-    deck = tp.header(corner, temp, [pex]) + dc_supplies() + f"VIN in 0 {pwl}\n"
-    for p, v in side.items():
-        deck += f"V{p} side_{p} 0 {VDD if v else 0}\n"
-        drive[p] = f"side_{p}"
-    output_nodes(c, drive, arc["output"])
-    deck += tp.instance("dut", pex, c["name"], conn(c, drive))
-    deck += f"CL out 0 {load_pf}p\n.tran {ramp / 50:.4g} {stop:.4g} 0 {min(ramp / 20, 20e-12):.4g}\n"
-    w = tp.run_deck(deck, ["v(in)", "v(out)"],
-                    f"timing {c['name']} {arc_label(arc)} slew {slew_ns}ns load {load_pf}pF {corner} {temp}C")
-    t, vin, vout = w["time"], w["vin"], w["vout"]
-    mid, lo, hi = VDD * MID_PCT / 100, VDD * LO_PCT / 100, VDD * HI_PCT / 100
+    for attempt in range(3):
+        stop = t1 + ramp + hold
+        deck = tp.header(corner, temp, [pex])
+        for e, (v0, v1) in EDGES.items():
+            pts, dt = edge_pwl(t1, ramp, v0 * vdd, v1 * vdd, hold / 2)
+            deck += f"VIN{e} in{e} 0 PWL(0 {v0 * vdd:g} " + " ".join(f"{t:.9g} {v:.6g}" for t, v in pts) + ")\n"
+        drive = {}
+        for p, v in side.items():
+            deck += f"V{p} side_{p} 0 {vdd if v else 0:g}\n"
+            drive[p] = f"side_{p}"
+        for j, load in enumerate(loads_pf):
+            for e in EDGES:
+                n = f"{j}{e}"
+                d = dict(drive, **{a: f"in{e}"})
+                for o in c["outputs"]:
+                    d[o] = f"out{n}" if o == arc["output"] else f"out{n}_{o.lower()}"
+                for p in cdecl.off_rail_pins(c) + [p for p, k in c["pins"] if k == "inout"]:
+                    d[p] = f"io{n}_{p.lower()}"
+                deck += dc_supplies(n) + tp.instance(f"dut{n}", pex, c["name"], conn(c, d, n))
+                deck += f"CL{n} out{n} 0 {load}p\n"
+        tmax = min(dt, REFERENCE_SPACING) / 4 if fine else stop / 50
+        deck += f".tran {dt:.4g} {stop:.6g} 0 {tmax:.4g}\n"
+        vecs = [f"v(in{e})" for e in EDGES] + [f"v(out{j}{e})" for j in range(len(loads_pf)) for e in EDGES]
+        w = tp.run_deck(deck, vecs, label)
+        try:
+            return [edge_values(w, j, t1, stop, ramp, hold, sense, vdd) for j in range(len(loads_pf))]
+        except HoldTooShort:
+            hold *= 2
+    raise RuntimeError(f"{label}: the output does not settle within {hold * 1e9 / 2:.0f} ns")
+
+
+EDGES = {"r": (0, 1), "f": (1, 0)}  # the input's rising and falling edge: levels in units of VDD
+
+
+class HoldTooShort(Exception):
+    pass
+
+
+def edge_values(w, j, t1, stop, ramp, hold, sense, vdd):
+    """{cell_rise, rise_transition, cell_fall, fall_transition} of load j."""
+    t = w["time"]
+    mid, lo, hi = vdd * MID_PCT / 100, vdd * LO_PCT / 100, vdd * HI_PCT / 100
     res = {}
-    for edge_t, in_rising in ((t1, True), (t2, False)):
-        tin = first_after(crossings(t, vin, mid), edge_t)
+    for e, (v0, v1) in EDGES.items():
+        vin, vout = w[f"vin{e}"], w[f"vout{j}{e}"]
+        in_rising = v1 > v0
+        tin = first_crossing(t, vin, mid, in_rising, t1, stop)
         out_rising = in_rising == (sense == "positive_unate")
-        tout = first_after(crossings(t, vout, mid), tin)
-        tlo = first_after(crossings(t, vout, lo), tin - ramp)
-        thi = first_after(crossings(t, vout, hi), tin - ramp)
-        if None in (tout, tlo, thi):
-            raise RuntimeError(f"{c['name']} {arc_label(arc)}: output does not cross {lo:.2f}/{mid:.2f}/{hi:.2f} V "
-                               f"(slew {slew_ns} ns, load {load_pf} pF, {corner} {temp} C)")
+        tout = first_crossing(t, vout, mid, out_rising, t1, stop)
+        tlo = first_crossing(t, vout, lo, out_rising, t1, stop)
+        thi = first_crossing(t, vout, hi, out_rising, t1, stop)
+        if None in (tin, tout, tlo, thi) or max(tlo, thi) > t1 + ramp + hold / 2:
+            raise HoldTooShort()
         key = "rise" if out_rising else "fall"
         res["cell_" + key] = (tout - tin) * 1e9
         res[key + "_transition"] = abs(thi - tlo) * 1e9
     return res
+
+
+def timing_point(args):
+    """Delay and transition of one arc at one slew and load (sim/resim.py)."""
+    c, pex, corner, temp, arc, slew_ns, load_pf = args
+    return timing_points(c, pex, corner, temp, arc, slew_ns, [load_pf])[0]
 
 
 def pin_cap(args):
@@ -218,11 +345,11 @@ def pin_cap(args):
     edge over the swing (other inputs at 1.2 V, output unloaded)."""
     c, pex, corner, temp, a = args
     deck = tp.header(corner, temp, [pex]) + dc_supplies()
-    deck += f"VIN in 0 PWL(0 0 1n 0 1.5n {VDD} 6n {VDD} 6.5n 0)\n"
+    deck += f"VIN in 0 PWL(0 0 1n 0 1.5n {tp.VDD:g} 6n {tp.VDD:g} 6.5n 0)\n"
     drive = {a: "in"}
     for p in c["inputs"]:
         if p != a:
-            deck += f"V{p} side_{p} 0 {VDD}\n"
+            deck += f"V{p} side_{p} 0 {tp.VDD:g}\n"
             drive[p] = f"side_{p}"
     output_nodes(c, drive)
     deck += tp.instance("dut", pex, c["name"], conn(c, drive)) + ".tran 5p 11n\n"
@@ -230,8 +357,8 @@ def pin_cap(args):
     t, i = w["time"], -w["ivin"]
     rise = (t >= 0.9e-9) & (t <= 5.9e-9)
     fall = t >= 5.9e-9
-    return (float(np.trapezoid(i[rise], t[rise])) / VDD * 1e12,
-            -float(np.trapezoid(i[fall], t[fall])) / VDD * 1e12)
+    return (float(np.trapezoid(i[rise], t[rise])) / tp.VDD * 1e12,
+            -float(np.trapezoid(i[fall], t[fall])) / tp.VDD * 1e12)
 
 
 def leakage(args):
@@ -240,7 +367,7 @@ def leakage(args):
     deck = tp.header(corner, temp, [pex]) + dc_supplies()
     drive = {}
     for p in c["inputs"]:
-        deck += f"V{p} side_{p} 0 {VDD if vec[p] else 0}\n"
+        deck += f"V{p} side_{p} 0 {tp.VDD if vec[p] else 0:g}\n"
         drive[p] = f"side_{p}"
     output_nodes(c, drive)
     deck += tp.instance("dut", pex, c["name"], conn(c, drive))
@@ -264,7 +391,7 @@ def adiabatic_energy(args):
     arc = arcs(c)[0]
     drive = {arc["input"]: "in"}
     for p, v in arc["side"].items():
-        deck += f"V{p} side_{p} 0 {VDD if v else 0}\n"
+        deck += f"V{p} side_{p} 0 {tp.VDD if v else 0:g}\n"
         drive[p] = f"side_{p}"
     output_nodes(c, drive, arc["output"])
     deck += tp.instance("dut", pex, c["name"], conn(c, drive))
@@ -294,6 +421,48 @@ def ff_timing(ex, c, pex, corner, temp):
                 cell_rise=grid(1, 0), rise_transition=grid(1, 1), cell_fall=grid(0, 0), fall_transition=grid(0, 1))
 
 
+# ---- step convergence ----------------------------------------------------------------
+
+# `--converged`: the table's corners and a middle point, batched as in the
+# tables, against a single-load run whose step is capped at a quarter of
+# REFERENCE_SPACING (or of a fast ramp's spacing) over the whole window; every value within CONVERGED_PCT.
+CONVERGED_CELLS = ["INV_X1", "NAND2_X1"]
+CONVERGED_POINTS = [(0, 0), (0, 6), (6, 0), (6, 6), (2, 2)]  # (slew index, load index)
+CONVERGED_PCT = 1.0
+
+
+def converged_point(args):
+    c, pex, corner, temp, arc, i, j = args
+    batch = timing_slew((c, pex, corner, temp, arc, SLEWS_NS[i]))[j]
+    ref = timing_points(c, pex, corner, temp, arc, SLEWS_NS[i], [LOADS_PF[j]], fine=True)[0]
+    return batch, ref
+
+
+def converged(cells, pex_dir, corner_key, jobs):
+    """Print every compared value; True when all are within CONVERGED_PCT
+    (of the value, or 1 ps for a delay near zero)."""
+    corner, temp = use_corner(corner_key)
+    jobs_args = []
+    for c in cells:
+        if c["name"] in CONVERGED_CELLS:
+            pex = os.path.join(pex_dir, c["name"] + ".spice")
+            jobs_args += [(c, pex, corner, temp, arcs(c)[0], i, j) for i, j in CONVERGED_POINTS]
+    if len(jobs_args) != len(CONVERGED_CELLS) * len(CONVERGED_POINTS):
+        fail(f"--converged needs the cells {', '.join(CONVERGED_CELLS)}")
+    good = True
+    with ThreadPoolExecutor(jobs) as ex:
+        for (c, _, _, _, arc, i, j), (batch, ref) in zip(jobs_args, ex.map(converged_point, jobs_args)):
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                err = abs(batch[k] - ref[k]) / max(abs(ref[k]), 0.1)  # below 0.1 ns: 1 % of 0.1 ns
+                ok = 100 * err <= CONVERGED_PCT
+                good &= ok
+                print(f"converged {corner_key}: {c['name']} {arc_label(arc)} {k} at {SLEWS_NS[i]} ns, {LOADS_PF[j]} pF: "
+                      f"table run {batch[k]:.4f} ns, fine run {ref[k]:.4f} ns, {100 * err:.2f} % "
+                      f"({'ok' if ok else 'over ' + str(CONVERGED_PCT) + ' %'})", flush=True)
+    print(f"converged {corner_key}: " + ("every value within" if good else "NOT within") + f" {CONVERGED_PCT} %")
+    return good
+
+
 # ---- Liberty --------------------------------------------------------------------------
 
 def fmt_list(xs):
@@ -306,11 +475,19 @@ def table(name, tmpl, rows, index_1=SLEWS_NS, index_2=LOADS_PF):
             f"          index_2 (\"{fmt_list(index_2)}\");\n          values ({vals});\n        }}\n")
 
 
+def timing_slew(args):
+    """One row of an arc's tables: every load at one slew (one deck)."""
+    c, pex, corner, temp, arc, slew_ns = args
+    return timing_points(c, pex, corner, temp, arc, slew_ns, LOADS_PF)
+
+
 def characterize(cells, pex_dir, corner_key, jobs):
-    corner, temp, _ = CORNERS[corner_key]
-    results = {}
+    corner, temp = use_corner(corner_key)
+    results, seconds = {}, {}
+    t_corner = time.time()
     with ThreadPoolExecutor(jobs) as ex:
         for c in cells:
+            t_cell = time.time()
             pex = os.path.join(pex_dir, c["name"] + ".spice")
             r = {"arcs": [], "caps": {}, "leak": {}, "energy": {}}
             if not os.path.exists(pex):
@@ -322,10 +499,8 @@ def characterize(cells, pex_dir, corner_key, jobs):
             if c["ff"]:
                 r["ff"] = ff_timing(ex, c, pex, corner, temp)
             for arc in (arcs(c) if c["inputs"] and c["functions"] else []):
-                pts = [(c, pex, corner, temp, arc, s, l) for s in SLEWS_NS for l in LOADS_PF]
-                vals = list(ex.map(timing_point, pts))
-                grid = {k: [[vals[i * len(LOADS_PF) + j][k] for j in range(len(LOADS_PF))]
-                            for i in range(len(SLEWS_NS))] for k in vals[0]}
+                rows = list(ex.map(timing_slew, [(c, pex, corner, temp, arc, s) for s in SLEWS_NS]))
+                grid = {k: [[row[j][k] for j in range(len(LOADS_PF))] for row in rows] for k in rows[0][0]}
                 r["arcs"].append((arc, grid))
             caps = list(ex.map(pin_cap, [(c, pex, corner, temp, a) for a in c["inputs"]]))
             r["caps"] = dict(zip(c["inputs"], caps))
@@ -335,38 +510,46 @@ def characterize(cells, pex_dir, corner_key, jobs):
                 efn = ff_char.energy if c["ff"] else adiabatic_energy
                 r["energy"] = dict(zip(ENERGY_MHZ, ex.map(efn, [(c, pex, corner, temp, f) for f in ENERGY_MHZ])))
             results[c["name"]] = r
+            seconds[c["name"]] = time.time() - t_cell
             if c["ff"]:
                 t = r["ff"]
                 print(f"characterize {corner_key}: {c['name']}: flip-flop, setup rise/fall {t['setup'][0]:.4f}/"
                       f"{t['setup'][1]:.4f} ns, hold rise/fall {t['hold'][0]:.4f}/{t['hold'][1]:.4f} ns, clock-to-Q "
                       f"rise/fall {t['cell_rise'][0][-1]:.4f}/{t['cell_fall'][0][-1]:.4f} ns (clock slew "
-                      f"{ff_char.CLOCK_SLEWS_NS[0]} ns, {ff_char.LOADS_PF[-1]} pF), {len(vecs)} leakage states", flush=True)
+                      f"{ff_char.CLOCK_SLEWS_NS[0]} ns, {ff_char.LOADS_PF[-1]} pF), {len(vecs)} leakage states, "
+                      f"{seconds[c['name']]:.0f} s", flush=True)
                 continue
             print(f"characterize {corner_key}: {c['name']}: {len(r['arcs'])} arcs x {len(SLEWS_NS)}x{len(LOADS_PF)}, "
-                  f"{len(vecs)} leakage states", flush=True)
+                  f"{len(vecs)} leakage states, {seconds[c['name']]:.0f} s", flush=True)
+    total = time.time() - t_corner
+    print(f"characterize {corner_key}: {total:.0f} s, " + ", ".join(
+        f"{n} {100 * v / total:.0f} %" for n, v in sorted(seconds.items(), key=lambda x: -x[1])), flush=True)
     return results
 
 
 def liberty(cells, results, corner_key):
-    corner, temp, libname = CORNERS[corner_key]
-    o = [f"/* Otadia 2PASCL cells, {corner} {temp} C, clocks at their evaluation levels (VPHI = 1.2 V, VPHIB = 0 V).",
+    corner, temp, vdd, libname = CORNERS[corner_key]
+    cond = libname.removeprefix("otadia_")
+    o = [f"/* Otadia 2PASCL cells, {corner} {temp} C, {vdd:g} V, clocks at their evaluation levels "
+         f"(VPHI = {vdd:g} V, VPHIB = 0 V).",
          "   Generated by sim/characterize.py from ngspice 45 runs on Magic-extracted netlists; do not edit. */",
          f"library ({libname}) {{",
          "  delay_model : table_lookup;", '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
          '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";', "  capacitive_load_unit (1, pf);",
-         "  nom_process : 1;", f"  nom_temperature : {temp};", f"  nom_voltage : {VDD};",
-         f"  operating_conditions ({corner_key}_1p20V_{temp}C) {{ process : 1; temperature : {temp}; voltage : {VDD}; }}",
-         f"  default_operating_conditions : {corner_key}_1p20V_{temp}C;"]
+         "  nom_process : 1;", f"  nom_temperature : {temp};", f"  nom_voltage : {vdd:g};",
+         f"  operating_conditions ({cond}) {{ process : 1; temperature : {temp}; voltage : {vdd:g}; }}",
+         f"  default_operating_conditions : {cond};"]
     for k in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall"):
         o.append(f"  {k} : {MID_PCT};")
     for e in ("rise", "fall"):
         o.append(f"  slew_lower_threshold_pct_{e} : {LO_PCT};")
         o.append(f"  slew_upper_threshold_pct_{e} : {HI_PCT};")
     o += ["  slew_derate_from_library : 1;",
-          "  voltage_map (VPHI, 1.2);", "  voltage_map (VPHIB, 0);", "  voltage_map (VSS, 0);", "  voltage_map (VDD, 1.2);"]
+          f"  voltage_map (VPHI, {vdd:g});", "  voltage_map (VPHIB, 0);", "  voltage_map (VSS, 0);",
+          f"  voltage_map (VDD, {vdd:g});"]
     for f in ENERGY_MHZ:
         o.append(f"  define (otadia_energy_per_cycle_{f}mhz_fj, cell, float);")
-    o += ["  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
+    o += [f"  lu_table_template ({DELAY_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
           "    variable_2 : total_output_net_capacitance;",
           f'    index_1 ("{fmt_list(SLEWS_NS)}");', f'    index_2 ("{fmt_list(LOADS_PF)}");', "  }"]
     if any(c["ff"] for c in cells):
@@ -447,7 +630,7 @@ def liberty(cells, results, corner_key):
                     o += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{sdf_cond(arc["side"])}";']
                 o += [f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
                 for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    o.append(table(k, "delay_5x5", grid[k]).rstrip("\n"))
+                    o.append(table(k, DELAY_TEMPLATE, grid[k]).rstrip("\n"))
                 o.append("      }")
             o.append("    }")
         o.append("  }")
@@ -456,6 +639,7 @@ def liberty(cells, results, corner_key):
 
 
 FF_TEMPLATE = "ff_clock_2x2"
+DELAY_TEMPLATE = "delay_7x7"
 
 
 def ff_comment(c, t, corner, temp):
@@ -463,8 +647,8 @@ def ff_comment(c, t, corner, temp):
     ff = c["ff"]
     return ["    /* Flip-flop timing in 2PASCL operation (sim/ff_char.py), measured by ngspice on the extracted cell",
             f"       at {corner} {temp} C under the split-level power clocks at {ff_char.FF_FREQ / 1e6:g} MHz "
-            f"(not at DC); {ff['clock']} on 0 / 1.2 V,",
-            f"       its {ff['edge']} edge at every evaluation peak. Criterion: {ff_char.CRITERION}.",
+            f"(not at DC); {ff['clock']} on 0 / {tp.VDD:g} V,",
+            f"       its {ff['edge']} edge at every evaluation peak. Criterion: {ff_char.criterion()}.",
             f"       setup: the smallest time from the {ff['next_state']} edge (50 %) to the capturing "
             f"{ff['clock']} edge (50 %), i.e. the latest",
             f"       {ff['next_state']} edge, for which Q is right; hold: the smallest time from the capturing edge "
@@ -474,8 +658,11 @@ def ff_comment(c, t, corner, temp):
             f"{ff_char.CONSTRAINT_SLEW_NS} ns, Q load {ff_char.CONSTRAINT_LOAD_PF} pF; scalar",
             "       (each value is a bisection of about 12 transient runs). Clock-to-Q: from the clock edge (50 %) to "
             "Q's first",
-            "       50 % crossing after it, with Q right at the next peak; 2 x 2 (clock transition x load) to keep "
-            "the characterization cheap. */"]
+            "       50 % crossing after it, with Q right at the next peak; 2 x 2 (clock transition x load), not 7 x 7: "
+            "each point is a",
+            "       clocked run of three 2PASCL periods, and Q's load is limited to the table's largest load "
+            f"(max_capacitance {ff_char.LOADS_PF[-1]:g} pF),",
+            "       so no lookup extrapolates. */"]
 
 
 def sdf_cond(side):
@@ -539,12 +726,16 @@ def main():
     ap.add_argument("--sym", default="cells")
     ap.add_argument("--corner", choices=sorted(CORNERS))
     ap.add_argument("--out", help="folder for the Liberty file")
+    ap.add_argument("--converged", action="store_true",
+                    help="compare a few table points with fine-step runs instead (exit 1 over 1 %%)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("OTADIA_SIM_JOBS", len(os.sched_getaffinity(0)))))
     a = ap.parse_args()
     cells = cell_info(a.sym, a.cells)
+    if a.corner and a.converged:
+        sys.exit(0 if converged(cells, a.pex, a.corner, a.jobs) else 1)
     if a.corner:
         res = characterize(cells, a.pex, a.corner, a.jobs)
-        path = os.path.join(a.out, CORNERS[a.corner][2] + ".lib")
+        path = os.path.join(a.out, CORNERS[a.corner][3] + ".lib")
         tp.write_atomic(path, liberty(cells, res, a.corner))
         print(f"characterize: wrote {path}")
 

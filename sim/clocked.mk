@@ -10,30 +10,22 @@
 #   OpenSTA's prediction (4 transients).
 # - fault_clocked_derate_halved: the SDCs with every derate halved: the check
 #   must fail.
-# The slow corner's DC Liberty (mos_ss 1.08 V -40 C) of the chain cells is
-# characterized into build/clocked until views/otadia_ss_1p08V_m40C.lib lands
-# (sim/clocked_timing.py takes the views/ copy when it is there).
+# The corners' DC Liberty files are the committed views/otadia_tt_1p20V_25C.lib
+# and views/otadia_ss_1p08V_m40C.lib (sim/characterize.py).
 CLOCKED := python3 sim/clocked_timing.py
 CLOCKED_DIR := $(BUILD)/clocked
-CLOCKED_SLOW_LIB := $(CLOCKED_DIR)/otadia_ss_1p08V_m40C.lib
 CHECKS += clocked_timing fault_clocked_derate_halved
-.PHONY: clocked-report clocked-lib
+.PHONY: clocked-report
 
-clocked-lib: $(CLOCKED_SLOW_LIB)
-$(CLOCKED_SLOW_LIB): $(PEX_STAMP) sim/characterize.py sim/clocked_timing.py
-	@mkdir -p $(CLOCKED_DIR)
-	@if [ -f views/otadia_ss_1p08V_m40C.lib ]; then touch $@; else \
-	  checks/timed.sh clocked_lib $(CLOCKED) liberty --corner slow --out $(CLOCKED_DIR); fi
-
-clocked-report: pex $(CLOCKED_SLOW_LIB)
+clocked-report: pex
 	@$(CLOCKED) sweep --pex $(PEX) --out $(CLOCKED_DIR)/sweep.json
 	@$(CLOCKED) fit --sweep $(CLOCKED_DIR)/sweep.json --sdc-dir views/clocked
 	@$(CLOCKED) report --sweep $(CLOCKED_DIR)/sweep.json --sdc-dir views/clocked --out reports/clocked_timing.md
 
-check-clocked_timing: pex $(CLOCKED_SLOW_LIB)
+check-clocked_timing: pex
 	@$(RUN) clocked_timing $(CLOCKED) check --pex $(PEX) --report reports/clocked_timing.md --sdc-dir views/clocked
 
-check-fault_clocked_derate_halved: pex $(CLOCKED_SLOW_LIB)
+check-fault_clocked_derate_halved: pex
 	@$(RUN) fault_clocked_derate_halved bash -c 'rm -rf $(FK)/clocked && mkdir -p $(FK)/clocked && \
 	  for f in views/clocked/*.sdc; do python3 checks/damage_clocked_sdc.py $$f $(FK)/clocked/$$(basename $$f); done && \
 	  checks/expect_fail.sh $(CLOCKED) check --pex $(PEX) --report reports/clocked_timing.md --sdc-dir $(FK)/clocked'

@@ -3,7 +3,6 @@
 OpenSTA's longest path predicts the transition frequency where the clocked
 transistor-level simulation stops giving the right logic.
 
-    sim/clocked_timing.py liberty --corner slow --out build/clocked      # the slow DC Liberty of the chain cells
     sim/clocked_timing.py sweep   --pex build/pex --out build/clocked/sweep.json   # every chain, both corners (sim + STA)
     sim/clocked_timing.py fit     --sweep build/clocked/sweep.json --sdc-dir views/clocked
     sim/clocked_timing.py report  --sweep build/clocked/sweep.json --sdc-dir views/clocked --out reports/clocked_timing.md
@@ -53,9 +52,9 @@ INPUT_SLEW_NS = 0.04   # the bench's 100 ps 0-VDD input edge, 40-80 % (the Liber
 TOLERANCE = 0.15       # |predicted - simulated| / simulated
 BISECT_TO = 0.02       # bisection stops when f_fail / f_ok <= 1.02
 
-# Corner: (model corner, temperature, supply, Liberty, its library name). The
-# slow Liberty is characterized into build/ by `liberty` until the full one
-# (sim/characterize.py CORNERS, otadia_ss_1p08V_m40C) lands in views/.
+# Corner: (model corner, temperature, supply, Liberty, its library name); the
+# Liberty files are the committed views/ of sim/characterize.py (CORNERS tt
+# and ssm40).
 CORNERS = {
     "tt": dict(corner="mos_tt", temp=25, vdd=1.2, lib="otadia_tt_1p20V_25C", stage_ns=0.35),
     "slow": dict(corner="mos_ss", temp=-40, vdd=1.08, lib="otadia_ss_1p08V_m40C", stage_ns=4.0),
@@ -237,38 +236,14 @@ def predicted_fmax(sta):
     return 1.0 / (4e-9 * (sta["period"] - sta["slack"]))
 
 
-# ---- the slow corner's Liberty -------------------------------------------------------
+# ---- the corners' Liberty ------------------------------------------------------------
 
-def lib_path(key, lib_dir):
-    """The corner's Liberty: views/ when it is there, else lib_dir (built by `liberty`)."""
-    name = CORNERS[key]["lib"] + ".lib"
-    for d in (os.path.join(REPO, "views"), lib_dir):
-        if os.path.exists(os.path.join(d, name)):
-            return os.path.join(d, name)
-    fail(f"no {name} in views/ or {lib_dir}: run `sim/clocked_timing.py liberty --corner {key} --out {lib_dir}`")
-
-
-def cmd_liberty(a):
-    """The DC Liberty of the chain cells at a corner, by sim/characterize.py
-    with its supply set to the corner's (clocks held at VPHI = VDD, VPHIB = 0)."""
-    import characterize as ch
-    cfg = CORNERS[a.corner]
-    vdd = cfg["vdd"]
-    ch.VDD = vdd
-    tp.set_vdd(vdd)
-    ch.dc_supplies = lambda: f"VPHI vphi 0 {vdd:g}\nVPHIB vphib 0 0\nVVSS vss 0 0\nVVDD vdd 0 {vdd:g}\n"
-    ch.CORNERS[a.corner] = (cfg["corner"], cfg["temp"], cfg["lib"])
-    want = sorted({n for names, _ in CHAINS.values() for n in names})
-    cells = [c for c in ch.cell_info(os.path.join(REPO, "cells"), a.cells) if c["name"] in want]
-    res = ch.characterize(cells, a.pex, a.corner, a.jobs)
-    text = ch.liberty(cells, res, a.corner)
-    # characterize.py writes the nominal 1.2 V into the header and voltage maps.
-    text = text.replace("1p20V", f"{vdd:g}V".replace(".", "p")).replace("(VPHI, 1.2)", f"(VPHI, {vdd:g})") \
-               .replace("(VDD, 1.2)", f"(VDD, {vdd:g})").replace("VPHI = 1.2 V", f"VPHI = {vdd:g} V")
-    path = os.path.join(a.out, cfg["lib"] + ".lib")
-    tp.write_atomic(path, text)
-    print(f"clocked_timing: wrote {path} ({', '.join(want)})")
-    return 0
+def lib_path(key):
+    """The corner's DC Liberty, committed in views/ (sim/characterize.py CORNERS)."""
+    path = os.path.join(REPO, "views", CORNERS[key]["lib"] + ".lib")
+    if not os.path.exists(path):
+        fail(f"{path}: missing (make views-update writes it)")
+    return path
 
 
 # ---- sweep, fit, report, check ---------------------------------------------------------
@@ -287,7 +262,7 @@ def cmd_sweep(a):
     for key in a.corners.split(","):
         cfg = CORNERS[key]
         tp.set_vdd(cfg["vdd"])  # one corner at a time: the supply is per process
-        lib = lib_path(key, a.lib_dir)
+        lib = lib_path(key)
         jobs, res = [], {}
         old = json.load(open(a.out)).get(key, {}) if os.path.exists(a.out) else {}
         for name, (names, role) in CHAINS.items():
@@ -450,7 +425,7 @@ def cmd_report(a):
         single = fit_single(list(res.values()))
         single_sdc = os.path.join(tmp, f"single_{key}.sdc")
         tp.write_atomic(single_sdc, sdc_text(key, single, 8, SINGLE_NOTE))
-        lib = lib_path(key, a.lib_dir)
+        lib = lib_path(key)
         o += [f"## {key}: {cfg['corner']} {cfg['vdd']:g} V {cfg['temp']} C ({os.path.relpath(lib, REPO)})", "",
               f"View ({os.path.relpath(sdc, REPO)}): derates {view_text(view)}. "
               f"Refit from the training rows: {'the same' if refit == view else 'DIFFERENT: ' + view_text(refit)}. "
@@ -516,7 +491,7 @@ def cmd_check(a):
     for key, res in rows.items():
         cfg = CORNERS[key]
         tp.set_vdd(cfg["vdd"])
-        lib = lib_path(key, a.lib_dir)
+        lib = lib_path(key)
         for name, r in res.items():
             sta = sta_chain(tmp, name, lib, CHAINS[name][0])
             r["edges"] = sta["edges"]
@@ -550,18 +525,10 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
     jobs = int(os.environ.get("OTADIA_SIM_JOBS", len(os.sched_getaffinity(0))))
-    lib_dir = os.path.join(REPO, "build", "clocked")
-    p = sub.add_parser("liberty")
-    p.add_argument("--corner", choices=sorted(CORNERS), required=True)
-    p.add_argument("--pex", default=os.path.join(REPO, "build", "pex"))
-    p.add_argument("--cells", default=os.path.join(REPO, "build", "cells"))
-    p.add_argument("--out", default=lib_dir)
-    p.add_argument("--jobs", type=int, default=jobs)
     p = sub.add_parser("sweep")
     p.add_argument("--pex", required=True)
     p.add_argument("--out", required=True)
     p.add_argument("--corners", default="tt,slow")
-    p.add_argument("--lib-dir", default=lib_dir)
     p.add_argument("--jobs", type=int, default=jobs)
     p = sub.add_parser("fit")
     p.add_argument("--sweep", required=True)
@@ -570,15 +537,13 @@ def main():
     p.add_argument("--sweep", required=True)
     p.add_argument("--sdc-dir", required=True)
     p.add_argument("--out", required=True)
-    p.add_argument("--lib-dir", default=lib_dir)
     p = sub.add_parser("check")
     p.add_argument("--pex", required=True)
     p.add_argument("--report", required=True)
     p.add_argument("--sdc-dir", required=True)
-    p.add_argument("--lib-dir", default=lib_dir)
     a = ap.parse_args()
     try:
-        sys.exit({"liberty": cmd_liberty, "sweep": cmd_sweep, "fit": cmd_fit, "report": cmd_report,
+        sys.exit({"sweep": cmd_sweep, "fit": cmd_fit, "report": cmd_report,
                   "check": cmd_check}[a.cmd](a))
     except RuntimeError as e:
         fail(str(e))

@@ -9,6 +9,9 @@ clock period Tc = 10 ns), never with the clocks held at DC:
     VPHI = 0.9 + 0.3 sin(2 pi t / Tc), VPHIB = 0.3 - 0.3 sin(2 pi t / Tc),
     VSS = 0 V, VDD = 1.2 V; evaluation peaks at (k + 1/4) Tc.
 
+(At another corner supply every level scales with tp.VDD, as in
+sim/twopascl.py set_vdd; the volts below are those of 1.2 V.)
+
 The flip-flop clock (the declaration's `clock`) runs on the always-on levels
 (0 / 1.2 V) with period Tc, its active edge at every evaluation peak (k + 1/4)
 Tc and its other edge at every evaluation start (k - 1/4) Tc (50 % points),
@@ -49,17 +52,18 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import twopascl as tp  # noqa: E402
 
-FF_FREQ = 50e6
-VDD = 1.2
-LO, MID, HI = 0.4 * VDD, 0.5 * VDD, 0.8 * VDD
+FF_FREQ = 50e6  # sim/characterize.py use_corner sets a slow corner's own (FF_FREQ_BY_CORNER)
+LO_FRAC, MID_FRAC, HI_FRAC = 0.4, 0.5, 0.8  # of tp.VDD: the library's thresholds
 CLOCK_SLEWS_NS = [0.1, 0.5]
 LOADS_PF = [0.002, 0.01]
 CONSTRAINT_SLEW_NS = 0.1      # the data and clock transitions of the setup/hold runs
 CONSTRAINT_LOAD_PF = 0.01     # Q's load there (10 fF, as the benches)
 CAPTURE = 2                   # the capturing edge at (CAPTURE + 1/4) Tc
 RESOLUTION = 5e-12            # bisection stops when the bracket is this narrow
-CRITERION = ("Q right (high >= 1.0 V, low <= 0.5 V) at the evaluation peak after the capturing clock edge, "
-             f"split-level power clocks at {FF_FREQ / 1e6:g} MHz")
+def criterion():
+    """The pass criterion of every bench, as the Liberty comment states it."""
+    return ("Q right (high >= 5/6 VDD, low <= 5/12 VDD) at the evaluation peak after the capturing clock edge, "
+            f"split-level power clocks at {FF_FREQ / 1e6:g} MHz")
 
 
 def ramp_of(slew_ns):
@@ -73,8 +77,8 @@ def clock_source(ff, tc, slew_ns, stop):
     r = ramp_of(slew_ns)
     active_low = ff["edge"] == "falling"  # low after the active edge
     pts, t = [], 0.0
-    v_eval = VDD if active_low else 0.0   # level during the evaluation phases
-    v_hold = VDD - v_eval
+    v_eval = tp.VDD if active_low else 0.0   # level during the evaluation phases
+    v_hold = tp.VDD - v_eval
     pts.append((0.0, v_hold))
     k = 0
     while True:
@@ -93,10 +97,10 @@ def clock_source(ff, tc, slew_ns, stop):
 
 def data_source(edges, first, ramp):
     """0/1.2 V PWL: `first` until the first edge; edges = [(t50, value)]."""
-    pts, v = [(0.0, VDD * first)], VDD * first
+    pts, v = [(0.0, tp.VDD * first)], tp.VDD * first
     for t, b in edges:
-        pts += [(t - ramp / 2, v), (t + ramp / 2, VDD * b)]
-        v = VDD * b
+        pts += [(t - ramp / 2, v), (t + ramp / 2, tp.VDD * b)]
+        v = tp.VDD * b
     return "VDATA dat 0 PWL(" + " ".join(f"{t:.6g} {x:g}" for t, x in pts) + ")\n"
 
 
@@ -191,6 +195,7 @@ def clk_to_q(args):
     if not ok:
         raise RuntimeError(f"ff {c['name']} {label} {corner} {temp}C: Q = {q1:.3f} V at the next peak, not {b}")
     t, q, ck = w["time"], w["vq"], w["vck"]
+    LO, MID, HI = (x * tp.VDD for x in (LO_FRAC, MID_FRAC, HI_FRAC))
     tck = min(crossings(t, ck, MID), key=lambda x: abs(x - tpk))
     after = lambda lv: next((x for x in crossings(t, q, lv) if x > tck), None)  # noqa: E731
     tq, tlo, thi = after(MID), after(LO), after(HI)

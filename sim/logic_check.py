@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 """Every input vector of every logic cell: ngspice on the extracted netlist
-(clocks held at their evaluation levels: VPHI = 1.2 V, VPHIB = 0 V) against
+(clocks held at their evaluation levels: VPHI = VDD, VPHIB = 0 V, at the
+corner's supply, sim/characterize.py CORNERS) against
 the cell's Verilog model under Icarus. Exit 1 on any difference.
 
     sim/logic_check.py --verilog views/otadia.v --pex build/pex --cells build/cells --corner tt
 
-The ngspice output is read after 20 ns of DC inputs: high >= 1.0 V, low <=
-0.5 V (the 2PASCL criterion), anything between is a failure.
+The ngspice output is read after 20 ns of DC inputs: high >= 5/6 VDD, low <=
+5/12 VDD (the 2PASCL criterion; 1.0 V and 0.5 V at 1.2 V), anything between is a failure.
 
 A flip-flop (declared `ff`) has no input vector to hold: it runs one clocked
-sequence (SEQ, STEP ns per step, 0 / 1.2 V inputs with 100 ps edges, clocks
+sequence (SEQ, STEP ns per step, 0 / VDD inputs with 100 ps edges, clocks
 at their evaluation levels) in which every data value is captured at an
 active clock edge, the data input changes while the clock is at either
 level, and the clock's other edge comes with either data value; the output
@@ -38,7 +39,7 @@ def spice_level(args):
     deck = tp.header(corner, temp, [pex]) + ch.dc_supplies()
     drive = {}
     for p, v in vec.items():
-        deck += f"V{p} in_{p} 0 {ch.VDD if v else 0}\n"
+        deck += f"V{p} in_{p} 0 {tp.VDD if v else 0}\n"
         drive[p] = f"in_{p}"
     ch.output_nodes(c, drive)
     deck += tp.instance("dut", pex, c["name"], ch.conn(c, drive)) + ".tran 0.1n 20n\n"
@@ -103,11 +104,11 @@ def ff_spice(args):
     deck = tp.header(corner, temp, [pex]) + ch.dc_supplies()
     drive = {}
     for p in c["inputs"]:
-        pts = [f"0 {ch.VDD * seq[0][p]:g}"]
+        pts = [f"0 {tp.VDD * seq[0][p]:g}"]
         for k in range(1, len(seq)):
             if seq[k][p] != seq[k - 1][p]:
                 t = k * STEP
-                pts += [f"{t}n {ch.VDD * seq[k - 1][p]:g}", f"{t + 0.1:g}n {ch.VDD * seq[k][p]:g}"]
+                pts += [f"{t}n {tp.VDD * seq[k - 1][p]:g}", f"{t + 0.1:g}n {tp.VDD * seq[k][p]:g}"]
         deck += f"V{p} in_{p} 0 PWL(" + " ".join(pts) + ")\n"
         drive[p] = f"in_{p}"
     ch.output_nodes(c, drive)
@@ -160,7 +161,7 @@ def main():
     ap.add_argument("--corner", choices=sorted(ch.CORNERS), required=True)
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("OTADIA_SIM_JOBS", len(os.sched_getaffinity(0)))))
     a = ap.parse_args()
-    corner, temp, _ = ch.CORNERS[a.corner]
+    corner, temp = ch.use_corner(a.corner)  # the corner's supply for every deck and level
     bad = 0
     logic = [c for c in ch.cell_info(a.sym, a.cells) if c["outputs"]]
     with ThreadPoolExecutor(a.jobs) as ex:

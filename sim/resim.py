@@ -60,10 +60,10 @@ def main():
     ap.add_argument("--cell", required=True)
     a = ap.parse_args()
     lib = ch.read_liberty(a.lib)
-    corner_key = next((k for k, v in ch.CORNERS.items() if os.path.basename(a.lib) == v[2] + ".lib"), None)
+    corner_key = next((k for k, v in ch.CORNERS.items() if os.path.basename(a.lib) == v[3] + ".lib"), None)
     if corner_key is None:
-        ch.fail(f"{a.lib}: not one of " + ", ".join(v[2] + ".lib" for v in ch.CORNERS.values()))
-    corner, temp, _ = ch.CORNERS[corner_key]
+        ch.fail(f"{a.lib}: not one of " + ", ".join(v[3] + ".lib" for v in ch.CORNERS.values()))
+    corner, temp = ch.use_corner(corner_key)
     c = next((x for x in ch.cell_info(a.sym, a.cells) if x["name"] == a.cell), None)
     if c is None or a.cell not in lib:
         ch.fail(f"no cell {a.cell} in {a.sym} and {a.lib}")

@@ -42,7 +42,7 @@ Everything generated goes to `build/` (ignored).
 | `docs/symbolic-format.md` | the symbolic layout format |
 | `cells/<name>/` | one cell: `<name>.sym` (symbolic source, sizes as `set` lines, the design reasoning in comments), `<name>.cdl` (the hand-written reference netlist) and `<name>.toml` (its declaration: the function of each output, or `ff` for a flip-flop, the kit cell of the same function (`kit`), or, where the kit has none, `kit_netlist`: a SPICE subcircuit in the folder, e.g. `ha_x1.kit.sp`, of the kit cells that yosys/abc map the function to, X cards in the kit CDL's port order; bench options; see `sim/cells.py`). Every bench, the characterization, the Verilog model, the datasheet and the per-cell checks derive from these files: adding a cell means adding its folder |
 | `sim/` | the cell declarations (`cells.py`), Magic extraction (`pex.py`, with `checks/pex.tcl`) and the 2PASCL ngspice benches (`twopascl.py`: chain, truth (any combinational cell), fmax, energy; `dff_test.py`: the flip-flops' shift register; `ff_char.py`: their setup, hold and clock-to-Q) |
-| `views/` | committed generated views: `otadia.lef` (engine), `otadia_tt_1p20V_25C.lib` / `otadia_ss_1p20V_125C.lib` (our ngspice characterization), `otadia.v` (models with specify), `datasheets/<CELL>.md` |
+| `views/` | committed generated views: `otadia.lef` (engine), `otadia_tt_1p20V_25C.lib`, `otadia_ss_1p08V_125C.lib`, `otadia_ss_1p08V_m40C.lib`, `otadia_ff_1p32V_m40C.lib` (our ngspice characterization), `otadia.v` (models with specify), `datasheets/<CELL>.md` |
 | `flow/` | the OpenROAD flow for any design: `design.tcl` (OpenROAD), `design.sh` (`make design`: synthesis to verdicts), `netlist.py` (Verilog/SPEF readers), `block.v` (structural Verilog), `block_kit.v` (the same from kit cells), `merge.py` (DEF + cell GDS in KLayout), `block_spice.py` (LVS reference from Verilog + CDLs), `sta.tcl`, `block_tb.v` (Icarus) |
 | `reports/` | short generated reports (`make reports`): energy per cycle beside the kit's inverter, fmax per corner; `make cell-reports` (part of `make reports`, `sim/cell_reports.py`, `sim/cell_reports.mk`): `cell_energy.md` (every combinational cell beside its toml's kit cell at 1, 10, 50, 100 MHz; HA_X1 beside `sg13g2_xor2_1 + sg13g2_and2_1`, its `kit_netlist`, all kit cells extracted and on one VDD/VSS at 1.2 V DC, energy summed over them, and the XOR2 cells as the second document's Table 2) and `logic_depth.md` (stages a signal ripples through per evaluation phase, per corner) |
 | `checks/` | kit DRC/LVS glue, the primitive sweep, cell contexts and abutment array, planted faults, the `make test` runner |
@@ -215,24 +215,46 @@ landing regenerates and compares them. After a deliberate change,
   from the same geometry as the GDS (CLASS CORE, WELLTAP for TAP, SPACER for
   fillers, TIEHIGH/TIELOW), signal pins on their Metal1 pin shapes, VPHI/VDD
   `USE POWER`, VPHIB/VSS `USE GROUND` on their rails, OBS for all other metal.
-- **Liberty** (`sim/characterize.py`, ngspice in parallel, progress per cell):
-  clocks held at their evaluation levels (VPHI 1.2 V, VPHIB 0 V, DC), VSS 0 V,
-  VDD 1.2 V; NLDM 5 slews x 5 loads for cell_rise/fall and transitions; delay
+- **Liberty** (`sim/characterize.py`, ngspice in parallel, progress per cell
+  with its seconds and, per corner, a summary line `characterize ss: N s,
+  HA_X1 30 %, ...`): four corners, each at its own supply (every deck level,
+  input swing and threshold in volts, `voltage_map`, `nom_voltage`,
+  `operating_conditions`): `otadia_tt_1p20V_25C` (mos_tt 1.2 V 25 °C),
+  `otadia_ss_1p08V_125C` (mos_ss 1.08 V 125 °C), `otadia_ss_1p08V_m40C`
+  (mos_ss 1.08 V -40 °C, the slow corner of 2PASCL: D2's diode drop),
+  `otadia_ff_1p32V_m40C` (mos_ff 1.32 V -40 °C). Clocks held at their
+  evaluation levels (VPHI = VDD, VPHIB 0 V, DC), VSS 0 V. NLDM 7 x 7 on the
+  kit's own indices (`TIMING_DELAY_7x7ds1`: slews 0.0186..2.5074 ns, loads
+  0.001..0.3 pF), so an Otadia and a kit cell are looked up at the same points
+  and a kit-sized net stays inside the table. One ngspice deck per arc and
+  slew holds, per load, an instance whose input rises and one whose input
+  falls, each from the DC operating point (a falling 2PASCL output creeps on
+  toward VPHIB long after its delay, so an edge after a finite hold would
+  depend on the hold); the window grows with the load and the corner and is
+  checked (the output's far threshold within its first half, else the run
+  is repeated with it doubled); the step is capped by extra points of the
+  input source only around the edge (over the ramp and, spaced by 30 % of
+  the elapsed time, after it), not over the whole window. A delay may be
+  negative (a slow ramp, a light load: the output crosses 50 % first).
+  `make liberty-converged` compares INV_X1 and NAND2_X1 at five points per
+  corner with single-load runs stepped finely everywhere (within 1 %). Delay
   thresholds 50 %, slew thresholds **40 %/80 %** (a falling 2PASCL output slows
   down a diode drop above VPHIB); pin capacitance from the input charge;
   leakage per state; four `pg_pin`s (VPHI primary_power, VPHIB primary_ground,
   VSS backup_ground, VDD backup_power); the energy per cycle under the
   split-level clocks at 1/10/50 MHz (10 fF) as the user attributes
-  `otadia_energy_per_cycle_<f>mhz_fj` (declared with `define`). Corners:
-  mos_tt 1.2 V 25 °C and mos_ss 1.2 V 125 °C. Every input->output arc of
+  `otadia_energy_per_cycle_<f>mhz_fj` (declared with `define`). `make views`
+  runs the four corners as separate make targets with -j (a corner's supply
+  is process-wide; the CPU is that of running them one after the other).
+  Every input->output arc of
   every output: a unate arc is one timing group (side inputs at the first
   vector that sensitizes it); a non-unate arc (XOR) is one timing group per
   sense, each with its side vector as `when`/`sdf_cond` (OpenSTA reads them
   without a warning). A flip-flop: an `ff (IQ, IQN)` group (`clocked_on
   "!CLK"` for DFF_X1's falling edge, `next_state "D"`), the clock pin with
   `clock : true`, `setup_falling`/`hold_falling` constraints on D (scalar)
-  and a `falling_edge` clock-to-Q arc (2 x 2), all in 2PASCL operation (see
-  "The flip-flop").
+  and a `falling_edge` clock-to-Q arc (2 x 2, max_capacitance its largest
+  load), all in 2PASCL operation (see "The flip-flop").
 - **Verilog** (`sim/views.py`): functional models for Icarus (one `assign`
   per output), specify delays from the typical Liberty at 0.1 ns / 0.01 pF,
   one path per input->output pair (a non-unate pair: the larger delay of its
@@ -250,9 +272,10 @@ landing regenerates and compares them. After a deliberate change,
 | `views_equal` | committed LEF, Liberty, Verilog and datasheets equal a fresh generation |
 | `lef_vs_layout` | every LEF pin rect lies on the layout's metal labelled with its name; SIZE equals prBoundary |
 | `fault_lef_pin_moved` | a LEF pin moved 1 µm off its shape: `lef_vs_layout` must fail |
-| `lef_openroad` | OpenROAD reads the kit tech LEF and ours: no errors, no warnings |
-| `liberty_sta` | OpenSTA reads both Liberty files without a warning and reports every cell's timing arcs (DFF_X1: setup, hold, Reg Clk to Q) |
-| `resim_<cell>` | one arc re-simulated at 0.2 ns / 0.005 pF lands within 10 % of the Liberty (every cell with inputs; the first arc or the `.toml`'s `resim_arc`; TIE/TAP/FILL have no arcs); a flip-flop: its clock-to-Q under the split-level clocks at 0.5 ns / 0.01 pF |
+| `lef_openroad` | OpenROAD reads the kit tech LEF and ours (no errors) and each of the four Liberty files (no warning, no error) |
+| `fault_openroad_liberty_warning` | the Liberty of `fault_liberty_warning` read by OpenROAD: `lef_openroad` must fail |
+| `liberty_sta` | OpenSTA reads the four Liberty files without a warning and reports every cell's timing arcs (DFF_X1: setup, hold, Reg Clk to Q) |
+| `resim_<cell>` | at every corner, one arc re-simulated at 0.174 ns / 0.039 pF (inside the 7 x 7 table) lands within 10 % of that corner's Liberty (every cell with inputs; the first arc or the `.toml`'s `resim_arc`; TIE/TAP/FILL have no arcs); a flip-flop: its clock-to-Q under the split-level clocks at 0.5 ns / 0.01 pF |
 | `fault_lib_delay_halved` | INV_X1's delays halved in a copy: the re-simulation must fail |
 | `logic_tt`, `logic_ss` | ngspice on the extracted netlists (clocks at evaluation levels) gives the Verilog model's output, for every output and every input vector; a flip-flop: one clocked sequence of 21 steps (captures of 0 and 1, D changing while CLK is low and while it is high, CLK's rising edge with D at 0 and at 1), Q compared at every step from the first capture on |
 
@@ -447,8 +470,9 @@ after the capturing `CLK` edge**.
 - clock-to-Q: `CLK` edge (50 %) to `Q`'s first 50 % crossing after it
   (transitions 40–80 %, as every table), `Q` right at the next peak;
   2 x 2 (`CLK` transition 0.1 and 0.5 ns x load 0.002 and 0.01 pF), not
-  5 x 5 as the combinational tables, to keep the characterization cheap
-  (the flip-flop's two corners take about 70 s on 2 cores).
+  7 x 7 as the combinational tables: each point is a clocked run of three
+  2PASCL periods (not a DC edge), and `Q`'s `max_capacitance` is the
+  table's largest load (0.01 pF), so no lookup extrapolates.
 - `make views` prints per corner
   `characterize tt: DFF_X1: flip-flop, setup rise/fall ... hold ... clock-to-Q ...`;
   the tables are in `views/datasheets/DFF_X1.md`.
@@ -732,9 +756,7 @@ writes the SDCs; `report` writes `reports/clocked_timing.md`: per corner and
 chain the STA prediction, the simulated fmax, the error and the role. Where
 the view misses 15 % the report says so (see its summary). Corners: tt =
 mos_tt 1.2 V 25 °C (`views/otadia_tt_1p20V_25C.lib`); slow = mos_ss 1.08 V
--40 °C (`otadia_ss_1p08V_m40C.lib`: taken from `views/` when it is there,
-until then the chain cells are characterized into `build/clocked/` by
-`sim/clocked_timing.py liberty` with sim/characterize.py at 1.08 V).
+-40 °C (`views/otadia_ss_1p08V_m40C.lib`, sim/characterize.py corner ssm40).
 
 On a block: the tool takes any netlist (`sim/clocked_sta.tcl`: OTADIA_LIB,
 OTADIA_NETLIST, OTADIA_TOP, OTADIA_SDC), or by hand:
