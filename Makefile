@@ -289,10 +289,12 @@ check-fault_lef_pin_moved: cells
 check-lef_openroad:
 	@$(RUN) lef_openroad env OTADIA_LEF=views/otadia.lef OTADIA_LIBS="$(addprefix views/,$(LIBS))" openroad -exit -no_init checks/openroad_read_lef.tcl
 
-# The Liberty of fault_liberty_warning read by OpenROAD: lef_openroad must fail.
+# A Liberty whose capacitive_load_unit is not ff or pf (OpenROAD warns and reads
+# on; the damage of fault_liberty_warning, a function naming no pin, crashes
+# OpenROAD's reader instead): lef_openroad must fail.
 check-fault_openroad_liberty_warning:
 	@$(RUN) fault_openroad_liberty_warning bash -c 'mkdir -p $(FK)/or_lib_warn && \
-	  sed "s/function : \"!A\";/function : \"!Q\";/" views/$(LIB_TT) > $(FK)/or_lib_warn/$(LIB_TT) && \
+	  sed "s/capacitive_load_unit (1, pf);/capacitive_load_unit (1, pq);/" views/$(LIB_TT) > $(FK)/or_lib_warn/$(LIB_TT) && \
 	  ! cmp -s views/$(LIB_TT) $(FK)/or_lib_warn/$(LIB_TT) && \
 	  checks/expect_fail.sh env OTADIA_LEF=views/otadia.lef OTADIA_LIBS=$(FK)/or_lib_warn/$(LIB_TT) openroad -exit -no_init checks/openroad_read_lef.tcl'
 

@@ -273,7 +273,7 @@ landing regenerates and compares them. After a deliberate change,
 | `lef_vs_layout` | every LEF pin rect lies on the layout's metal labelled with its name; SIZE equals prBoundary |
 | `fault_lef_pin_moved` | a LEF pin moved 1 µm off its shape: `lef_vs_layout` must fail |
 | `lef_openroad` | OpenROAD reads the kit tech LEF and ours (no errors) and each of the four Liberty files (no warning, no error) |
-| `fault_openroad_liberty_warning` | the Liberty of `fault_liberty_warning` read by OpenROAD: `lef_openroad` must fail |
+| `fault_openroad_liberty_warning` | a Liberty whose `capacitive_load_unit` is neither ff nor pf (OpenROAD warns) read by `lef_openroad`: must fail |
 | `liberty_sta` | OpenSTA reads the four Liberty files without a warning and reports every cell's timing arcs (DFF_X1: setup, hold, Reg Clk to Q) |
 | `resim_<cell>` | at every corner, one arc re-simulated at 0.174 ns / 0.039 pF (inside the 7 x 7 table) lands within 10 % of that corner's Liberty (every cell with inputs; the first arc or the `.toml`'s `resim_arc`; TIE/TAP/FILL have no arcs); a flip-flop: its clock-to-Q under the split-level clocks at 0.5 ns / 0.01 pF |
 | `fault_lib_delay_halved` | INV_X1's delays halved in a copy: the re-simulation must fail |

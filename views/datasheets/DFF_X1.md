@@ -25,7 +25,7 @@ Timing in 2PASCL operation (split-level power clocks at 50 MHz, sim/ff_char.py):
 | corner | setup, D rising | setup, D falling | hold, D rising | hold, D falling |
 |---|---|---|---|---|
 | tt 25 C | 0.081 | -0.096 | -0.015 | 0.118 |
-| ss 125 C | 0.091 | -0.118 | -0.008 | 0.146 |
+| ss 125 C | 0.300 | -0.139 | 0.002 | 0.193 |
 
 Clock-to-Q / ns (CLK edge 50 % to Q's first 50 % crossing), against CLK transition / ns and load / pF:
 
@@ -35,10 +35,10 @@ Clock-to-Q / ns (CLK edge 50 % to Q's first 50 % crossing), against CLK transiti
 | tt 25 C | rise | 0.5 | 0.870 | 0.970 |
 | tt 25 C | fall | 0.1 | 0.464 | 0.603 |
 | tt 25 C | fall | 0.5 | 0.682 | 0.843 |
-| ss 125 C | rise | 0.1 | 0.762 | 0.880 |
-| ss 125 C | rise | 0.5 | 1.053 | 1.199 |
-| ss 125 C | fall | 0.1 | 0.565 | 0.749 |
-| ss 125 C | fall | 0.5 | 0.809 | 1.031 |
+| ss 125 C | rise | 0.1 | 1.153 | 1.383 |
+| ss 125 C | rise | 0.5 | 1.743 | 2.475 |
+| ss 125 C | fall | 0.1 | 0.758 | 1.095 |
+| ss 125 C | fall | 0.5 | 1.092 | 1.715 |
 
 Energy below: `D` toggling at every clock through two INV_X1 (Q toggles each period), the flop on its own supplies. Its two CMOS clock inverters (VPHI to VSS) switch with the 0 / 1.2 V `CLK`, and `Q` switches right after the clock edge near the evaluation peak, not along the power clock: that part is not adiabatic and does not fall with the frequency.
 
