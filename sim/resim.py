@@ -4,9 +4,13 @@ its Liberty value (the check that a Liberty file says what ngspice says).
 
     sim/resim.py --lib views/otadia_tt_1p20V_25C.lib --pex build/pex --cells build/cells --cell INV_X1
 
-The point is slew index 2 and load index 2 (0.2 ns, 0.005 pF: inside the
-table, not on its edge); both cell_rise and cell_fall must lie within 10 % of
-the Liberty values. Exit 1 when they do not.
+The point is slew index 1 and load index 1 of the 7 x 7 table (0.0966 ns,
+0.0234 pF: inside the table, not on its edge, and the lightest such load,
+where an arc's intrinsic delay weighs most: NAND2_X1 with its inputs swapped,
+check fault_nand2_swap_resim, is 12 % off there, 7 % at 0.039 pF); both
+cell_rise and cell_fall must lie within 10 % of the Liberty values, at the
+Liberty's corner (its file name, sim/characterize.py CORNERS). Exit 1 when
+they do not.
 
 A flip-flop (declared `ff`): its clock-to-Q (sim/ff_char.py, split-level
 power clocks) at the 2 x 2 table's point FF_I, FF_J (0.5 ns clock
@@ -20,7 +24,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import characterize as ch  # noqa: E402
 
 TOLERANCE = 0.10
-SLEW_I, LOAD_I = 2, 2
+SLEW_I, LOAD_I = 1, 1
 FF_I, FF_J = 1, 1
 
 

@@ -275,7 +275,7 @@ landing regenerates and compares them. After a deliberate change,
 | `lef_openroad` | OpenROAD reads the kit tech LEF and ours (no errors) and each of the four Liberty files (no warning, no error) |
 | `fault_openroad_liberty_warning` | a Liberty whose `capacitive_load_unit` is neither ff nor pf (OpenROAD warns) read by `lef_openroad`: must fail |
 | `liberty_sta` | OpenSTA reads the four Liberty files without a warning and reports every cell's timing arcs (DFF_X1: setup, hold, Reg Clk to Q) |
-| `resim_<cell>` | at every corner, one arc re-simulated at 0.174 ns / 0.039 pF (inside the 7 x 7 table) lands within 10 % of that corner's Liberty (every cell with inputs; the first arc or the `.toml`'s `resim_arc`; TIE/TAP/FILL have no arcs); a flip-flop: its clock-to-Q under the split-level clocks at 0.5 ns / 0.01 pF |
+| `resim_<cell>` | at every corner, one arc re-simulated at 0.0966 ns / 0.0234 pF (inside the 7 x 7 table) lands within 10 % of that corner's Liberty (every cell with inputs; the first arc or the `.toml`'s `resim_arc`; TIE/TAP/FILL have no arcs); a flip-flop: its clock-to-Q under the split-level clocks at 0.5 ns / 0.01 pF |
 | `fault_lib_delay_halved` | INV_X1's delays halved in a copy: the re-simulation must fail |
 | `logic_tt`, `logic_ss` | ngspice on the extracted netlists (clocks at evaluation levels) gives the Verilog model's output, for every output and every input vector; a flip-flop: one clocked sequence of 21 steps (captures of 0 and 1, D changing while CLK is low and while it is high, CLK's rising edge with D at 0 and at 1), Q compared at every step from the first capture on |
 
