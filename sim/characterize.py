@@ -675,7 +675,7 @@ def read_liberty(path):
     """{cell: {'area': a, 'arcs': {(pin, related, when): {table: [[...]]}}, 'clkq': {(pin, related):
     {table: [[...]], 'index_1': [...], 'index_2': [...]}}, 'constraints': {(pin, related, timing_type):
     {'rise_constraint': v, 'fall_constraint': v}}, 'ff': {...} or None, attrs...}} from our own Liberty
-    (when is "" for an unconditional arc; arcs holds the combinational 5 x 5 tables, clkq a flip-flop's
+    (when is "" for an unconditional arc; arcs holds the combinational 7 x 7 tables, clkq a flip-flop's
     clock-to-output tables, constraints its scalar setup/hold values)."""
     import re
     text = open(path).read()

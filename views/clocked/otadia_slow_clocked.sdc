@@ -11,9 +11,9 @@
 # DC tables assume); the offset (an input delay) is what is left of the window
 # that no stage can use. Cells without a derate of their own get the largest.
 #   window needed = sum(derate(cell) * DC delay) + offset;  fmax = 1 / (4 * window)
-set otadia_clocked_offset_ns -15.122
-set otadia_clocked_derate_default 18.851
-set otadia_clocked_derate {AND2_X1 9.355 BUF_X1 10.735 INV_X1 18.851 NAND2_X1 12.696 NOR2_X1 11.617}
+set otadia_clocked_offset_ns -14.579
+set otadia_clocked_derate_default 15.873
+set otadia_clocked_derate {AND2_X1 9.43 BUF_X1 10.409 INV_X1 15.873 NAND2_X1 12.48 NOR2_X1 11.343}
 if {![info exists otadia_transition_mhz]} { set otadia_transition_mhz 50 }
 create_clock -name eval -period [expr {1000.0 / (4.0 * $otadia_transition_mhz)}]
 # The derates are deliberately above 2 (OpenSTA's warning 469 says so).

@@ -11,9 +11,9 @@
 # DC tables assume); the offset (an input delay) is what is left of the window
 # that no stage can use. Cells without a derate of their own get the largest.
 #   window needed = sum(derate(cell) * DC delay) + offset;  fmax = 1 / (4 * window)
-set otadia_clocked_offset_ns -1.257
-set otadia_clocked_derate_default 7.063
-set otadia_clocked_derate {AND2_X1 5.005 BUF_X1 5.237 INV_X1 7.063 NAND2_X1 6.564 NOR2_X1 5.423}
+set otadia_clocked_offset_ns -1.2
+set otadia_clocked_derate_default 6.242
+set otadia_clocked_derate {AND2_X1 5.08 BUF_X1 5.202 INV_X1 6.242 NAND2_X1 6.215 NOR2_X1 5.2}
 if {![info exists otadia_transition_mhz]} { set otadia_transition_mhz 50 }
 create_clock -name eval -period [expr {1000.0 / (4.0 * $otadia_transition_mhz)}]
 # The derates are deliberately above 2 (OpenSTA's warning 469 says so).
