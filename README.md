@@ -454,12 +454,14 @@ From it the Liberty's `ff (IQ, IQN) { clocked_on : "!CLK"; next_state :
 "D"; }`, the Verilog model, the benches and the checks follow; nothing in
 the Makefile or `sim/` names the cell.
 
-**Timing in 2PASCL operation** (`sim/ff_char.py`, both Liberty corners).
-ngspice on the extracted cell under the split-level power clocks at 50 MHz
-(not at DC), `CLK` as above; `D` an ideal 0 / 1.2 V ramp; the bench first
-stores the other value (checked), then `D` goes to the new value. The
-criterion: **`Q` right (high ≥ 1.0 V, low ≤ 0.5 V) at the evaluation peak
-after the capturing `CLK` edge**.
+**Timing in 2PASCL operation** (`sim/ff_char.py`, every Liberty corner at its
+supply). ngspice on the extracted cell under the split-level power clocks at
+50 MHz (10 MHz at mos_ss 1.08 V -40 °C, where DFF_X1 does not capture at 50 or
+25 MHz: `FF_FREQ_BY_CORNER` in sim/characterize.py; the Liberty comment
+names the frequency) (not at DC), `CLK` as above; `D` an ideal 0 / VDD ramp;
+the bench first stores the other value (checked), then `D` goes to the new
+value. The criterion: **`Q` right (high ≥ 5/6 VDD, low ≤ 5/12 VDD: 1.0 V and
+0.5 V at 1.2 V) at the evaluation peak after the capturing `CLK` edge**.
 
 - setup: the latest `D` edge (50 %) before the capturing `CLK` edge (50 %)
   for which `Q` is right; hold: the earliest `D` change after it for which
