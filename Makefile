@@ -79,11 +79,12 @@ $(PEX_STAMP): $(CELLS_STAMP) sim/pex.py checks/pex.tcl $(CELL_DECLS)
 # Verilog and datasheets from the Liberty, all into build/views; the committed
 # copies in views/ must equal them (check views_equal). `make views-update`
 # copies a fresh set into views/ after a deliberate change.
-# Each corner is its own make target and process (a corner's supply is
-# process-wide, sim/twopascl.py set_vdd): `views` builds the four with -j, so
-# they overlap on any core count; their CPU is the same as one after the
-# other (each runs its ngspice decks on OTADIA_SIM_JOBS threads, from the
-# affinity mask), only the wall time shrinks.
+# The four corners run side by side, one process each (a corner's supply is
+# process-wide, sim/twopascl.py set_vdd), launched by one recipe: plain `make`
+# overlaps them too, and no two make instances (`views` and `block` under
+# make test -j) can write the same file. Their CPU is that of running them one
+# after the other (each runs its ngspice decks on OTADIA_SIM_JOBS threads, from
+# the affinity mask); only the wall time shrinks.
 BV := $(BUILD)/views
 LIB_TT := otadia_tt_1p20V_25C.lib
 LIB_SS := otadia_ss_1p08V_125C.lib
@@ -92,17 +93,12 @@ LIB_FF := otadia_ff_1p32V_m40C.lib
 LIB_CORNERS := tt ss ssm40 ff
 LIBS := $(LIB_TT) $(LIB_SS) $(LIB_SSM40) $(LIB_FF)
 SYMS := $(sort $(wildcard cells/*/*.sym))
-LIB_DEPS := $(PEX_STAMP) sim/characterize.py sim/ff_char.py sim/twopascl.py $(CELL_DECLS)
-views:
-	@$(MAKE) -j $(JOBS) $(BV)/.stamp
-$(BV)/$(LIB_TT): $(LIB_DEPS)
-	@mkdir -p $(BV) && checks/timed.sh liberty_tt python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner tt --out $(BV)
-$(BV)/$(LIB_SS): $(LIB_DEPS)
-	@mkdir -p $(BV) && checks/timed.sh liberty_ss python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ss --out $(BV)
-$(BV)/$(LIB_SSM40): $(LIB_DEPS)
-	@mkdir -p $(BV) && checks/timed.sh liberty_ssm40 python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ssm40 --out $(BV)
-$(BV)/$(LIB_FF): $(LIB_DEPS)
-	@mkdir -p $(BV) && checks/timed.sh liberty_ff python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ff --out $(BV)
+views: $(BV)/.stamp
+$(addprefix $(BV)/,$(LIBS)) &: $(PEX_STAMP) sim/characterize.py sim/ff_char.py sim/twopascl.py $(CELL_DECLS)
+	@mkdir -p $(BV)
+	@pids=""; for k in $(LIB_CORNERS); do \
+	  checks/timed.sh liberty_$$k python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner $$k --out $(BV) & pids="$$pids $$!"; done; \
+	  rc=0; for p in $$pids; do wait $$p || rc=1; done; exit $$rc
 $(BV)/.stamp: $(addprefix $(BV)/,$(LIBS)) $(PEX_STAMP) $(OTADIA) sim/views.py sim/kit_cells.py $(CELL_DECLS)
 	@mkdir -p $(BV)
 	@checks/timed.sh lef bash -c '$(OTADIA) lef -o $(BV)/otadia.lef $(SYMS) 2>&1 | grep -v INFO; test $${PIPESTATUS[0]} -eq 0'
