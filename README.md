@@ -244,8 +244,9 @@ landing regenerates and compares them. After a deliberate change,
   VSS backup_ground, VDD backup_power); the energy per cycle under the
   split-level clocks at 1/10/50 MHz (10 fF) as the user attributes
   `otadia_energy_per_cycle_<f>mhz_fj` (declared with `define`). `make views`
-  runs the four corners as separate make targets with -j (a corner's supply
-  is process-wide; the CPU is that of running them one after the other).
+  runs the four corners side by side, one process each, from one recipe (a
+  corner's supply is process-wide; the CPU is that of running them one after
+  the other, only the wall time shrinks).
   Every input->output arc of
   every output: a unate arc is one timing group (side inputs at the first
   vector that sensitizes it); a non-unate arc (XOR) is one timing group per
