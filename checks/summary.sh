@@ -42,7 +42,7 @@ for report in build/reports/*.txt; do
   [ -f "$report" ] && { echo "---- $(basename "$report" .txt) ----"; cat "$report"; }
 done
 echo "---- timing per stage (build: wall seconds of the last run; checks: summed, they run in parallel) ----"
-for f in tools engine engine_asan primitives cells arrays pex lef liberty_tt liberty_ss views openroad merge; do
+for f in tools engine engine_asan primitives cells arrays pex lef liberty_tt liberty_ss liberty_ssm40 liberty_ff views openroad merge; do
   [ -f "build/timing/$f" ] && printf '  build %-22s %7.1f s\n' "$f" "$(cat "build/timing/$f")"
 done
 for st in "engine and PCells" "cell DRC/LVS" "2PASCL simulation" "views" "block" "planted faults" "other"; do
