@@ -75,33 +75,54 @@ $(PEX_STAMP): $(CELLS_STAMP) sim/pex.py checks/pex.tcl $(CELL_DECLS)
 	  python3 sim/pex.py $(KIT_GDS) sg13g2_inv_1 $(PEX)/sg13g2_inv_1.spice --well VDD'
 	@touch $@
 
-# Views: LEF from the engine, Liberty from our ngspice runs (both corners),
+# Views: LEF from the engine, Liberty from our ngspice runs (four corners),
 # Verilog and datasheets from the Liberty, all into build/views; the committed
 # copies in views/ must equal them (check views_equal). `make views-update`
 # copies a fresh set into views/ after a deliberate change.
+# The four corners run side by side, one process each (a corner's supply is
+# process-wide, sim/twopascl.py set_vdd), launched by one recipe: plain `make`
+# overlaps them too, and no two make instances (`views` and `block` under
+# make test -j) can write the same file. Their CPU is that of running them one
+# after the other (each runs its ngspice decks on OTADIA_SIM_JOBS threads, from
+# the affinity mask); only the wall time shrinks.
 BV := $(BUILD)/views
 LIB_TT := otadia_tt_1p20V_25C.lib
-LIB_SS := otadia_ss_1p20V_125C.lib
+LIB_SS := otadia_ss_1p08V_125C.lib
+LIB_SSM40 := otadia_ss_1p08V_m40C.lib
+LIB_FF := otadia_ff_1p32V_m40C.lib
+LIB_CORNERS := tt ss ssm40 ff
 # Every corner's Liberty, the typical first (sim/views.py reads each one's
 # corner from its header): the one list the views and views-update use.
-VIEW_LIBS := $(LIB_TT) $(LIB_SS)
+LIBS := $(LIB_TT) $(LIB_SS) $(LIB_SSM40) $(LIB_FF)
 SYMS := $(sort $(wildcard cells/*/*.sym))
 views: $(BV)/.stamp
-$(BV)/.stamp: $(PEX_STAMP) $(OTADIA) sim/characterize.py sim/power_char.py sim/views.py sim/twopascl.py sim/kit_cells.py sim/cell_reports.py $(CELL_DECLS)
+$(addprefix $(BV)/,$(LIBS)) &: $(PEX_STAMP) sim/characterize.py sim/power_char.py sim/ff_char.py sim/twopascl.py $(CELL_DECLS)
+	@mkdir -p $(BV)
+	@pids=""; for k in $(LIB_CORNERS); do \
+	  checks/timed.sh liberty_$$k python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner $$k --out $(BV) & pids="$$pids $$!"; done; \
+	  rc=0; for p in $$pids; do wait $$p || rc=1; done; exit $$rc
+$(BV)/.stamp: $(addprefix $(BV)/,$(LIBS)) $(PEX_STAMP) $(OTADIA) sim/views.py sim/kit_cells.py sim/cell_reports.py $(CELL_DECLS)
 	@mkdir -p $(BV)
 	@checks/timed.sh lef bash -c '$(OTADIA) lef -o $(BV)/otadia.lef $(SYMS) 2>&1 | grep -v INFO; test $${PIPESTATUS[0]} -eq 0'
-	@checks/timed.sh liberty_tt python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner tt --out $(BV)
-	@checks/timed.sh liberty_ss python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner ss --out $(BV)
 	@rm -rf $(BV)/datasheets  # a removed cell leaves no stale datasheet behind
-	@checks/timed.sh views python3 sim/views.py --libs $(addprefix $(BV)/,$(VIEW_LIBS)) --cells $(BUILD)/cells \
+	@checks/timed.sh views python3 sim/views.py --libs $(addprefix $(BV)/,$(LIBS)) --cells $(BUILD)/cells \
 	  --verilog $(BV)/otadia.v --datasheets $(BV)/datasheets --img $(BV)/img
 	@touch $@
 
 views-update: views
 	@mkdir -p views/datasheets
-	@cp $(BV)/otadia.lef $(addprefix $(BV)/,$(VIEW_LIBS)) $(BV)/otadia.v views/
+	@cp $(BV)/otadia.lef $(addprefix $(BV)/,$(LIBS)) $(BV)/otadia.v views/
+	@rm -f views/otadia_ss_1p20V_125C.lib  # the 1.2 V slow corner before issue 14
 	@rm -f views/datasheets/*.md && cp $(BV)/datasheets/*.md views/datasheets/
 	@echo "views/ updated from $(BV)"
+
+# Time-step convergence of the Liberty tables (a command, not in make test:
+# fine-step runs cost minutes): a few points of INV_X1 and NAND2_X1 at each
+# corner against single-load runs capped at a quarter of the finest step
+# everywhere, every value within 1 %.
+.PHONY: liberty-converged
+liberty-converged: pex
+	@for k in $(LIB_CORNERS); do python3 sim/characterize.py --pex $(PEX) --cells $(BUILD)/cells --corner $$k --converged || exit 1; done
 
 # The block (issue 6): OpenROAD from flow/block.v with the fresh views, the
 # routed DEF merged with the cells' GDS, and its LVS reference built from the
@@ -139,7 +160,7 @@ CHECKS := unit_tests pcell_wrapper sweep_drc sweep_lvs fault_drc_narrow fault_lv
   views_equal lef_vs_layout fault_lef_pin_moved lef_openroad liberty_sta \
   $(addprefix resim_,$(TIMED_CELLS)) fault_lib_delay_halved logic_tt logic_ss \
   block_drc block_lvs block_power block_sta block_sim kit_xor \
-  fault_kit_copy fault_block_lvs fault_block_sim fault_block_power fault_verilog_function fault_block_spef fault_views_edited fault_liberty_warning fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim fault_truth_function
+  fault_kit_copy fault_block_lvs fault_block_sim fault_block_power fault_verilog_function fault_block_spef fault_views_edited fault_liberty_warning fault_openroad_liberty_warning fault_m1_space fault_nand2_swap_lvs fault_nand2_swap_resim fault_truth_function
 RUN := checks/run_check.sh
 include sim/sim.mk
 include checks/fuzz.mk
@@ -266,14 +287,24 @@ check-fault_lef_pin_moved: cells
 	  checks/expect_fail.sh klayout -zz -r checks/lef_vs_layout.py -rd lef=$(BUILD)/faults/lef/otadia.lef -rd cells=$(BUILD)/cells'
 
 check-lef_openroad:
-	@$(RUN) lef_openroad env OTADIA_LEF=views/otadia.lef openroad -exit -no_init checks/openroad_read_lef.tcl
+	@$(RUN) lef_openroad env OTADIA_LEF=views/otadia.lef OTADIA_LIBS="$(addprefix views/,$(LIBS))" openroad -exit -no_init checks/openroad_read_lef.tcl
 
-# OpenSTA must read both Liberty files without a single warning.
+# A Liberty whose capacitive_load_unit is not ff or pf (OpenROAD warns and reads
+# on; the damage of fault_liberty_warning, a function naming no pin, crashes
+# OpenROAD's reader instead): lef_openroad must fail.
+check-fault_openroad_liberty_warning:
+	@$(RUN) fault_openroad_liberty_warning bash -c 'mkdir -p $(FK)/or_lib_warn && \
+	  sed "s/capacitive_load_unit (1, pf);/capacitive_load_unit (1, pq);/" views/$(LIB_TT) > $(FK)/or_lib_warn/$(LIB_TT) && \
+	  ! cmp -s views/$(LIB_TT) $(FK)/or_lib_warn/$(LIB_TT) && \
+	  checks/expect_fail.sh env OTADIA_LEF=views/otadia.lef OTADIA_LIBS=$(FK)/or_lib_warn/$(LIB_TT) openroad -exit -no_init checks/openroad_read_lef.tcl'
+
+# OpenSTA must read every Liberty file without a single warning.
 check-liberty_sta:
-	@$(RUN) liberty_sta checks/liberty_sta.sh views/$(LIB_TT) views/$(LIB_SS)
+	@$(RUN) liberty_sta checks/liberty_sta.sh $(addprefix views/,$(LIBS))
 
+# One arc per cell re-simulated at every corner, against that corner's Liberty.
 check-resim_%: pex
-	@$(RUN) resim_$* python3 sim/resim.py --lib views/$(LIB_TT) --pex $(PEX) --cells $(BUILD)/cells --cell $*
+	@$(RUN) resim_$* bash -c 'ok=0; for l in $(LIBS); do python3 sim/resim.py --lib views/$$l --pex $(PEX) --cells $(BUILD)/cells --cell $* || ok=1; done; exit $$ok'
 
 check-fault_lib_delay_halved: pex
 	@$(RUN) fault_lib_delay_halved bash -c 'mkdir -p $(BUILD)/faults/lib && \
