@@ -9,8 +9,8 @@
 # the ramping supply plus a load-dependent part); the offset, per input edge,
 # is what is left of the window that no stage accounts for (fitted).
 #   window needed = offset(input edge) + sum(a + k * DC delay);  fmax = 1 / (4 * window)
-set otadia_clocked_offset_rise_ns -0.2698
-set otadia_clocked_offset_fall_ns -0.3279
+set otadia_clocked_offset_rise_ns -1.0762
+set otadia_clocked_offset_fall_ns -0.6843
 if {![info exists otadia_transition_mhz]} { set otadia_transition_mhz 50 }
 create_clock -name eval -period [expr {1000.0 / (4.0 * $otadia_transition_mhz)}]
 set_input_delay -rise $otadia_clocked_offset_rise_ns -clock eval [all_inputs]

@@ -8,103 +8,103 @@ View (views/clocked/otadia_tt_clocked.lib, views/clocked/otadia_tt_clocked.sdc):
 
 | cell | rise a (ns) | rise k | fall a (ns) | fall k |
 |---|---|---|---|---|
-| AND2_X1 | +0.3145 | 3.2512 | +0.3145 | 3.2512 |
-| BUF_X1 | +0.3241 | 3.3716 | +0.3241 | 3.3716 |
-| INV_X1 | +0.3996 | 3.7761 | +0.0134 | 2.4131 |
-| NAND2_X1 | +0.6429 | 7.6461 | -0.0100 | 0.4775 |
-| NOR2_X1 | +0.7867 | 4.4358 | +0.0217 | 1.5324 |
+| AND2_X1 | +0.1347 | 4.4879 | +0.1347 | 4.4879 |
+| BUF_X1 | +0.1321 | 4.3830 | +0.1321 | 4.3830 |
+| INV_X1 | -0.1689 | 5.1777 | +0.4277 | 3.6472 |
+| NAND2_X1 | -0.1597 | 5.2421 | +0.4433 | 3.9917 |
+| NOR2_X1 | -0.1705 | 5.1682 | +0.4317 | 3.5495 |
 
-Offset (input edge): rise -0.2698 ns, fall -0.3279 ns. Pull toward the common value: weight 0.03 (of 0.03, 0.1, 0.3, 1, 3, by leave-one-out over the training chains).
+Offset (input edge): rise -1.0762 ns, fall -0.6843 ns. Pull toward the common value: weight 10 (of 0.03, 0.1, 0.3, 1, 3, 10, 30, 100, by leave-one-out over the training chains).
 
 | chain | stages | role | D (ns) | STA window (ns) | sim window (ns) | STA fmax (MHz) | sim fmax (MHz) | error |
 |---|---|---|---|---|---|---|---|---|
-| inv1 | INV | training | 0.268 | 0.390 | 0.386 | 640.6 | 647.9 (wrong at 656.1) | -1.1 % |
-| inv2 | INV-INV | training | 0.300 | 0.874 | 0.949 | 285.9 | 263.5 (wrong at 266.9) | +8.5 % |
-| inv3 | INV-INV-INV | training | 0.360 | 1.087 | 1.059 | 230.0 | 236.0 (wrong at 239.0) | -2.5 % |
-| inv4 | INV-INV-INV-INV | training | 0.388 | 1.557 | 1.411 | 160.6 | 177.2 (wrong at 179.5) | -9.4 % |
-| inv5 | INV-INV-INV-INV-INV | training | 0.448 | 1.769 | 1.946 | 141.4 | 128.5 (wrong at 130.1) | +10.0 % |
-| inv6 | INV-INV-INV-INV-INV-INV | training | 0.476 | 2.237 | 2.186 | 111.8 | 114.4 (wrong at 115.8) | -2.3 % |
-| inv7 | INV-INV-INV-INV-INV-INV-INV | training | 0.535 | 2.448 | 2.595 | 102.1 | 96.3 (wrong at 97.6) | +6.0 % |
-| inv8 | INV-INV-INV-INV-INV-INV-INV-INV | training | 0.563 | 2.917 | 2.811 | 85.7 | 89.0 (wrong at 90.1) | -3.6 % |
-| nand2x2 | NAND2-NAND2 | training | 0.399 | 1.443 | 1.536 | 173.3 | 162.8 (wrong at 164.9) | +6.4 % |
-| nand2x4 | NAND2-NAND2-NAND2-NAND2 | training | 0.619 | 2.852 | 2.692 | 87.7 | 92.9 (wrong at 94.0) | -5.6 % |
-| nor2x2 | NOR2-NOR2 | training | 0.512 | 1.447 | 1.286 | 172.8 | 194.4 (wrong at 196.9) | -11.1 % |
-| nor2x4 | NOR2-NOR2-NOR2-NOR2 | training | 0.745 | 2.870 | 2.942 | 87.1 | 85.0 (wrong at 86.1) | +2.5 % |
-| and2x2 | AND2-AND2 | training | 0.733 | 2.742 | 2.716 | 91.2 | 92.1 (wrong at 93.2) | -1.0 % |
-| and2x4 | AND2-AND2-AND2-AND2 | training | 1.405 | 5.557 | 5.614 | 45.0 | 44.5 (wrong at 45.1) | +1.0 % |
-| bufx2 | BUF-BUF | training | 0.736 | 2.802 | 2.682 | 89.2 | 93.2 (wrong at 94.4) | -4.3 % |
-| bufx4 | BUF-BUF-BUF-BUF | training | 1.294 | 5.389 | 5.474 | 46.4 | 45.7 (wrong at 46.3) | +1.6 % |
-| nand2x3 | NAND2-NAND2-NAND2 | training | 0.571 | 2.453 | 2.476 | 101.9 | 101.0 (wrong at 102.3) | +0.9 % |
-| nor2x3 | NOR2-NOR2-NOR2 | training | 0.687 | 2.436 | 2.508 | 102.6 | 99.7 (wrong at 101.0) | +2.9 % |
-| nand2x6 | NAND2-NAND2-NAND2-NAND2-NAND2-NAND2 | held-out | 0.841 | 4.259 | 4.016 | 58.7 | 62.3 (wrong at 63.0) | -5.7 % |
-| inv_nand2 | INV-NAND2 | held-out | 0.391 | 1.286 | 1.050 | 194.4 | 238.1 (wrong at 241.1) | -18.3 % |
-| nand2_inv | NAND2-INV | held-out | 0.310 | 1.358 | 1.497 | 184.1 | 167.0 (wrong at 169.1) | +10.3 % |
-| inv_nor2 | INV-NOR2 | held-out | 0.484 | 1.170 | 1.207 | 213.7 | 207.1 (wrong at 209.8) | +3.2 % |
-| nor2_inv | NOR2-INV | held-out | 0.329 | 1.396 | 1.319 | 179.1 | 189.5 (wrong at 192.0) | -5.5 % |
-| mix3 | NOR2-INV-NAND2 | held-out | 0.590 | 2.283 | 1.874 | 109.5 | 133.4 (wrong at 135.1) | -17.9 % |
-| mix3b | AND2-INV-BUF | held-out | 0.881 | 3.229 | 3.621 | 77.4 | 69.0 (wrong at 69.9) | +12.1 % |
-| mix4 | NAND2-INV-NOR2-INV | held-out | 0.442 | 2.550 | 2.464 | 98.0 | 101.5 (wrong at 102.8) | -3.4 % |
-| mix5 | INV-NAND2-NOR2-AND2-BUF | held-out | 1.105 | 4.592 | 4.971 | 54.4 | 50.3 (wrong at 50.9) | +8.2 % |
-| mix6 | NOR2-NAND2-INV-BUF-NAND2-NOR2 | held-out | 1.143 | 4.815 | 4.981 | 51.9 | 50.2 (wrong at 50.8) | +3.4 % |
-| mix7 | BUF-AND2-NOR2-NAND2-INV-AND2-INV | held-out | 1.335 | 6.191 | 6.380 | 40.4 | 39.2 (wrong at 39.7) | +3.1 % |
-| mix8 | INV-NOR2-NAND2-BUF-INV-AND2-NOR2-INV | held-out | 1.257 | 6.249 | 5.861 | 40.0 | 42.7 (wrong at 43.2) | -6.2 % |
-| inv10 | INV-INV-INV-INV-INV-INV-INV-INV-INV-INV | held-out | 0.650 | 3.596 | 3.435 | 69.5 | 72.8 (wrong at 73.7) | -4.5 % |
-| mix4b | BUF-NOR2-INV-NAND2 | held-out | 0.882 | 3.387 | 3.603 | 73.8 | 69.4 (wrong at 70.3) | +6.4 % |
-| mix6b | INV-INV-NAND2-AND2-NOR2-INV | held-out | 0.803 | 3.955 | 3.817 | 63.2 | 65.5 (wrong at 66.3) | -3.5 % |
+| inv1 | INV | training | 0.286 | 0.396 | 0.386 | 630.6 | 647.9 (wrong at 656.1) | -2.7 % |
+| inv2 | INV-INV | training | 0.321 | 0.818 | 0.949 | 305.8 | 263.5 (wrong at 266.9) | +16.1 % |
+| inv3 | INV-INV-INV | training | 0.394 | 1.124 | 1.059 | 222.3 | 236.0 (wrong at 239.0) | -5.8 % |
+| inv4 | INV-INV-INV-INV | training | 0.425 | 1.529 | 1.411 | 163.5 | 177.2 (wrong at 179.5) | -7.7 % |
+| inv5 | INV-INV-INV-INV-INV | training | 0.499 | 1.837 | 1.946 | 136.1 | 128.5 (wrong at 130.1) | +6.0 % |
+| inv6 | INV-INV-INV-INV-INV-INV | training | 0.530 | 2.240 | 2.186 | 111.6 | 114.4 (wrong at 115.8) | -2.4 % |
+| inv7 | INV-INV-INV-INV-INV-INV-INV | training | 0.603 | 2.548 | 2.595 | 98.1 | 96.3 (wrong at 97.6) | +1.9 % |
+| inv8 | INV-INV-INV-INV-INV-INV-INV-INV | training | 0.634 | 2.951 | 2.811 | 84.7 | 89.0 (wrong at 90.1) | -4.8 % |
+| nand2x2 | NAND2-NAND2 | training | 0.410 | 1.313 | 1.536 | 190.4 | 162.8 (wrong at 164.9) | +16.9 % |
+| nand2x4 | NAND2-NAND2-NAND2-NAND2 | training | 0.645 | 2.664 | 2.692 | 93.9 | 92.9 (wrong at 94.0) | +1.1 % |
+| nor2x2 | NOR2-NOR2 | training | 0.520 | 1.538 | 1.286 | 162.6 | 194.4 (wrong at 196.9) | -16.4 % |
+| nor2x4 | NOR2-NOR2-NOR2-NOR2 | training | 0.768 | 2.845 | 2.942 | 87.9 | 85.0 (wrong at 86.1) | +3.4 % |
+| and2x2 | AND2-AND2 | training | 0.714 | 2.635 | 2.716 | 94.9 | 92.1 (wrong at 93.2) | +3.1 % |
+| and2x4 | AND2-AND2-AND2-AND2 | training | 1.372 | 5.618 | 5.614 | 44.5 | 44.5 (wrong at 45.1) | -0.1 % |
+| bufx2 | BUF-BUF | training | 0.758 | 2.904 | 2.682 | 86.1 | 93.2 (wrong at 94.4) | -7.7 % |
+| bufx4 | BUF-BUF-BUF-BUF | training | 1.275 | 5.311 | 5.474 | 47.1 | 45.7 (wrong at 46.3) | +3.1 % |
+| nand2x3 | NAND2-NAND2-NAND2 | training | 0.590 | 2.135 | 2.476 | 117.1 | 101.0 (wrong at 102.3) | +16.0 % |
+| nor2x3 | NOR2-NOR2-NOR2 | training | 0.701 | 2.273 | 2.508 | 110.0 | 99.7 (wrong at 101.0) | +10.3 % |
+| nand2x6 | NAND2-NAND2-NAND2-NAND2-NAND2-NAND2 | held-out | 0.881 | 4.019 | 4.016 | 62.2 | 62.3 (wrong at 63.0) | -0.1 % |
+| inv_nand2 | INV-NAND2 | held-out | 0.398 | 1.243 | 1.050 | 201.1 | 238.1 (wrong at 241.1) | -15.6 % |
+| nand2_inv | NAND2-INV | held-out | 0.334 | 0.894 | 1.497 | 279.8 | 167.0 (wrong at 169.1) | +67.5 % |
+| inv_nor2 | INV-NOR2 | held-out | 0.484 | 1.372 | 1.207 | 182.2 | 207.1 (wrong at 209.8) | -12.0 % |
+| nor2_inv | NOR2-INV | held-out | 0.358 | 0.987 | 1.319 | 253.3 | 189.5 (wrong at 192.0) | +33.6 % |
+| mix3 | NOR2-INV-NAND2 | held-out | 0.599 | 2.064 | 1.874 | 121.2 | 133.4 (wrong at 135.1) | -9.2 % |
+| mix3b | AND2-INV-BUF | held-out | 0.898 | 3.513 | 3.621 | 71.2 | 69.0 (wrong at 69.9) | +3.1 % |
+| mix4 | NAND2-INV-NOR2-INV | held-out | 0.466 | 1.736 | 2.464 | 144.0 | 101.5 (wrong at 102.8) | +42.0 % |
+| mix5 | INV-NAND2-NOR2-AND2-BUF | held-out | 1.155 | 4.823 | 4.971 | 51.8 | 50.3 (wrong at 50.9) | +3.1 % |
+| mix6 | NOR2-NAND2-INV-BUF-NAND2-NOR2 | held-out | 1.179 | 4.802 | 4.981 | 52.1 | 50.2 (wrong at 50.8) | +3.7 % |
+| mix7 | BUF-AND2-NOR2-NAND2-INV-AND2-INV | held-out | 1.388 | 6.257 | 6.380 | 40.0 | 39.2 (wrong at 39.7) | +2.0 % |
+| mix8 | INV-NOR2-NAND2-BUF-INV-AND2-NOR2-INV | held-out | 1.325 | 5.960 | 5.861 | 41.9 | 42.7 (wrong at 43.2) | -1.7 % |
+| inv10 | INV-INV-INV-INV-INV-INV-INV-INV-INV-INV | held-out | 0.738 | 3.662 | 3.435 | 68.3 | 72.8 (wrong at 73.7) | -6.2 % |
+| mix4b | BUF-NOR2-INV-NAND2 | held-out | 0.890 | 3.445 | 3.603 | 72.6 | 69.4 (wrong at 70.3) | +4.6 % |
+| mix6b | INV-INV-NAND2-AND2-NOR2-INV | held-out | 0.868 | 3.655 | 3.817 | 68.4 | 65.5 (wrong at 66.3) | +4.5 % |
 
-## slow: mos_ss 1.08 V -40 C (build/clocked/otadia_ss_1p08V_m40C.lib)
+## slow: mos_ss 1.08 V -40 C (views/otadia_ss_1p08V_m40C.lib)
 
 View (views/clocked/otadia_slow_clocked.lib, views/clocked/otadia_slow_clocked.sdc): the fit of the training rows below; committed files equal to it.
 
 | cell | rise a (ns) | rise k | fall a (ns) | fall k |
 |---|---|---|---|---|
-| AND2_X1 | +2.6796 | 6.2196 | +2.6796 | 6.2196 |
-| BUF_X1 | +2.7040 | 6.9248 | +2.7040 | 6.9248 |
-| INV_X1 | +5.1864 | 16.4704 | -0.1976 | 4.1447 |
-| NAND2_X1 | +5.8894 | 20.6026 | -0.1367 | 0.4780 |
-| NOR2_X1 | +5.7342 | 20.7009 | -0.0339 | 3.2798 |
+| AND2_X1 | +2.5312 | 6.8665 | +2.5312 | 6.8665 |
+| BUF_X1 | +2.5405 | 7.1928 | +2.5405 | 7.1928 |
+| INV_X1 | +2.3730 | 8.8654 | +2.6943 | 5.4984 |
+| NAND2_X1 | +2.3683 | 8.9780 | +2.7306 | 5.7969 |
+| NOR2_X1 | +2.3702 | 8.9965 | +2.7229 | 5.3688 |
 
-Offset (input edge): rise -6.5594 ns, fall -4.0742 ns. Pull toward the common value: weight 0.3 (of 0.03, 0.1, 0.3, 1, 3, by leave-one-out over the training chains).
+Offset (input edge): rise -7.7986 ns, fall -6.6783 ns. Pull toward the common value: weight 10 (of 0.03, 0.1, 0.3, 1, 3, 10, 30, 100, by leave-one-out over the training chains).
 
 | chain | stages | role | D (ns) | STA window (ns) | sim window (ns) | STA fmax (MHz) | sim fmax (MHz) | error |
 |---|---|---|---|---|---|---|---|---|
-| inv1 | INV | training | 1.313 | 2.678 | 2.558 | 93.3 | 97.7 (wrong at 99.0) | -4.5 % |
-| inv2 | INV-INV | training | 1.361 | 7.262 | 7.509 | 34.4 | 33.3 (wrong at 33.7) | +3.4 % |
-| inv3 | INV-INV-INV | training | 1.509 | 9.677 | 11.364 | 25.8 | 22.0 (wrong at 22.3) | +17.4 % |
-| inv4 | INV-INV-INV-INV | training | 1.555 | 14.163 | 14.756 | 17.7 | 16.9 (wrong at 17.2) | +4.2 % |
-| inv5 | INV-INV-INV-INV-INV | training | 1.704 | 16.592 | 17.484 | 15.1 | 14.3 (wrong at 14.5) | +5.4 % |
-| inv6 | INV-INV-INV-INV-INV-INV | training | 1.751 | 21.078 | 20.141 | 11.9 | 12.4 (wrong at 12.6) | -4.4 % |
-| inv7 | INV-INV-INV-INV-INV-INV-INV | training | 1.900 | 23.507 | 22.442 | 10.6 | 11.1 (wrong at 11.3) | -4.5 % |
-| inv8 | INV-INV-INV-INV-INV-INV-INV-INV | training | 1.946 | 27.992 | 25.248 | 8.9 | 9.9 (wrong at 10.0) | -9.8 % |
-| nand2x2 | NAND2-NAND2 | training | 1.869 | 9.062 | 9.196 | 27.6 | 27.2 (wrong at 27.5) | +1.5 % |
-| nand2x4 | NAND2-NAND2-NAND2-NAND2 | training | 2.876 | 22.173 | 21.040 | 11.3 | 11.9 (wrong at 12.0) | -5.1 % |
-| nor2x2 | NOR2-NOR2 | training | 2.439 | 10.959 | 10.843 | 22.8 | 23.1 (wrong at 23.3) | -1.1 % |
-| nor2x4 | NOR2-NOR2-NOR2-NOR2 | training | 3.421 | 25.660 | 26.430 | 9.7 | 9.5 (wrong at 9.6) | +3.0 % |
-| and2x2 | AND2-AND2 | training | 3.176 | 18.556 | 19.422 | 13.5 | 12.9 (wrong at 13.0) | +4.7 % |
-| and2x4 | AND2-AND2-AND2-AND2 | training | 6.257 | 43.077 | 40.662 | 5.8 | 6.1 (wrong at 6.2) | -5.6 % |
-| bufx2 | BUF-BUF | training | 3.386 | 24.782 | 24.397 | 10.1 | 10.2 (wrong at 10.4) | -1.6 % |
-| bufx4 | BUF-BUF-BUF-BUF | training | 5.677 | 43.568 | 43.874 | 5.7 | 5.7 (wrong at 5.8) | +0.7 % |
-| nand2x3 | NAND2-NAND2-NAND2 | training | 2.809 | 18.792 | 20.355 | 13.3 | 12.3 (wrong at 12.4) | +8.3 % |
-| nor2x3 | NOR2-NOR2-NOR2 | training | 3.339 | 20.606 | 20.878 | 12.1 | 12.0 (wrong at 12.1) | +1.3 % |
-| nand2x6 | NAND2-NAND2-NAND2-NAND2-NAND2-NAND2 | held-out | 3.865 | 35.346 | 30.987 | 7.1 | 8.1 (wrong at 8.2) | -12.3 % |
-| inv_nand2 | INV-NAND2 | held-out | 1.859 | 4.151 | 9.314 | 60.2 | 26.8 (wrong at 27.2) | +124.4 % |
-| nand2_inv | NAND2-INV | held-out | 1.374 | 8.353 | 8.853 | 29.9 | 28.2 (wrong at 28.6) | +6.0 % |
-| inv_nor2 | INV-NOR2 | held-out | 2.401 | 9.693 | 11.263 | 25.8 | 22.2 (wrong at 22.5) | +16.2 % |
-| nor2_inv | NOR2-INV | held-out | 1.401 | 8.913 | 7.509 | 28.0 | 33.3 (wrong at 33.7) | -15.8 % |
-| mix3 | NOR2-INV-NAND2 | held-out | 2.869 | 14.018 | 16.620 | 17.8 | 15.0 (wrong at 15.2) | +18.6 % |
-| mix3b | AND2-INV-BUF | held-out | 4.100 | 25.745 | 29.024 | 9.7 | 8.6 (wrong at 8.7) | +12.7 % |
-| mix4 | NAND2-INV-NOR2-INV | held-out | 1.866 | 18.573 | 17.398 | 13.5 | 14.4 (wrong at 14.6) | -6.3 % |
-| mix5 | INV-NAND2-NOR2-AND2-BUF | held-out | 4.872 | 40.250 | 38.844 | 6.2 | 6.4 (wrong at 6.5) | -3.5 % |
-| mix6 | NOR2-NAND2-INV-BUF-NAND2-NOR2 | held-out | 5.174 | 41.405 | 37.951 | 6.0 | 6.6 (wrong at 6.7) | -8.3 % |
-| mix7 | BUF-AND2-NOR2-NAND2-INV-AND2-INV | held-out | 5.737 | 53.539 | 48.000 | 4.7 | 5.2 (wrong at 5.3) | -10.3 % |
-| mix8 | INV-NOR2-NAND2-BUF-INV-AND2-NOR2-INV | held-out | 5.281 | 55.476 | 47.574 | 4.5 | 5.3 (wrong at 5.3) | -14.2 % |
-| inv10 | INV-INV-INV-INV-INV-INV-INV-INV-INV-INV | held-out | 2.142 | 34.907 | 30.086 | 7.2 | 8.3 (wrong at 8.4) | -13.8 % |
-| mix4b | BUF-NOR2-INV-NAND2 | held-out | 4.212 | 26.267 | 27.804 | 9.5 | 9.0 (wrong at 9.1) | +5.9 % |
-| mix6b | INV-INV-NAND2-AND2-NOR2-INV | held-out | 3.328 | 38.317 | 30.597 | 6.5 | 8.2 (wrong at 8.3) | -20.1 % |
+| inv1 | INV | training | 1.417 | 2.689 | 2.558 | 93.0 | 97.7 (wrong at 99.0) | -4.9 % |
+| inv2 | INV-INV | training | 1.476 | 6.729 | 7.509 | 37.2 | 33.3 (wrong at 33.7) | +11.6 % |
+| inv3 | INV-INV-INV | training | 1.717 | 9.854 | 11.364 | 25.4 | 22.0 (wrong at 22.3) | +15.3 % |
+| inv4 | INV-INV-INV-INV | training | 1.775 | 13.890 | 14.756 | 18.0 | 16.9 (wrong at 17.2) | +6.2 % |
+| inv5 | INV-INV-INV-INV-INV | training | 2.017 | 17.019 | 17.484 | 14.7 | 14.3 (wrong at 14.5) | +2.7 % |
+| inv6 | INV-INV-INV-INV-INV-INV | training | 2.075 | 21.055 | 20.141 | 11.9 | 12.4 (wrong at 12.6) | -4.3 % |
+| inv7 | INV-INV-INV-INV-INV-INV-INV | training | 2.317 | 24.184 | 22.442 | 10.3 | 11.1 (wrong at 11.3) | -7.2 % |
+| inv8 | INV-INV-INV-INV-INV-INV-INV-INV | training | 2.375 | 28.220 | 25.248 | 8.9 | 9.9 (wrong at 10.0) | -10.5 % |
+| nand2x2 | NAND2-NAND2 | training | 1.873 | 9.537 | 9.196 | 26.2 | 27.2 (wrong at 27.5) | -3.6 % |
+| nand2x4 | NAND2-NAND2-NAND2-NAND2 | training | 2.872 | 21.675 | 21.040 | 11.5 | 11.9 (wrong at 12.0) | -2.9 % |
+| nor2x2 | NOR2-NOR2 | training | 2.440 | 11.890 | 10.843 | 21.0 | 23.1 (wrong at 23.3) | -8.8 % |
+| nor2x4 | NOR2-NOR2-NOR2-NOR2 | training | 3.464 | 23.973 | 26.430 | 10.4 | 9.5 (wrong at 9.6) | +10.2 % |
+| and2x2 | AND2-AND2 | training | 3.106 | 18.594 | 19.422 | 13.4 | 12.9 (wrong at 13.0) | +4.5 % |
+| and2x4 | AND2-AND2-AND2-AND2 | training | 6.142 | 44.503 | 40.662 | 5.6 | 6.1 (wrong at 6.2) | -8.6 % |
+| bufx2 | BUF-BUF | training | 3.573 | 24.106 | 24.397 | 10.4 | 10.2 (wrong at 10.4) | +1.2 % |
+| bufx4 | BUF-BUF-BUF-BUF | training | 5.728 | 44.685 | 43.874 | 5.6 | 5.7 (wrong at 5.8) | -1.8 % |
+| nand2x3 | NAND2-NAND2-NAND2 | training | 2.789 | 17.447 | 20.355 | 14.3 | 12.3 (wrong at 12.4) | +16.7 % |
+| nor2x3 | NOR2-NOR2-NOR2 | training | 3.357 | 19.537 | 20.878 | 12.8 | 12.0 (wrong at 12.1) | +6.9 % |
+| nand2x6 | NAND2-NAND2-NAND2-NAND2-NAND2-NAND2 | held-out | 3.852 | 33.663 | 30.987 | 7.4 | 8.1 (wrong at 8.2) | -7.9 % |
+| inv_nand2 | INV-NAND2 | held-out | 1.860 | 9.435 | 9.314 | 26.5 | 26.8 (wrong at 27.2) | -1.3 % |
+| nand2_inv | NAND2-INV | held-out | 1.493 | 6.860 | 8.853 | 36.4 | 28.2 (wrong at 28.6) | +29.1 % |
+| inv_nor2 | INV-NOR2 | held-out | 2.388 | 11.464 | 11.263 | 21.8 | 22.2 (wrong at 22.5) | -1.8 % |
+| nor2_inv | NOR2-INV | held-out | 1.535 | 7.199 | 7.509 | 34.7 | 33.3 (wrong at 33.7) | +4.3 % |
+| mix3 | NOR2-INV-NAND2 | held-out | 2.843 | 17.397 | 16.620 | 14.4 | 15.0 (wrong at 15.2) | -4.5 % |
+| mix3b | AND2-INV-BUF | held-out | 4.206 | 29.148 | 29.024 | 8.6 | 8.6 (wrong at 8.7) | -0.4 % |
+| mix4 | NAND2-INV-NOR2-INV | held-out | 1.903 | 15.671 | 17.398 | 16.0 | 14.4 (wrong at 14.6) | +11.0 % |
+| mix5 | INV-NAND2-NOR2-AND2-BUF | held-out | 5.151 | 40.157 | 38.844 | 6.2 | 6.4 (wrong at 6.5) | -3.3 % |
+| mix6 | NOR2-NAND2-INV-BUF-NAND2-NOR2 | held-out | 5.301 | 41.104 | 37.951 | 6.1 | 6.6 (wrong at 6.7) | -7.7 % |
+| mix7 | BUF-AND2-NOR2-NAND2-INV-AND2-INV | held-out | 6.054 | 51.558 | 48.000 | 4.8 | 5.2 (wrong at 5.3) | -6.9 % |
+| mix8 | INV-NOR2-NAND2-BUF-INV-AND2-NOR2-INV | held-out | 5.644 | 50.589 | 47.574 | 4.9 | 5.3 (wrong at 5.3) | -6.0 % |
+| inv10 | INV-INV-INV-INV-INV-INV-INV-INV-INV-INV | held-out | 2.674 | 35.385 | 30.086 | 7.1 | 8.3 (wrong at 8.4) | -15.0 % |
+| mix4b | BUF-NOR2-INV-NAND2 | held-out | 4.183 | 29.067 | 27.804 | 8.6 | 9.0 (wrong at 9.1) | -4.3 % |
+| mix6b | INV-INV-NAND2-AND2-NOR2-INV | held-out | 3.659 | 30.892 | 30.597 | 8.1 | 8.2 (wrong at 8.3) | -1.0 % |
 
 ## Summary
 
-- tt, training chains (18): worst |error| 11.1 % (nor2x2); all within 15 %
-- tt, held-out chains (15): worst |error| 18.3 % (inv_nand2); outside 15 %: inv_nand2, mix3
-- slow, training chains (18): worst |error| 17.4 % (inv3); outside 15 %: inv3
-- slow, held-out chains (15): worst |error| 124.4 % (inv_nand2); outside 15 %: inv_nand2, inv_nor2, nor2_inv, mix3, mix6b
+- tt, training chains (18): worst |error| 16.9 % (nand2x2); outside 15 %: inv2, nand2x2, nor2x2, nand2x3
+- tt, held-out chains (15): worst |error| 67.5 % (nand2_inv); outside 15 %: inv_nand2, nand2_inv, nor2_inv, mix4
+- slow, training chains (18): worst |error| 16.7 % (nand2x3); outside 15 %: inv3, nand2x3
+- slow, held-out chains (15): worst |error| 29.1 % (nand2_inv); outside 15 %: nand2_inv
