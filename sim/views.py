@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Verilog models and Markdown datasheets from the Liberty files, one per corner.
 
-    sim/views.py --libs views/otadia_tt_1p20V_25C.lib views/otadia_ss_1p20V_125C.lib ... \
+    sim/views.py --libs views/otadia_tt_1p20V_25C.lib views/otadia_ss_1p08V_125C.lib ... \
         --cells build/cells --verilog views/otadia.v --datasheets views/datasheets --img build/views/img
 
 Corners: any number of Liberty files; the first is the typical one (the
 Verilog's delays). Each corner's name and conditions are read from its own
 header (library name, default operating_conditions, nom_voltage,
-nom_temperature), its tables' indices from the tables themselves (5 x 5,
+nom_temperature), its tables' indices from the tables themselves (5 x 5 before,
 7 x 7, ...): nothing here names a corner or a table size.
 
 Verilog: one module per cell, the logic of its Liberty function, and a

@@ -12,12 +12,11 @@ the routed wiring the deck carries (each block routed by flow/design.tcl on its 
 
 | block | style | cells | wire C (fF) | corner | f (transition) | vectors | logic | per supply (fJ) | energy per vector (fJ) | inputs (fJ) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| otadia_block | 2pascl | BUF_X1, INV_X1, NAND2_X1, TIEHI, TIELO | 21.33 | mos_tt 27 C | 50 MHz | 8 | right | VPHI 13.47, VPHIB -1.04, VVSS 0.00, VVDD 0.00 | 12.426 | 0.896 |
+| otadia_block | 2pascl | BUF_X1, INV_X1, NAND2_X1, TIEHI, TIELO | 20.64 | mos_tt 27 C | 50 MHz | 8 | right | VPHI 12.66, VPHIB -1.00, VVSS 0.00, VVDD 0.00 | 11.659 | 0.626 |
 | otadia_block_kit | cmos | sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_tiehi, sg13g2_tielo | 20.15 | mos_tt 27 C | 50 MHz | 8 | right | VVSS 0.00, VVDD 37.58 | 37.582 | 1.508 |
-| otadia_block | 2pascl | BUF_X1, INV_X1, NAND2_X1, TIEHI, TIELO | 21.33 | mos_ss 27 C | 50 MHz | 8 | WRONG (1) | VPHI 14.21, VPHIB -0.66, VVSS 0.00, VVDD 0.00 | 13.550 | 0.799 |
-| otadia_block | 2pascl | BUF_X1, INV_X1, NAND2_X1, TIEHI, TIELO | 21.33 | mos_ss 27 C | 40 MHz | 8 | right | VPHI 13.89, VPHIB -0.74, VVSS 0.00, VVDD 0.00 | 13.147 | 0.817 |
+| otadia_block | 2pascl | BUF_X1, INV_X1, NAND2_X1, TIEHI, TIELO | 20.64 | mos_ss 27 C | 50 MHz | 8 | right | VPHI 13.39, VPHIB -0.66, VVSS 0.00, VVDD 0.00 | 12.729 | 0.547 |
+| otadia_block | 2pascl | BUF_X1, INV_X1, NAND2_X1, TIEHI, TIELO | 20.64 | mos_ss 27 C | 40 MHz | 8 | right | VPHI 13.08, VPHIB -0.73, VVSS 0.00, VVDD 0.00 | 12.346 | 0.568 |
 | otadia_block_kit | cmos | sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_tiehi, sg13g2_tielo | 20.15 | mos_ss 27 C | 40 MHz | 8 | right | VVSS 0.00, VVDD 37.55 | 37.547 | 1.557 |
-- otadia_block mos_ss 27 C 50 MHz: vector 0, y_chain = 0.511 V where a 0 (<= 0.5 V) is expected
 
-2PASCL otadia_block against CMOS otadia_block_kit at mos_tt 27 C, 50 MHz: 12.426 fJ against 37.582 fJ per vector, 66.9 % less energy.
-2PASCL otadia_block against CMOS otadia_block_kit at mos_ss 27 C, 40 MHz: 13.147 fJ against 37.547 fJ per vector, 65.0 % less energy.
+2PASCL otadia_block against CMOS otadia_block_kit at mos_tt 27 C, 50 MHz: 11.659 fJ against 37.582 fJ per vector, 69.0 % less energy.
+2PASCL otadia_block against CMOS otadia_block_kit at mos_ss 27 C, 40 MHz: 12.346 fJ against 37.547 fJ per vector, 67.1 % less energy.

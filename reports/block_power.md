@@ -9,11 +9,11 @@ the input drivers' energy is in neither figure (report_power has no driver for a
 
 | | internal | switching | leakage | total |
 |---|---|---|---|---|
-| OpenSTA, fJ per vector | -9.492 | 25.173 | 0.359 | 16.040 |
+| OpenSTA, fJ per vector | -9.492 | 25.173 | 0.359 | 16.041 |
 
 OpenSTA: 36 pin activities annotated from the VCD.
 transistor-level energy per vector: 21.598 fJ (mos_tt 25 C, 50 MHz, inputs through INV_X1, INV_X1; per supply: VPHI 22.414, VPHIB -0.814, VVSS 0.000, VVDD -0.001 fJ)
-OpenSTA against the transistor level: 16.040 fJ against 21.598 fJ per vector, -25.7 % (BEYOND the 20 % of check block_power_view).
+OpenSTA against the transistor level: 16.041 fJ against 21.598 fJ per vector, -25.7 % (BEYOND the 20 % of check block_power_view).
 The same block with ideal 0/1.2 V sources on its input pins (the bench of reports/block_energy.md, at mos_tt 25 C): 11.667 fJ per vector; OpenSTA against it: +37.5 %.
 
 Why a table over load cannot reach it: the energy of a 2PASCL transition grows the later the input arrives on the evaluation
