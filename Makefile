@@ -176,7 +176,9 @@ include flow/design.mk
 include flow/mult.mk
 include sim/power.mk
 
-test: engine
+test:
+	@mkdir -p $(BUILD)/timing && date +%s.%N > $(BUILD)/timing/test_start  # checks/summary.sh: the total and the characterization's share
+	@$(MAKE) engine
 	@rm -rf $(BUILD)/results $(BUILD)/reports
 	@$(MAKE) -j $(JOBS) -k $(addprefix check-,$(CHECKS)); true
 	@checks/summary.sh $(CHECKS)

@@ -48,5 +48,21 @@ done
 for st in "engine and PCells" "cell DRC/LVS" "2PASCL simulation" "views" "block" "planted faults" "other"; do
   [ -n "${stage_secs[$st]:-}" ] && printf '  checks %-21s %7.1f s in %d checks\n' "$st" "${stage_secs[$st]}" "${stage_n[$st]}"
 done
+# The characterization's share of this make test (its four corners run side by
+# side: the longest is its wall time), when this run rebuilt it.
+if [ -f build/timing/test_start ]; then
+  total=$(echo "$(date +%s.%N) - $(cat build/timing/test_start)" | bc)
+  char=0
+  for f in build/timing/liberty_*; do
+    [ "$f" -nt build/timing/test_start ] || continue
+    char=$(echo "if ($(cat "$f") > $char) $(cat "$f") else $char" | bc)
+  done
+  if [ "$(echo "$char > 0" | bc)" = 1 ]; then
+    printf '  characterization (corners side by side) %7.1f s of make test'"'"'s %7.1f s (%.0f %%)\n' \
+      "$char" "$total" "$(echo "100 * $char / $total" | bc -l)"
+  else
+    printf '  make test: %7.1f s (the characterization was up to date)\n' "$total"
+  fi
+fi
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]
