@@ -175,6 +175,12 @@ contact (Cnt.a + 2·Cnt.c), not the kit's 0.15 µm Act.a.
 
 ## Checks (`make test`)
 
+`make test` ends with each build stage's wall time, the checks' time per group, the
+characterization's share of the whole run (its four corners run side by side; the
+longest is its wall time) and "N passed, N failed". CI runs it on a clean clone on
+2 cores within 55 min; measure as CI does: `git clone . /tmp/ci && cd /tmp/ci &&
+taskset -c 0,1 make test`.
+
 | check | what it shows |
 |---|---|
 | `unit_tests` | CTest: kit reader, template consistency, symbolic parser errors (every `tests/cases/sym_bad_*.sym` against its `.expect`), placement, geometry invariants of 542 primitives, the GDSII writer's limits and safe writes (`test_gds`) |
