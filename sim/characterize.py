@@ -209,13 +209,6 @@ def crossings(t, v, level):
     return [t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in idx]
 
 
-def first_after(ts, t0):
-    for x in ts:
-        if x > t0:
-            return x
-    return None
-
-
 def first_crossing(t, v, level, rising, t0, t1):
     """The first crossing of level in the given direction inside [t0, t1), or None."""
     for x in crossings(t, v, level):

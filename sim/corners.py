@@ -22,21 +22,26 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import characterize as ch  # noqa: E402
 import twopascl as tp  # noqa: E402
 
 RATED_HZ = 50e6
 STEP_HZ = 5e6
-# The corners of the Liberty set (sim/characterize.py CORNERS), by the
-# benches' key: (model section, temperature / C, supply / V, scan limit / Hz).
-LIB_CORNERS = {
-    "tt25": ("mos_tt", 25, 1.2, 300e6),
-    "ss125": ("mos_ss", 125, 1.08, 200e6),
-    "ssm40": ("mos_ss", -40, 1.08, 100e6),
-    "ffm40": ("mos_ff", -40, 1.32, 500e6),
-}
+SCAN_STOP_HZ = 500e6   # the fmax scan stops at its first wrong batch; this only bounds it
+
+
+def bench_key(model, temp):
+    """The benches' name of a corner: mos_ss at -40 C -> ssm40."""
+    return model.replace("mos_", "") + (f"m{-temp}" if temp < 0 else f"{temp}")
+
+
+# The corners of the Liberty set, from sim/characterize.py CORNERS (the one
+# place they are declared), by the benches' key: (model section,
+# temperature / C, supply / V, scan limit / Hz).
+LIB_CORNERS = {bench_key(m, t): (m, t, v, SCAN_STOP_HZ) for m, t, v, _ in ch.CORNERS.values()}
 # The slow process at the slow supply: which temperature is the worse one.
 SLOW_TEMPS = {"ssm40": -40, "ss27": 27, "ss125": 125}
-SLOW_27 = ("mos_ss", 27, 1.08, 100e6)
+SLOW_27 = ("mos_ss", 27, LIB_CORNERS["ssm40"][2], SCAN_STOP_HZ)  # the slow supply, at 27 C
 
 
 def corner_of(key):
